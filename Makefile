@@ -1,0 +1,23 @@
+# napvhf build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := vhf_bias vhf_gm_in vhf_gyrator vhf_capbank
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+.PHONY: all main netlists check signoff clean
+
+all: main
+
+netlists: $(NETLISTS)
+
+# xschem exits non-zero on an open pin or a missing symbol but still writes a netlist,
+# so a failed run removes its output.
+build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(@D) $< || { rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
