@@ -1,0 +1,22 @@
+# In-band IIP3 from the two-tone record, over the second microsecond
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require vhfmeas
+
+set folder [vhfmeas::run_folder $argv]
+lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder tones.txt] 4]] \
+    times output times_in input
+set start 1e-6
+set stop 2e-6
+
+foreach f {97e6 99e6 101e6 103e6} {
+    set out($f) [vhfmeas::tone $times $output $f $start $stop]
+}
+set pin_low [vhfmeas::tone $times $input 99e6 $start $stop]
+set pin_high [vhfmeas::tone $times $input 101e6 $start $stop]
+
+# tone power at the pins into 100 ohm differential, in dBm
+set pin_dbm [expr {10.0 * log10(($pin_low ** 2 + $pin_high ** 2) / 2.0 / (2.0 * 100.0) / 1e-3)}]
+
+vhfmeas::figure pin_dbm $pin_dbm
+vhfmeas::figure gain_db [expr {[vhfmeas::db $out(99e6)] - [vhfmeas::db $pin_low]}]
+vhfmeas::figure iip3_dbm [vhfmeas::iip3 $pin_dbm $out(99e6) $out(101e6) $out(97e6) $out(103e6)]

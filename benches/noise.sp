@@ -1,0 +1,24 @@
+* napvhf noise figure at 100 MHz against the 100 ohm source, code nearest 100 MHz
+.include $ROOT/spice/napvhf.spice
+.include $ROOT/benches/surround.spice
+.include $ROOT/benches/code_dc.spice
+.csparam vdd = {vdd}
+
+vsupply vdd 0 {vdd}
+ven den 0 {vdd}
+vsource sourcep 0 dc 0 ac 0.5
+
+.control
+set num_threads=1
+save outp outn
+let target = 100e6
+.endc
+.include $ROOT/benches/find_code.ctl
+.control
+op
+let source_temp = @rsourcep[temp]
+echo "$&source_temp" > source_temp.txt
+noise v(outp,outn) vsource lin 1 100e6 100e6
+wrdata noise.txt inoise_spectrum
+.endc
+.end

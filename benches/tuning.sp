@@ -1,0 +1,31 @@
+* napvhf tuning: f0 over all 256 codes
+.include $ROOT/spice/napvhf.spice
+.include $ROOT/benches/surround.spice
+.include $ROOT/benches/code_dc.spice
+.csparam vdd = {vdd}
+
+vsupply vdd 0 {vdd}
+ven den 0 {vdd}
+vsource sourcep 0 dc 0 ac 0.5
+
+.control
+set num_threads=1
+set appendwrite
+save outp outn
+let code = 0
+let bit = 0
+let level = 0
+while code < 256
+  let bit = 0
+  while bit < 8
+    let level = vdd * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+    alter vb$&bit dc = $&level
+    let bit = bit + 1
+  end
+  ac dec 50 1e7 1.5e9
+  wrdata ac_codes.txt v(outp) - v(outn)
+  destroy $curplot
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,21 @@
+* napvhf tunable VHF tracking filter, top level
+* Leaf cells come from the xschem netlists in build/netlists.
+
+.subckt napvhf inp inn outp outn b7 b6 b5 b4 b3 b2 b1 b0 en vdd vss
+
+xbias vdd vss en vbn vpb vcm vcmi vk vhf_bias
+
+* input transconductor drives node B, which is the output
+xinput vdd vss inp inn outp outn vcmi vbn vpb vhf_gm_in
+
+xgyrator vdd vss ap an outp outn vbn vpb vcm vhf_gyrator
+
+* both banks take the same code, so Ca = Cb on every code
+xbanka ap an b7 b6 b5 b4 b3 b2 b1 b0 vk vss vhf_capbank
+xbankb outp outn b7 b6 b5 b4 b3 b2 b1 b0 vk vss vhf_capbank
+
+* node A dummy: the mixer's 0.5 pF plus gm_in's drain capacitance, so both nodes match
+xdummyp ap vss sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 m=1
+xdummyn an vss sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 m=1
+
+.ends napvhf

@@ -1,0 +1,466 @@
+# Measurements for the napvhf benches: AC sweeps, tones, margins and settling
+package require Tcl 8.6
+package provide vhfmeas 1.0
+
+namespace eval vhfmeas {
+    namespace export *
+    variable k_boltzmann 1.380649e-23
+    variable t_reference 290.0
+}
+
+# Input files
+
+# Reads a wrdata table with exactly ncols numeric columns. Any missing, empty or
+# malformed input, and any NaN or infinity, is an error naming the file and line.
+proc vhfmeas::read_table {path ncols} {
+    if {![file readable $path]} {
+        error "vhfmeas: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != $ncols} {
+            error "vhfmeas: $path line $number has [llength $line] columns, expected $ncols"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "vhfmeas: $path line $number: '$value' is not a number"
+            }
+            if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "vhfmeas: $path line $number holds $value"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        error "vhfmeas: $path holds no data"
+    }
+    return $rows
+}
+
+# Splits rows into columns: returns a list of ncols lists
+proc vhfmeas::columns {rows} {
+    set ncols [llength [lindex $rows 0]]
+    set result [lrepeat $ncols {}]
+    foreach row $rows {
+        for {set i 0} {$i < $ncols} {incr i} {
+            lset result $i [concat [lindex $result $i] [list [lindex $row $i]]]
+        }
+    }
+    return $result
+}
+
+# Reads a complex AC vector (frequency, real, imaginary) as frequencies and magnitudes
+proc vhfmeas::read_ac {path} {
+    lassign [columns [read_table $path 3]] freqs re im
+    set mags {}
+    foreach x $re y $im {
+        lappend mags [expr {hypot($x, $y)}]
+    }
+    check_rising $freqs $path
+    return [list $freqs $mags]
+}
+
+# Reads AC sweeps appended one after another to one file; a new sweep starts
+# where the frequency falls back. Returns a list of {freqs mags} pairs.
+proc vhfmeas::read_ac_sweeps {path} {
+    set sweeps {}
+    set freqs {}
+    set mags {}
+    foreach row [read_table $path 3] {
+        lassign $row f x y
+        if {[llength $freqs] > 0 && $f <= [lindex $freqs end]} {
+            lappend sweeps [list $freqs $mags]
+            set freqs {}
+            set mags {}
+        }
+        lappend freqs $f
+        lappend mags [expr {hypot($x, $y)}]
+    }
+    lappend sweeps [list $freqs $mags]
+    set first [llength [lindex $sweeps 0 0]]
+    foreach sweep $sweeps {
+        if {[llength [lindex $sweep 0]] != $first} {
+            error "vhfmeas: $path holds sweeps of unequal length"
+        }
+    }
+    return $sweeps
+}
+
+proc vhfmeas::check_rising {xs what} {
+    set previous {}
+    foreach x $xs {
+        if {$previous ne "" && $x <= $previous} {
+            error "vhfmeas: $what is not strictly rising at $x"
+        }
+        set previous $x
+    }
+}
+
+proc vhfmeas::db {x} {
+    if {$x <= 0} {
+        error "vhfmeas: cannot take dB of $x"
+    }
+    return [expr {20.0 * log10($x)}]
+}
+
+# Bandpass figures
+
+# Centre frequency, peak and Q of a bandpass from a logarithmic sweep. The peak is
+# a parabola through the three highest points in log f against dB, and each -3 dB
+# edge is interpolated linearly in log f against dB.
+proc vhfmeas::bandpass {freqs mags} {
+    set n [llength $freqs]
+    if {$n < 5 || [llength $mags] != $n} {
+        error "vhfmeas: a bandpass needs at least five points of frequency and magnitude"
+    }
+    set top 0
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $mags $i] > [lindex $mags $top]} {
+            set top $i
+        }
+    }
+    if {$top == 0 || $top == $n - 1} {
+        error "vhfmeas: the peak lies at the edge of the sweep ([lindex $freqs $top] Hz)"
+    }
+
+    set x0 [expr {log10([lindex $freqs [expr {$top - 1}]])}]
+    set x1 [expr {log10([lindex $freqs $top])}]
+    set x2 [expr {log10([lindex $freqs [expr {$top + 1}]])}]
+    set y0 [db [lindex $mags [expr {$top - 1}]]]
+    set y1 [db [lindex $mags $top]]
+    set y2 [db [lindex $mags [expr {$top + 1}]]]
+    set denominator [expr {($x0 - $x1) * ($x0 - $x2) * ($x1 - $x2)}]
+    set a [expr {($x2 * ($y1 - $y0) + $x1 * ($y0 - $y2) + $x0 * ($y2 - $y1)) / $denominator}]
+    set b [expr {($x2 * $x2 * ($y0 - $y1) + $x1 * $x1 * ($y2 - $y0) + $x0 * $x0 * ($y1 - $y2)) / $denominator}]
+    set c [expr {$y1 - $a * $x1 * $x1 - $b * $x1}]
+    set xpeak [expr {-$b / (2.0 * $a)}]
+    set peak_db [expr {$a * $xpeak * $xpeak + $b * $xpeak + $c}]
+    set f0 [expr {pow(10.0, $xpeak)}]
+
+    set level [expr {$peak_db - 10.0 * log10(2.0)}]
+    set low [edge $freqs $mags $top -1 $level]
+    set high [edge $freqs $mags $top 1 $level]
+    return [dict create f0 $f0 peak_db $peak_db low $low high $high \
+        q [expr {$f0 / ($high - $low)}]]
+}
+
+# Walks from index start in direction step until the response falls below level_db
+proc vhfmeas::edge {freqs mags start step level_db} {
+    set n [llength $freqs]
+    for {set i $start} {$i + $step >= 0 && $i + $step < $n} {incr i $step} {
+        set j [expr {$i + $step}]
+        set yi [db [lindex $mags $i]]
+        set yj [db [lindex $mags $j]]
+        if {$yj < $level_db} {
+            set xi [expr {log10([lindex $freqs $i])}]
+            set xj [expr {log10([lindex $freqs $j])}]
+            set x [expr {$xi + ($level_db - $yi) * ($xj - $xi) / ($yj - $yi)}]
+            return [expr {pow(10.0, $x)}]
+        }
+    }
+    set side [expr {$step < 0 ? "lower" : "upper"}]
+    error "vhfmeas: the $side -3 dB edge lies outside the sweep"
+}
+
+# Magnitude at frequency f, interpolated in log f against log magnitude
+proc vhfmeas::level_at {freqs mags f} {
+    set n [llength $freqs]
+    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error "vhfmeas: $f Hz lies outside the sweep"
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $freqs $i] >= $f} break
+    }
+    set fa [lindex $freqs [expr {$i - 1}]]
+    set fb [lindex $freqs $i]
+    set ya [db [lindex $mags [expr {$i - 1}]]]
+    set yb [db [lindex $mags $i]]
+    set y [expr {$ya + ($yb - $ya) * log10($f / $fa) / log10($fb / $fa)}]
+    return [expr {pow(10.0, $y / 20.0)}]
+}
+
+# Response at 3 f0 below that at f0, in dB
+proc vhfmeas::rejection_3f0 {freqs mags} {
+    set band [bandpass $freqs $mags]
+    set f0 [dict get $band f0]
+    set at3 [level_at $freqs $mags [expr {3.0 * $f0}]]
+    return [expr {[dict get $band peak_db] - [db $at3]}]
+}
+
+# Tuning
+
+# Largest spacing of adjacent codes in percent, f0(n)/f0(n+1) - 1. A code whose
+# f0 does not fall counts by the size of its step either way.
+proc vhfmeas::largest_step {f0s} {
+    if {[llength $f0s] < 2} {
+        error "vhfmeas: a step needs at least two codes"
+    }
+    set worst 0.0
+    foreach a [lrange $f0s 0 end-1] b [lrange $f0s 1 end] {
+        if {$a <= 0 || $b <= 0} {
+            error "vhfmeas: f0 of $a or $b Hz"
+        }
+        set ratio [expr {$a > $b ? double($a) / $b : double($b) / $a}]
+        set worst [expr {max($worst, 100.0 * ($ratio - 1.0))}]
+    }
+    return $worst
+}
+
+# Tones
+
+# Amplitude of the tone at f over [t0, t1], by trapezoidal integration of the
+# samples against cos and sin, so uneven time steps are fine. The window must
+# hold whole periods of f.
+proc vhfmeas::tone {times values f t0 t1} {
+    set periods [expr {($t1 - $t0) * $f}]
+    if {abs($periods - round($periods)) > 1e-6 * max(1.0, $periods) || round($periods) < 1} {
+        error "vhfmeas: the window holds $periods periods of $f Hz, not a whole number"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "vhfmeas: the window $t0 to $t1 s lies outside the record"
+    }
+    set w [expr {2.0 * acos(-1.0) * $f}]
+    set sum_c 0.0
+    set sum_s 0.0
+    set previous {}
+    foreach t $times v $values {
+        if {$t < $t0 || $t > $t1} {
+            set previous {}
+            if {$t > $t1} break
+            set before [list $t $v]
+            continue
+        }
+        if {$previous eq "" && [info exists before]} {
+            # start the window exactly at t0
+            lassign $before tb vb
+            set v0 [expr {$vb + ($v - $vb) * ($t0 - $tb) / ($t - $tb)}]
+            set previous [list $t0 $v0]
+        }
+        if {$previous ne ""} {
+            lassign $previous tp vp
+            set h [expr {$t - $tp}]
+            set sum_c [expr {$sum_c + 0.5 * $h * ($vp * cos($w * $tp) + $v * cos($w * $t))}]
+            set sum_s [expr {$sum_s + 0.5 * $h * ($vp * sin($w * $tp) + $v * sin($w * $t))}]
+        }
+        set previous [list $t $v]
+        set last [list $t $v]
+    }
+    lassign $last tl vl
+    if {$tl < $t1} {
+        # finish the window exactly at t1
+        set index [lsearch -real -sorted -increasing -bisect $times $t1]
+        set ta [lindex $times $index]
+        set va [lindex $values $index]
+        set tb [lindex $times [expr {$index + 1}]]
+        set vb [lindex $values [expr {$index + 1}]]
+        set v1 [expr {$va + ($vb - $va) * ($t1 - $ta) / ($tb - $ta)}]
+        set h [expr {$t1 - $tl}]
+        set sum_c [expr {$sum_c + 0.5 * $h * ($vl * cos($w * $tl) + $v1 * cos($w * $t1))}]
+        set sum_s [expr {$sum_s + 0.5 * $h * ($vl * sin($w * $tl) + $v1 * sin($w * $t1))}]
+    }
+    return [expr {2.0 * hypot($sum_c, $sum_s) / ($t1 - $t0)}]
+}
+
+# In-band IIP3 from two tones at power pin_dbm each: IIP3 = P_in + IMR3/2, with
+# IMR3 the smaller of the two sides' ratios of tone to third-order product.
+proc vhfmeas::iip3 {pin_dbm tone_low tone_high im3_low im3_high} {
+    foreach value [list $tone_low $tone_high $im3_low $im3_high] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "vhfmeas: tone amplitude '$value' is not a positive number"
+        }
+    }
+    set imr_low [expr {[db $tone_low] - [db $im3_low]}]
+    set imr_high [expr {[db $tone_high] - [db $im3_high]}]
+    return [expr {$pin_dbm + min($imr_low, $imr_high) / 2.0}]
+}
+
+# Noise
+
+# Noise figure against source resistance rs from the input-referred noise density
+# (V/sqrt(Hz)), whose source part was made at temperature t_source. The added noise
+# is referred to 290 K.
+proc vhfmeas::noise_figure {inoise rs t_source} {
+    variable k_boltzmann
+    variable t_reference
+    if {$inoise <= 0 || $rs <= 0 || $t_source <= 0} {
+        error "vhfmeas: noise figure of inoise $inoise, rs $rs, temperature $t_source"
+    }
+    set source [expr {4.0 * $k_boltzmann * $t_source * $rs}]
+    set added [expr {$inoise * $inoise - $source}]
+    if {$added < 0} {
+        error "vhfmeas: input noise $inoise V/sqrt(Hz) is below the source's own"
+    }
+    return [expr {10.0 * log10(1.0 + $added / (4.0 * $k_boltzmann * $t_reference * $rs))}]
+}
+
+# Loop stability
+
+# Phase and gain margin of a loop gain T (negative feedback, so T is positive at
+# the lowest frequency). Returns fc, pm, and gm with f180 where the phase reaches
+# -180 degrees. Where it never does within the sweep, gm is the bound
+# -20 log|T| at the last point and bound is 1.
+proc vhfmeas::margins {freqs re im} {
+    set n [llength $freqs]
+    if {$n < 3 || [llength $re] != $n || [llength $im] != $n} {
+        error "vhfmeas: a loop gain needs at least three complex points"
+    }
+    check_rising $freqs "the loop gain's frequency"
+    set pi [expr {acos(-1.0)}]
+    set first_re [lindex $re 0]
+    set first_im [lindex $im 0]
+    if {$first_re <= 0 || abs(atan2($first_im, $first_re)) > $pi / 4.0} {
+        error "vhfmeas: the loop gain is not positive at [lindex $freqs 0] Hz, so the loop is not negative feedback"
+    }
+    set magnitudes {}
+    set phases {}
+    set previous 0.0
+    foreach x $re y $im {
+        set phase [expr {atan2($y, $x) * 180.0 / $pi}]
+        while {$phase - $previous > 180.0} {set phase [expr {$phase - 360.0}]}
+        while {$phase - $previous < -180.0} {set phase [expr {$phase + 360.0}]}
+        lappend magnitudes [expr {hypot($x, $y)}]
+        lappend phases $phase
+        set previous $phase
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "vhfmeas: the loop gain is [lindex $magnitudes 0] at the lowest frequency, below unity"
+    }
+
+    set fc {}
+    for {set i 1} {$i < $n} {incr i} {
+        set ma [lindex $magnitudes [expr {$i - 1}]]
+        set mb [lindex $magnitudes $i]
+        if {$ma >= 1.0 && $mb < 1.0} {
+            set u [expr {log($ma) / (log($ma) - log($mb))}]
+            set fa [lindex $freqs [expr {$i - 1}]]
+            set fb [lindex $freqs $i]
+            set fc [expr {$fa * pow($fb / $fa, $u)}]
+            set pa [lindex $phases [expr {$i - 1}]]
+            set pb [lindex $phases $i]
+            set pm [expr {180.0 + $pa + $u * ($pb - $pa)}]
+            break
+        }
+    }
+    if {$fc eq ""} {
+        error "vhfmeas: the loop gain never falls through unity within the sweep"
+    }
+
+    for {set i 1} {$i < $n} {incr i} {
+        set pa [lindex $phases [expr {$i - 1}]]
+        set pb [lindex $phases $i]
+        if {$pa > -180.0 && $pb <= -180.0} {
+            set u [expr {(-180.0 - $pa) / ($pb - $pa)}]
+            set fa [lindex $freqs [expr {$i - 1}]]
+            set fb [lindex $freqs $i]
+            set ma [lindex $magnitudes [expr {$i - 1}]]
+            set mb [lindex $magnitudes $i]
+            set magnitude [expr {exp(log($ma) + $u * (log($mb) - log($ma)))}]
+            return [dict create fc $fc pm $pm gm [expr {-20.0 * log10($magnitude)}] \
+                f180 [expr {$fa * pow($fb / $fa, $u)}] bound 0]
+        }
+    }
+    return [dict create fc $fc pm $pm gm [expr {-20.0 * log10([lindex $magnitudes end])}] \
+        f180 {} bound 1]
+}
+
+# Time average of a record over [t0, t1], with the segments cut at the ends
+proc vhfmeas::mean {times values t0 t1} {
+    if {$t1 <= $t0 || $t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "vhfmeas: the window $t0 to $t1 s lies outside the record"
+    }
+    set area 0.0
+    foreach ta [lrange $times 0 end-1] tb [lrange $times 1 end] \
+            va [lrange $values 0 end-1] vb [lrange $values 1 end] {
+        if {$tb <= $t0 || $ta >= $t1 || $tb <= $ta} continue
+        set left [expr {max($ta, $t0)}]
+        set right [expr {min($tb, $t1)}]
+        set slope [expr {($vb - $va) / ($tb - $ta)}]
+        set vleft [expr {$va + $slope * ($left - $ta)}]
+        set vright [expr {$va + $slope * ($right - $ta)}]
+        set area [expr {$area + 0.5 * ($vleft + $vright) * ($right - $left)}]
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+# Complex numbers as {re im}
+proc vhfmeas::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc vhfmeas::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} {
+        error "vhfmeas: division by a complex zero"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+proc vhfmeas::cadd {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+# Loop gain from a Tian probe at a break between driver node x and load node y:
+# a series source (y minus x) in one run gives vx and vy, a 1 A injection into x
+# in the other gives iy, the current from x into the load side. With
+# Tv = -vx/vy and Ti = (1 - iy)/iy, T = (Tv Ti - 1)/(Tv + Ti + 2).
+proc vhfmeas::tian {vx vy iy} {
+    set tv [cmul {-1 0} [cdiv $vx $vy]]
+    set ti [cdiv [cadd {1 0} [cmul {-1 0} $iy]] $iy]
+    cdiv [cadd [cmul $tv $ti] {-1 0}] [cadd [cadd $tv $ti] {2 0}]
+}
+
+# Settling
+
+# Time after t_start at which the signal last leaves final +/- tolerance.
+# It is an error if the record ends outside the band.
+proc vhfmeas::settling_time {times values t_start final tolerance} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "vhfmeas: settling needs matching times and values"
+    }
+    if {abs([lindex $values end] - $final) > $tolerance} {
+        error "vhfmeas: the signal ends at [lindex $values end], outside $final +/- $tolerance"
+    }
+    set last $t_start
+    foreach t $times v $values {
+        if {$t < $t_start} continue
+        if {abs($v - $final) > $tolerance} {
+            set last $t
+        }
+    }
+    return [expr {$last - $t_start}]
+}
+
+# Figures
+
+# Prints name = value for a bench; refuses anything that is not a finite number
+proc vhfmeas::figure {name value {format %.4g}} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "vhfmeas: figure $name has no numeric value ('$value')"
+    }
+    puts "$name = [format $format $value]"
+}
+
+# Folder of a bench run: the sign-off tool's run folder, or one given on the command line
+proc vhfmeas::run_folder {argv} {
+    if {[llength $argv] > 0} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        error "vhfmeas: no run folder (SIGNOFF_DIR unset and none given)"
+    }
+    if {![file isdirectory $folder]} {
+        error "vhfmeas: run folder $folder does not exist"
+    }
+    return $folder
+}

@@ -1,0 +1,260 @@
+# Known-answer and failure cases of the measurement package
+package require tcltest 2
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require vhfmeas
+
+# Signals with known answers
+
+proc bandpass_sweep {f0 q {points_per_decade 200}} {
+    set freqs {}
+    set mags {}
+    for {set i 0} {$i <= 2 * $points_per_decade} {incr i} {
+        set f [expr {$f0 / 10.0 * pow(10.0, double($i) / $points_per_decade)}]
+        set x [expr {$f / $f0 - $f0 / $f}]
+        lappend freqs $f
+        lappend mags [expr {2.5 / sqrt(1.0 + $q * $q * $x * $x)}]
+    }
+    return [list $freqs $mags]
+}
+
+proc loop_three_poles {gain pole} {
+    set freqs {}
+    set re {}
+    set im {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set f [expr {$pole / 100.0 * pow(10.0, $i / 150.0)}]
+        set x [expr {$f / $pole}]
+        # (1 + jx)^3 = (1 - 3x^2) + j(3x - x^3)
+        set a [expr {1.0 - 3.0 * $x * $x}]
+        set b [expr {3.0 * $x - $x * $x * $x}]
+        set d [expr {$a * $a + $b * $b}]
+        lappend freqs $f
+        lappend re [expr {$gain * $a / $d}]
+        lappend im [expr {-$gain * $b / $d}]
+    }
+    return [list $freqs $re $im]
+}
+
+proc sines {amplitudes frequencies step stop} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1.0)}]
+    for {set i 0} {$i * $step <= $stop} {incr i} {
+        # uneven steps, as a transient gives
+        set t [expr {$i * $step + 0.2 * $step * sin(0.7 * $i)}]
+        set v 0.0
+        foreach a $amplitudes f $frequencies {
+            set v [expr {$v + $a * cos(2.0 * $pi * $f * $t + 0.4)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test bandpass-1 {f0 and Q of a Q = 4 bandpass at 100 MHz} -body {
+    set band [vhfmeas::bandpass {*}[bandpass_sweep 100e6 4.0]]
+    list [near [dict get $band f0] 100e6 0.1e6] [near [dict get $band q] 4.0 0.01] \
+        [near [dict get $band peak_db] [expr {20 * log10(2.5)}] 0.01]
+} -result {1 1 1}
+
+test bandpass-2 {f0 and Q of a Q = 3 bandpass at 45 MHz, coarse sweep} -body {
+    set band [vhfmeas::bandpass {*}[bandpass_sweep 45e6 3.0 40]]
+    list [near [dict get $band f0] 45e6 0.2e6] [near [dict get $band q] 3.0 0.03]
+} -result {1 1}
+
+test bandpass-3 {edges come out in order, lower below upper} -body {
+    set band [vhfmeas::bandpass {*}[bandpass_sweep 180e6 5.5]]
+    expr {[dict get $band low] < 180e6 && [dict get $band high] > 180e6}
+} -result 1
+
+test bandpass-4 {a peak at the edge of the sweep fails} -body {
+    lassign [bandpass_sweep 100e6 4.0] freqs mags
+    vhfmeas::bandpass [lrange $freqs 0 150] [lrange $mags 0 150]
+} -returnCodes error -match glob -result {*edge of the sweep*}
+
+test bandpass-5 {a missing -3 dB edge fails} -body {
+    lassign [bandpass_sweep 100e6 4.0] freqs mags
+    vhfmeas::bandpass [lrange $freqs 190 230] [lrange $mags 190 230]
+} -returnCodes error -match glob -result {*-3 dB edge lies outside*}
+
+test rejection-1 {response at 3 f0 of a Q = 4 bandpass} -body {
+    # |H(3 f0)| = 1 / sqrt(1 + 16 (3 - 1/3)^2)
+    set expected [expr {10.0 * log10(1.0 + 16.0 * pow(3.0 - 1.0 / 3.0, 2))}]
+    lassign [bandpass_sweep 100e6 4.0] freqs mags
+    near [vhfmeas::rejection_3f0 $freqs $mags] $expected 0.02
+} -result 1
+
+test level-1 {level at a frequency outside the sweep fails} -body {
+    vhfmeas::level_at {1 2 3} {1 1 1} 4
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test step-1 {largest step, the worst one first} -body {
+    format %.3f [vhfmeas::largest_step {106 100 99 98}]
+} -result 6.000
+
+test step-2 {largest step, the worst one last} -body {
+    format %.3f [vhfmeas::largest_step {100 99 98 92.45283018867924}]
+} -result 6.000
+
+test step-3 {a code whose f0 rises counts by its size} -body {
+    format %.3f [vhfmeas::largest_step {100 99 104.94}]
+} -result 6.000
+
+test tone-1 {amplitudes of three tones over a whole-period window} -body {
+    lassign [sines {0.3 0.01 0.02} {99e6 97e6 103e6} 50e-12 2.2e-6] times values
+    list [near [vhfmeas::tone $times $values 99e6 1e-6 2e-6] 0.3 1e-4] \
+        [near [vhfmeas::tone $times $values 97e6 1e-6 2e-6] 0.01 1e-4] \
+        [near [vhfmeas::tone $times $values 103e6 1e-6 2e-6] 0.02 1e-4] \
+        [expr {[vhfmeas::tone $times $values 101e6 1e-6 2e-6] < 1e-5}]
+} -result {1 1 1 1}
+
+test tone-2 {a window that is not whole periods fails} -body {
+    lassign [sines {0.3} {99e6} 50e-12 2.2e-6] times values
+    vhfmeas::tone $times $values 99e6 1e-6 1.995e-6
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test tone-3 {a window past the record fails} -body {
+    lassign [sines {0.3} {99e6} 50e-12 1.5e-6] times values
+    vhfmeas::tone $times $values 99e6 1e-6 2e-6
+} -returnCodes error -match glob -result {*outside the record*}
+
+test iip3-1 {IIP3 = P_in + IMR3 / 2} -body {
+    format %.3f [vhfmeas::iip3 -20 0.1 0.1 0.001 0.001]
+} -result 0.000
+
+test iip3-2 {the worse side is taken, worse product low} -body {
+    format %.3f [vhfmeas::iip3 -20 0.1 0.1 0.002 0.001]
+} -result -3.010
+
+test iip3-3 {the worse side is taken, worse product high} -body {
+    format %.3f [vhfmeas::iip3 -20 0.1 0.1 0.001 0.002]
+} -result -3.010
+
+test iip3-4 {a zero product fails} -body {
+    vhfmeas::iip3 -20 0.1 0.1 0 0.001
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test nf-1 {noise figure of a 3 dB stage at 290 K} -body {
+    set inoise [expr {sqrt(2.0 * 4.0 * 1.380649e-23 * 290.0 * 100.0)}]
+    format %.3f [vhfmeas::noise_figure $inoise 100 290]
+} -result 3.010
+
+test nf-2 {source noise at 300 K is taken out before referring to 290 K} -body {
+    # added noise 9 times the 290 K source noise: NF = 10 dB
+    set k 1.380649e-23
+    set inoise [expr {sqrt(4.0 * $k * 300.0 * 100.0 + 9.0 * 4.0 * $k * 290.0 * 100.0)}]
+    format %.3f [vhfmeas::noise_figure $inoise 100 300]
+} -result 10.000
+
+test nf-3 {noise below the source's own fails} -body {
+    vhfmeas::noise_figure 1e-10 100 290
+} -returnCodes error -match glob -result {*below the source*}
+
+test margins-1 {three equal poles with a DC loop gain of 4} -body {
+    # |T| = 1 at x = sqrt(4^(2/3) - 1); phase -180 at x = sqrt(3), where |T| = 1/2
+    set x [expr {sqrt(pow(4.0, 2.0 / 3.0) - 1.0)}]
+    set pm [expr {180.0 - 3.0 * atan($x) * 180.0 / acos(-1.0)}]
+    set result [vhfmeas::margins {*}[loop_three_poles 4.0 1e6]]
+    list [near [dict get $result pm] $pm 0.1] [near [dict get $result gm] 6.0206 0.02] \
+        [near [dict get $result fc] [expr {$x * 1e6}] 0.01e6] [dict get $result bound]
+} -result {1 1 1 0}
+
+test margins-2 {a loop that never reaches -180 degrees gives a bound} -body {
+    lassign [loop_three_poles 4.0 1e6] freqs re im
+    set result [vhfmeas::margins [lrange $freqs 0 330] [lrange $re 0 330] [lrange $im 0 330]]
+    list [dict get $result bound] [expr {[dict get $result gm] > 0}]
+} -result {1 1}
+
+test margins-3 {a loop gain with the wrong sign fails} -body {
+    lassign [loop_three_poles 4.0 1e6] freqs re im
+    set negated {}
+    foreach x $re {lappend negated [expr {-$x}]}
+    set flipped {}
+    foreach y $im {lappend flipped [expr {-$y}]}
+    vhfmeas::margins $freqs $negated $flipped
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test margins-4 {a loop gain below unity at DC fails} -body {
+    vhfmeas::margins {*}[loop_three_poles 0.5 1e6]
+} -returnCodes error -match glob -result {*below unity*}
+
+test mean-1 {mean of a ramp over a window cut inside samples} -body {
+    format %.6f [vhfmeas::mean {0 1 2 3 4} {0 1 2 3 4} 0.5 3.5]
+} -result 2.000000
+
+test mean-2 {mean over a window past the record fails} -body {
+    vhfmeas::mean {0 1 2} {1 1 1} 1 3
+} -returnCodes error -match glob -result {*outside the record*}
+
+test tian-1 {Tian probe on a driver of gain -A and impedance Zs into a load Zl} -body {
+    # true loop gain A Zl / (Zs + Zl); run V gives vy = 1 / (1 + A + Zs/Zl) and
+    # vx = vy - 1, run I gives iy = Zs / (Zs + Zl (1 + A))
+    set gain {3.0 0.5}
+    set ratio {1.0 -0.4}
+    set vy [vhfmeas::cdiv {1 0} [vhfmeas::cadd [vhfmeas::cadd {1 0} $gain] $ratio]]
+    set vx [vhfmeas::cadd $vy {-1 0}]
+    set iy [vhfmeas::cdiv $ratio [vhfmeas::cadd $ratio [vhfmeas::cadd {1 0} $gain]]]
+    set expected [vhfmeas::cdiv $gain [vhfmeas::cadd {1 0} $ratio]]
+    set result [vhfmeas::tian $vx $vy $iy]
+    list [near [lindex $result 0] [lindex $expected 0] 1e-9] [near [lindex $result 1] [lindex $expected 1] 1e-9]
+} -result {1 1}
+
+test settling-1 {first-order step settles to 2% in tau ln 50} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 20000} {incr i} {
+        set t [expr {$i * 1e-10}]
+        lappend times $t
+        lappend values [expr {$t < 1e-7 ? 0.0 : 1.0 - exp(-($t - 1e-7) / 1e-7)}]
+    }
+    near [vhfmeas::settling_time $times $values 1e-7 1.0 0.02] [expr {1e-7 * log(50.0)}] 1e-10
+} -result 1
+
+test settling-2 {a signal that ends outside the band fails} -body {
+    vhfmeas::settling_time {0 1 2} {0 0.5 0.9} 0 1.0 0.02
+} -returnCodes error -match glob -result {*outside*}
+
+test figure-1 {a figure that is not a number is refused} -body {
+    vhfmeas::figure q_100 nan
+} -returnCodes error -match glob -result {*no numeric value*}
+
+# Input files
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test read-1 {a missing file fails} -body {
+    vhfmeas::read_ac [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test read-2 {an empty file fails} -body {
+    vhfmeas::read_ac [file join $cases empty.txt]
+} -returnCodes error -match glob -result {*holds no data*}
+
+test read-3 {a garbled line fails} -body {
+    vhfmeas::read_ac [file join $cases garbled_ac.txt]
+} -returnCodes error -match glob -result {*line 3*}
+
+test read-4 {a NaN fails} -body {
+    vhfmeas::read_ac [file join $cases nan_ac.txt]
+} -returnCodes error -match glob -result {*line 2*}
+
+test read-5 {frequencies that do not rise fail} -body {
+    vhfmeas::read_ac [file join $cases unsorted_ac.txt]
+} -returnCodes error -match glob -result {*not strictly rising*}
+
+test read-6 {appended sweeps split where the frequency falls back} -body {
+    set sweeps [vhfmeas::read_ac_sweeps [file join $cases two_sweeps_ac.txt]]
+    list [llength $sweeps] [lindex $sweeps 1 0] [format %.3f [lindex $sweeps 1 1 1]]
+} -result {2 {1e6 2e6 3e6} 0.500}
+
+test read-7 {a cut-off last sweep fails} -body {
+    vhfmeas::read_ac_sweeps [file join $cases cut_sweeps_ac.txt]
+} -returnCodes error -match glob -result {*unequal length*}
+
+cleanupTests

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=ap dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=an dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=bp dir=inout}
+B 5 -102.5 97.5 -97.5 102.5 {name=bn dir=inout}
+B 5 -102.5 117.5 -97.5 122.5 {name=vbn dir=in}
+B 5 -102.5 137.5 -97.5 142.5 {name=vpb dir=in}
+B 5 -102.5 157.5 -97.5 162.5 {name=vcm dir=in}
+L 4 -80 -20 80 -20 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
+L 4 -100 0 -80 0 {}
+T {vdd} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+T {vss} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+T {ap} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+T {an} -75 54 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+T {bp} -75 74 0 0 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+T {bn} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+T {vbn} -75 114 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+T {vpb} -75 134 0 0 0.2 0.2 {}
+L 4 -100 160 -80 160 {}
+T {vcm} -75 154 0 0 0.2 0.2 {}
+T {@symname} -75 180 0 0 0.2 0.2 {}
+T {@name} -80 -40 0 0 0.2 0.2 {}
