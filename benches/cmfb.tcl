@@ -115,6 +115,7 @@ set channel [open [file join $folder loop.sp] w]
 puts $channel [join $deck \n]
 close $channel
 
+cd $folder
 if {[catch {exec ngspice -b [file join $folder loop.sp] > [file join $folder loop.log] 2>@1} message]} {
     error "cmfb: ngspice failed ($message); see [file join $folder loop.log]"
 }

@@ -10,7 +10,6 @@ vsource sourcep 0 dc 0 ac 0.5
 
 .control
 set num_threads=1
-save outp outn
 let target = 100e6
 .endc
 .include $ROOT/benches/find_code.ctl

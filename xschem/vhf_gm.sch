@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 320 -600 0 1 {name=l45 sig_type=std_logic lab=vdd}
 T {matched to M9} 260 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M7
 L=1
-W=100
+W=91
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -195,10 +195,10 @@ C {devices/lab_pin.sym} 620 -330 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l47 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l48 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l49 sig_type=std_logic lab=vdd}
-T {0.4 mA from vpc, 100/34 of the CMFB diode} 560 -250 0 0 0.15 0.15 {}
+T {0.4 mA from vpc, 91/34 of the CMFB diode at balance} 560 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M8
 L=1
-W=100
+W=91
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -120,17 +120,17 @@ C {devices/lab_pin.sym} 320 300 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {matched to M3} 260 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R3
 W=5.73
-L=4.8
+L=3.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l27 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l28 sig_type=std_logic lab=srcn}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {R_deg 345 ohm, G = 2.0 mS as in vhf_gm} 560 50 0 0 0.15 0.15 {}
+T {R_deg 253 ohm, G3 = 1.25 G, trades IIP3 for NF} 560 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M5
 L=4
-W=979
+W=961
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 20 -300 0 1 {name=l33 sig_type=std_logic lab=vdd}
 T {half of the whole 1.62 mA load, L = 4 for output resistance} -40 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M6
 L=4
-W=979
+W=961
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 320 -300 0 1 {name=l37 sig_type=std_logic lab=vdd}
 T {matched to M5} 260 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M7
 L=4
-W=979
+W=961
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 20 -600 0 1 {name=l41 sig_type=std_logic lab=vdd}
 T {other half, the model bins stop at W = 1010 um} -40 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=M8
 L=4
-W=979
+W=961
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
