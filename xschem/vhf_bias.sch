@@ -351,8 +351,8 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l79 lab=vss}
 T {8.3 uA/um as a diode, tails 1:32} 60 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 0 {name=Mpref
-L=1
-W=100
+L=4
+W=400
 nf=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -366,7 +366,7 @@ C {devices/lab_pin.sym} 320 -350 0 1 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 280 -320 0 0 {name=l81 lab=vpb}
 C {devices/lab_pin.sym} 320 -290 0 1 {name=l82 lab=vpb}
 C {devices/lab_pin.sym} 320 -320 0 1 {name=l83 lab=vdd}
-T {400 uA at 4 uA/um, so vpb slews the 330 pF of L = 4 load gates in under 1 us} 360 -370 0 0 0.2 0.2 {}
+T {L = 4 as the loads, so they track; 400 uA slews the 330 pF of load gates in under 1 us} 360 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -180 0 0 {name=Mnp
 L=1
 W=48.6
@@ -421,14 +421,14 @@ C {devices/lab_pin.sym} 720 -180 0 1 {name=l95 lab=vss}
 T {input device W 128 / 16} 760 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 -60 0 0 {name=Rtcm
 W=1
-L=9.6
+L=12.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 -90 0 1 {name=l96 lab=tcm}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 700 -60 0 0 {name=l98 lab=vss}
-T {tail V_DS replica, 0.35 V} 760 -110 0 0 0.2 0.2 {}
+T {tail V_DS replica, 0.45 V, so the tails keep 0.33 V at slow} 760 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 -60 0 0 {name=Ccm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 -90 0 1 {name=l99 lab=vcm}
 C {devices/lab_pin.sym} 950 -30 0 1 {name=l100 lab=vss}
@@ -469,14 +469,14 @@ C {devices/lab_pin.sym} 1320 -180 0 1 {name=l108 lab=vss}
 T {input device W 128 / 16} 1360 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1320 -60 0 0 {name=Rtcmi
 W=1
-L=9.6
+L=12.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1320 -90 0 1 {name=l109 lab=tcmi}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 1300 -60 0 0 {name=l111 lab=vss}
-T {tail V_DS replica, 0.35 V} 1360 -110 0 0 0.2 0.2 {}
+T {tail V_DS replica, 0.45 V, so the tails keep 0.33 V at slow} 1360 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -60 0 0 {name=Ccmi model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 -90 0 1 {name=l112 lab=vcmi}
 C {devices/lab_pin.sym} 1550 -30 0 1 {name=l113 lab=vss}

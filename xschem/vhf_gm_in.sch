@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {R_deg 253 ohm, G3 = 1.25 G, trades IIP3 for NF} 560 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M5
 L=4
-W=961
+W=800
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,10 +146,10 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l31 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l32 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l33 sig_type=std_logic lab=vdd}
-T {half of the whole 1.62 mA load, L = 4 for output resistance} -40 -250 0 0 0.15 0.15 {}
+T {half of the tail, 800/400 of the vpb diode, L = 4 for output resistance} -40 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M6
 L=4
-W=961
+W=800
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 320 -300 0 1 {name=l37 sig_type=std_logic lab=vdd}
 T {matched to M5} 260 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M7
 L=4
-W=961
+W=800
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 20 -600 0 1 {name=l41 sig_type=std_logic lab=vdd}
 T {other half, the model bins stop at W = 1010 um} -40 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=M8
 L=4
-W=961
+W=800
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
