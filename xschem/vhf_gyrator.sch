@@ -52,14 +52,14 @@ C {devices/lab_pin.sym} 800 400 0 1 {name=l40 sig_type=std_logic lab=vpcb}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l41 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R1
 W=1.41
-L=14.5
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l42 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l43 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {R_Q 3.6 kohm, Q = 4 with cells, sense resistors and gm_in} 1060 50 0 0 0.15 0.15 {}
+T {R_Q 4.4 kohm, Q = 4 at typical with the cells, sense resistors, gm_in and keepers} 1060 50 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1300 0 0 0 {name=C1
 m=1
 value=100f
