@@ -4,10 +4,15 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := vhf_bias vhf_gm_in vhf_gyrator vhf_capbank
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CONFIG   := signoff/napvhf.toml
 
 .PHONY: all main netlists check signoff clean
 
 all: main
+
+# the filter at typical: f0, Q and gain at the codes nearest 45, 100 and 180 MHz
+main: netlists
+	signoff sim $(CONFIG) selectivity --corner tt --samples 0 --out build/main
 
 netlists: $(NETLISTS)
 
@@ -18,6 +23,12 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(@D) $< || { rm -f $@; exit 1; }
+
+check: netlists
+	tclsh tests/all.tcl
+
+signoff: netlists
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

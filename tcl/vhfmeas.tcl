@@ -46,11 +46,17 @@ proc vhfmeas::read_table {path ncols} {
 # Splits rows into columns: returns a list of ncols lists
 proc vhfmeas::columns {rows} {
     set ncols [llength [lindex $rows 0]]
-    set result [lrepeat $ncols {}]
+    for {set i 0} {$i < $ncols} {incr i} {
+        set column($i) {}
+    }
     foreach row $rows {
         for {set i 0} {$i < $ncols} {incr i} {
-            lset result $i [concat [lindex $result $i] [list [lindex $row $i]]]
+            lappend column($i) [lindex $row $i]
         }
+    }
+    set result {}
+    for {set i 0} {$i < $ncols} {incr i} {
+        lappend result $column($i)
     }
     return $result
 }

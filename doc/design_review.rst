@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work began. Each finding below was shown with a
+concrete failing case, and the plan was changed before any circuit was drawn. The
+table keeps each finding with its fix and with the row or run that covers it.
+Status says where the first schematic stands against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At typical the cells' own output resistance (about 20 kohm each) was left out
+       of the Q budget, so Q came out near 3.2 at typical and 2.9 at fast.
+     - Blocks the Q rows
+     - Loads at L = 4 give each cell about 15 kohm differential. R_Q (4.4 kohm) is
+       sized to what the cells, the 50 kohm sense resistors, gm_in and the keepers
+       leave for Q = 4 at typical.
+     - q_45, q_100 and q_180 at every corner and their mismatch rows.
+   * - R2
+     - Node B's error amplifier drove gm_in's loads as well as gm2's, so at code 0 its
+       second pole sat near the crossover and the phase margin was 24 to 44 degrees.
+     - Blocks the cmfb_b rows
+     - Three quarters of every load is a fixed mirror of vpb. The CMFB diode sets one
+       quarter of gm1 and gm2 only, and gm_in's loads take vpb alone.
+     - cmfb_a and cmfb_b phase and gain margins, worst of codes 0 and 255, at every
+       corner.
+   * - R3
+     - 50 kohm keepers on the off bits lowered Q to about 2.85 at the code nearest
+       100 MHz, and the loss changed with the code.
+     - Blocks the Q rows
+     - Each keeper is a pfet_01v8_lvt (W 0.42, L 5) gated by its own bit, with its
+       nwell on the line. It is over 2 Mohm at every corner and adds about 1 fF.
+     - q_100, q_180 and tuning_step.
+   * - R4
+     - With standard-Vt loads at slow the load gates sit near 0.1 to 0.3 V, the error
+       amplifier's pair leaves saturation and the common mode ends 0.2 V off.
+     - Blocks the slow rows
+     - pfet_01v8_lvt loads and diode, nfet_01v8 error-amplifier pair.
+     - Node common modes printed by the cmfb bench, function and linearity at slow.
+   * - R5
+     - The constant-gm bias lowers Vov at slow, so IIP3 falls about 3 dB there.
+     - Blocks iip3 at slow
+     - Degeneration factor near 2.5 at about 1.5 mA per side. The slow corner is the
+       binding case, and G3/G is the lever between IIP3 and NF.
+     - iip3 at slow.
+   * - R6
+     - At ss, -20 C, 1.62 V with low resistors the stack does not fit at the largest
+       constant-gm current, so a tail or a load leaves saturation at the two-tone peak.
+     - Blocks iip3 at a crossing
+     - The replica's tail drop is 0.45 V at typical, which keeps 0.32 V across the
+       tails at slow. The crossing runs are still to be made.
+     - Crossing runs of the linearity and function benches (pending).
+   * - R7
+     - With keepers to vdd, the code step 127 to 128 pulls both nodes about 1.36 V
+       down and below ground.
+     - No row covered it
+     - Keepers hold off plates at vk, about 0.47 V.
+     - code_step_low_cm and code_step_settling (project rows).
+   * - R8
+     - A model fed from a bank bench alone runs 8 to 30% high in f0, and cells benched
+       without their common-mode loops give G at the wrong operating point.
+     - Blocks model_f0
+     - The model's parameters come from benches of the gyrator with both loops
+       closed, gm_in on its real loads and each node's whole capacitance by code.
+     - model_f0 at every corner (pending, the model is not built).
+   * - R9
+     - The noise budget's tail term assumed a tail g_m below what the headroom rule
+       allows.
+     - Margin
+     - Budget restated. The split tails dominate (the input-referred term is
+       2 gamma g_mt R_deg^2 a cell), so G3 is raised to 1.25 G, which brings NF under
+       20 dB at typical and fast.
+     - nf at every corner, nf_stretch printed.

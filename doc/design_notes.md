@@ -1,0 +1,58 @@
+# Design notes
+
+Failures met while bringing up the first schematic of napvhf, each with its cause and
+fix. Figures come from `signoff sim` runs on the schematic unless a note says otherwise.
+
+## Both common-mode loops pinned at the rails
+
+The first assembled filter sat with node A at 1.55 V and node B at 0.78 V, and Q read
+0.9 (selectivity at typical). The fixed loads had been sized against a stand-in bias,
+so gm_in's loads gave less than its tails sank and node B fell until gm1's tails left
+saturation, which in turn let node A rise. The fixed loads are now sized as ratios of
+the bias's own references (see below) and both nodes sit within 15 mV of vcm at every
+corner.
+
+## Fixed loads did not track the tails over corners
+
+The loads are L = 4 for output resistance, but vpb came from an L = 1 diode. The ratio
+of load to tail current then moved with the corner, and node B, whose loop also
+absorbs gm_in's error, ended 130 mV above vcm at slow. The vpb diode is now L = 4 like
+the loads, and each load is a ratio of it (605/400 in vhf_gm, 800/400 in vhf_gm_in),
+trimmed once at typical for the difference in drain voltage between the vpb reference
+and the tails.
+
+## Slow start-up from the vpb line
+
+The supply current took about 5 us to settle after en rose (enable bench at typical)
+and 3.6 us after the supply ramp. The L = 4 loads put about 330 pF of gate on vpb,
+which the 50 uA vpb diode slewed slowly. The vpb branch now runs 400 uA, and start-up
+takes 0.43 us from the ramp and 0.62 us from en.
+
+## Tuning range too low at code 0
+
+The top of the range was 171 MHz at typical against 235 MHz planned, because the cells
+and wiring add about 1 pF a line more than the bank budget assumed. The fixed MIM of
+each bank line went from 1.33 pF to 0.32 pF (12.5 um square), which gives 236 MHz at
+code 0 and 32.6 MHz at code 255 at typical.
+
+## Noise figure over 20 dB
+
+With G3 = G the noise figure was 20.96 dB at typical. The split tails dominate: a
+tail's noise current reaches the output through R_deg, so each cell adds
+2 gamma g_mt R_deg^2 referred to its input, about 2,000 ohm, four times the plan's
+tail term. R_deg of gm_in went from 345 to 253 ohm, so G3 = 1.25 G, which lowers the
+gyrator's share by (G/G3)^2 and gm_in's own tail term with R_deg^2. NF is now 19.1 dB
+at typical and 19.4 dB at fast, and IIP3 pays about 2 dB.
+
+## Simulator settings for hand runs
+
+Decks run by hand in ngspice without the kit's spinit (ngbehavior=hsa) gave about 1 mA
+more supply current and different bias points than the sign-off tool, which loads it.
+Hand runs must copy the kit's spinit into the run folder as .spiceinit.
+
+## Common mode of node B sensitive to load sizes
+
+Node B's loop corrects its own cell and gm_in through one quarter of gm2's loads, and
+its DC loop gain is about 13 dB, so a 2.5% error in gm_in's loads moved node B by
+about 100 mV. The fixed loads are trimmed to put both nodes within 15 mV of vcm at
+tt, slow and fast. A stronger loop is the better fix and is open.
