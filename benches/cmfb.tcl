@@ -129,9 +129,10 @@ foreach line [split $log \n] {
 }
 
 # margins, the worse of the two codes for each loop
+set figures {}
+set worst {}
 foreach node {a b} {
-    set pm($node) {}
-    set gm($node) {}
+    set results {}
     foreach code {0 255} {
         set voltages [vhfmeas::read_table [file join $folder voltage_${node}_$code.txt] 6]
         set currents [vhfmeas::read_table [file join $folder current_${node}_$code.txt] 3]
@@ -150,19 +151,16 @@ foreach node {a b} {
             lappend im [lindex $loop 1]
         }
         set result [vhfmeas::margins $freqs $re $im]
-        set pm($node) [expr {$pm($node) eq "" ? [dict get $result pm] : min($pm($node), [dict get $result pm])}]
-        set gm($node) [expr {$gm($node) eq "" ? [dict get $result gm] : min($gm($node), [dict get $result gm])}]
-        if {[dict get $result bound]} {
-            puts "note: loop $node at code $code never reaches -180 degrees below 20 GHz; its gain margin is the bound at 20 GHz"
-        }
-        vhfmeas::figure dc_gain_${node}_${code}_db [expr {20.0 * log10(hypot([lindex $re 0], [lindex $im 0]))}]
-        vhfmeas::figure crossover_${node}_${code}_mhz [expr {[dict get $result fc] / 1e6}]
+        lappend results $result
         lassign [lindex [vhfmeas::read_table [file join $folder cm_$code.txt] 2] 0] cm(a) cm(b)
-        vhfmeas::figure cm_${node}_${code}_v $cm($node)
+        lappend figures dc_gain_${node}_${code}_db [expr {20.0 * log10(hypot([lindex $re 0], [lindex $im 0]))}] \
+            crossover_${node}_${code}_mhz [expr {[dict get $result fc] / 1e6}] \
+            cm_${node}_${code}_v $cm($node)
     }
+    set margin [vhfmeas::worst_margins $results]
+    if {[dict get $margin bound]} {
+        puts "note: loop $node never reaches -180 degrees below 20 GHz at one code; its gain margin there is the bound at 20 GHz"
+    }
+    lappend worst phase_margin_${node}_deg [dict get $margin pm] gain_margin_${node}_db [dict get $margin gm]
 }
-
-foreach node {a b} {
-    vhfmeas::figure phase_margin_${node}_deg $pm($node)
-    vhfmeas::figure gain_margin_${node}_db $gm($node)
-}
+vhfmeas::figures [concat $figures $worst]

@@ -11,5 +11,4 @@ if {$final <= 0} {
 }
 set settle [vhfmeas::settling_time $times $current 2e-6 $final [expr {0.02 * $final}]]
 
-vhfmeas::figure idd_off_ua [expr {$off * 1e6}]
-vhfmeas::figure en_startup_us [expr {$settle * 1e6}]
+vhfmeas::figures [list idd_off_ua [expr {$off * 1e6}] en_startup_us [expr {$settle * 1e6}]]

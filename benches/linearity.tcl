@@ -17,6 +17,7 @@ set pin_high [vhfmeas::tone $times $input 101e6 $start $stop]
 # tone power at the pins into 100 ohm differential, in dBm
 set pin_dbm [expr {10.0 * log10(($pin_low ** 2 + $pin_high ** 2) / 2.0 / (2.0 * 100.0) / 1e-3)}]
 
-vhfmeas::figure pin_dbm $pin_dbm
-vhfmeas::figure gain_db [expr {[vhfmeas::db $out(99e6)] - [vhfmeas::db $pin_low]}]
-vhfmeas::figure iip3_dbm [vhfmeas::iip3 $pin_dbm $out(99e6) $out(101e6) $out(97e6) $out(103e6)]
+vhfmeas::figures [list \
+    pin_dbm $pin_dbm \
+    gain_db [expr {[vhfmeas::db $out(99e6)] - [vhfmeas::db $pin_low]}] \
+    iip3_dbm [vhfmeas::iip3 $pin_dbm $out(99e6) $out(101e6) $out(97e6) $out(103e6)]]

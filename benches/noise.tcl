@@ -9,4 +9,5 @@ if {abs($frequency - 100e6) > 1.0} {
     error "noise: the spot lies at $frequency Hz, not 100 MHz"
 }
 
-vhfmeas::figure nf_db [vhfmeas::noise_figure [expr {2.0 * $inoise}] 100.0 [expr {$source_temp + 273.15}]]
+vhfmeas::figures [list nf_db \
+    [vhfmeas::noise_figure [expr {2.0 * $inoise}] 100.0 [expr {$source_temp + 273.15}]]]

@@ -3,17 +3,16 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require vhfmeas
 
 set folder [vhfmeas::run_folder $argv]
+set figures {}
+set qs {}
 foreach target {45 100 180} {
     lassign [vhfmeas::read_ac [file join $folder ac_$target.txt]] freqs mags
-    set band($target) [vhfmeas::bandpass $freqs $mags]
-    set reject($target) [vhfmeas::rejection_3f0 $freqs $mags]
+    set band [vhfmeas::bandpass $freqs $mags]
+    lappend figures f0_${target}_mhz [expr {[dict get $band f0] / 1e6}] \
+        gain_${target}_db [dict get $band peak_db]
+    lappend qs q_$target [dict get $band q]
+    if {$target == 100} {
+        set reject [vhfmeas::rejection_3f0 $freqs $mags]
+    }
 }
-
-foreach target {45 100 180} {
-    vhfmeas::figure f0_${target}_mhz [expr {[dict get $band($target) f0] / 1e6}]
-    vhfmeas::figure gain_${target}_db [dict get $band($target) peak_db]
-}
-foreach target {45 100 180} {
-    vhfmeas::figure q_$target [dict get $band($target) q]
-}
-vhfmeas::figure reject_3f0_db $reject(100)
+vhfmeas::figures [concat $figures $qs [list reject_3f0_db $reject]]

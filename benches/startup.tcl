@@ -11,5 +11,4 @@ if {$final <= 0} {
 }
 set settle [vhfmeas::settling_time $times $current 0.9e-6 $final [expr {0.02 * $final}]]
 
-vhfmeas::figure startup_us [expr {$settle * 1e6}]
-vhfmeas::figure idd_ma [expr {$final * 1e3}]
+vhfmeas::figures [list startup_us [expr {$settle * 1e6}] idd_ma [expr {$final * 1e3}]]

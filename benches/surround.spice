@@ -9,8 +9,8 @@ rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
 * mixer input, 0.5 pF per side
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.4 L=15.5 MF=1 m=1
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.4 L=15.5 MF=1 m=1
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1 m=1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1 m=1
 
 * code and enable drivers, CMOS levels behind 1 kohm
 rb7 d7 b7 1k

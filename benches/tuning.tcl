@@ -12,6 +12,7 @@ foreach sweep $sweeps {
     lappend f0s [dict get [vhfmeas::bandpass {*}$sweep] f0]
 }
 
-vhfmeas::figure f0_top_mhz [expr {[tcl::mathfunc::max {*}$f0s] / 1e6}]
-vhfmeas::figure f0_bottom_mhz [expr {[tcl::mathfunc::min {*}$f0s] / 1e6}]
-vhfmeas::figure step_max_pct [vhfmeas::largest_step $f0s]
+vhfmeas::figures [list \
+    f0_top_mhz [expr {[tcl::mathfunc::max {*}$f0s] / 1e6}] \
+    f0_bottom_mhz [expr {[tcl::mathfunc::min {*}$f0s] / 1e6}] \
+    step_max_pct [vhfmeas::largest_step $f0s]]

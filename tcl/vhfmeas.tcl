@@ -425,6 +425,22 @@ proc vhfmeas::tian {vx vy iy} {
     cdiv [cadd [cmul $tv $ti] {-1 0}] [cadd [cadd $tv $ti] {2 0}]
 }
 
+# Worst phase and gain margin over several loop-gain results (dicts from margins)
+proc vhfmeas::worst_margins {results} {
+    if {[llength $results] == 0} {
+        error "vhfmeas: no loop-gain results to compare"
+    }
+    set pm {}
+    set gm {}
+    set bound 0
+    foreach result $results {
+        set pm [expr {$pm eq "" ? [dict get $result pm] : min($pm, [dict get $result pm])}]
+        set gm [expr {$gm eq "" ? [dict get $result gm] : min($gm, [dict get $result gm])}]
+        set bound [expr {$bound || [dict get $result bound]}]
+    }
+    return [dict create pm $pm gm $gm bound $bound]
+}
+
 # Settling
 
 # Time after t_start at which the signal last leaves final +/- tolerance.
@@ -446,14 +462,48 @@ proc vhfmeas::settling_time {times values t_start final tolerance} {
     return [expr {$last - $t_start}]
 }
 
+# Lowest level and slowest recovery of several records after code steps. Each step
+# is a window {start stop}; a record's final value is its mean over the last 100 ns
+# of the window, and it has recovered once it stays within tolerance of it.
+proc vhfmeas::code_steps {times records windows tolerance} {
+    set lowest {}
+    set slowest 0.0
+    foreach window $windows {
+        lassign $window start stop
+        if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+            error "vhfmeas: the step window $start to $stop s lies outside the record"
+        }
+        set first [lsearch -real -sorted -increasing -bisect $times $start]
+        set last [lsearch -real -sorted -increasing -bisect $times $stop]
+        if {[lindex $times $last] >= $stop} {
+            # the next step begins at stop
+            incr last -1
+        }
+        set span [lrange $times $first $last]
+        foreach values $records {
+            set part [lrange $values $first $last]
+            set final [mean $span $part [expr {$stop - 100e-9}] [lindex $span end]]
+            set slowest [expr {max($slowest, [settling_time $span $part $start $final $tolerance])}]
+            set low [tcl::mathfunc::min {*}$part]
+            set lowest [expr {$lowest eq "" ? $low : min($lowest, $low)}]
+        }
+    }
+    return [dict create low $lowest settle $slowest]
+}
+
 # Figures
 
-# Prints name = value for a bench; refuses anything that is not a finite number
-proc vhfmeas::figure {name value {format %.4g}} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-        error "vhfmeas: figure $name has no numeric value ('$value')"
+# Prints name = value pairs for a bench, each checked first, so a bad value prints
+# no figure at all
+proc vhfmeas::figures {pairs {format %.4g}} {
+    foreach {name value} $pairs {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "vhfmeas: figure $name has no numeric value ('$value')"
+        }
     }
-    puts "$name = [format $format $value]"
+    foreach {name value} $pairs {
+        puts "$name = [format $format $value]"
+    }
 }
 
 # Folder of a bench run: the sign-off tool's run folder, or one given on the command line

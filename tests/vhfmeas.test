@@ -220,9 +220,58 @@ test settling-2 {a signal that ends outside the band fails} -body {
     vhfmeas::settling_time {0 1 2} {0 0.5 0.9} 0 1.0 0.02
 } -returnCodes error -match glob -result {*outside*}
 
-test figure-1 {a figure that is not a number is refused} -body {
-    vhfmeas::figure q_100 nan
-} -returnCodes error -match glob -result {*no numeric value*}
+test figure-1 {a figure that is not a number stops every figure being printed} -body {
+    vhfmeas::figures {q_45 3.9 q_100 nan}
+} -returnCodes error -match glob -result {*no numeric value*} -output {}
+
+test figure-2 {good figures print as name = value} -body {
+    vhfmeas::figures {q_45 3.9 q_100 4.25}
+} -output "q_45 = 3.9\nq_100 = 4.25\n"
+
+test worst-margins-1 {the worse loop first} -body {
+    set worse [dict create pm 50.0 gm 12.0 bound 0]
+    set better [dict create pm 70.0 gm 18.0 bound 1]
+    set result [vhfmeas::worst_margins [list $worse $better]]
+    list [dict get $result pm] [dict get $result gm] [dict get $result bound]
+} -result {50.0 12.0 1}
+
+test worst-margins-2 {the worse loop last, with phase and gain worst at different codes} -body {
+    set first [dict create pm 70.0 gm 11.0 bound 0]
+    set second [dict create pm 50.0 gm 18.0 bound 0]
+    set result [vhfmeas::worst_margins [list $first $second]]
+    list [dict get $result pm] [dict get $result gm] [dict get $result bound]
+} -result {50.0 11.0 0}
+
+proc kicked_record {dips taus} {
+    # 1 V common mode, a dip of depth d at each step that recovers with time constant tau
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set v 1.0
+        foreach start {1e-6 2.5e-6} d $dips tau $taus {
+            if {$t >= $start && $t < $start + 1.5e-6} {
+                set v [expr {$v - $d * exp(-($t - $start) / $tau)}]
+            }
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test code-steps-1 {deeper and slower step first} -body {
+    lassign [kicked_record {0.4 0.1} {100e-9 20e-9}] times values
+    set result [vhfmeas::code_steps $times [list $values] {{1e-6 2.5e-6} {2.5e-6 4e-6}} 0.01]
+    list [format %.3f [dict get $result low]] [near [dict get $result settle] [expr {100e-9 * log(40.0)}] 2e-9]
+} -result {0.600 1}
+
+test code-steps-2 {deeper and slower step last, on the second of two records} -body {
+    lassign [kicked_record {0.1 0.4} {20e-9 100e-9}] times values
+    lassign [kicked_record {0.05 0.05} {10e-9 10e-9}] times other
+    set result [vhfmeas::code_steps $times [list $other $values] {{1e-6 2.5e-6} {2.5e-6 4e-6}} 0.01]
+    list [format %.3f [dict get $result low]] [near [dict get $result settle] [expr {100e-9 * log(40.0)}] 2e-9]
+} -result {0.600 1}
 
 # Input files
 

@@ -13,8 +13,8 @@ C {devices/opin.sym} -400 -700 0 0 {name=p6 lab=vcm}
 C {devices/opin.sym} -400 -660 0 0 {name=p7 lab=vcmi}
 C {devices/opin.sym} -400 -620 0 0 {name=p8 lab=vk}
 T {enable} 0 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=Minvp
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=Minvp
+L=0.35
 W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -22,7 +22,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -930 0 1 {name=l1 lab=vdd}
@@ -179,8 +179,8 @@ C {devices/lab_pin.sym} 1320 -730 0 1 {name=l38 lab=ng}
 C {devices/lab_pin.sym} 1320 -760 0 1 {name=l39 lab=vss}
 T {kicks ng off zero current} 1360 -810 0 0 0.2 0.2 {}
 T {off state, en low} 1600 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=Moffpg
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -900 0 0 {name=Moffpg
+L=0.35
 W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,7 +188,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -930 0 1 {name=l40 lab=vdd}
@@ -196,8 +196,8 @@ C {devices/lab_pin.sym} 1580 -900 0 0 {name=l41 lab=en}
 C {devices/lab_pin.sym} 1620 -870 0 1 {name=l42 lab=pg}
 C {devices/lab_pin.sym} 1620 -900 0 1 {name=l43 lab=vdd}
 T {off-state switch} 1660 -950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=Moffvpb
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -900 0 0 {name=Moffvpb
+L=0.35
 W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -205,7 +205,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 -930 0 1 {name=l44 lab=vdd}

@@ -19,10 +19,10 @@ C {devices/iopin.sym} -600 440 0 0 {name=p12 lab=vss}
 T {binary MIM bank, one line per row} -600 -120 0 0 0.25 0.25 {}
 T {Top plate (c0) goes to the switch so the bottom plate's parasitic lands on the line, not in Coff.} -600 -90 0 0 0.2 0.2 {}
 T {line p} -600 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 200 0 0 {name=Cpfix model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 200 0 0 {name=Cpfix model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 170 0 0 {name=l1 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -300 230 0 0 {name=l2 sig_type=std_logic lab=vss}
-T {0.32 pF, node at 2.71 pF on code 0 with the cells and loads} -260 240 0 0 0.15 0.15 {}
+T {0.1 pF, node at 2.8 pF on code 0 with the cells, loads and dummy} -260 240 0 0 0.15 0.15 {}
 C {devices/capa.sym} -150 200 0 0 {name=Cpwire
 m=1
 value=25f
@@ -376,10 +376,10 @@ C {devices/lab_pin.sym} 2070 400 0 1 {name=l84 sig_type=std_logic lab=p}
 T {2.2 Mohm at fast, off with the bit} 2010 460 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 2010 480 0 0 0.15 0.15 {}
 T {line n} -600 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 900 0 0 {name=Cnfix model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 900 0 0 {name=Cnfix model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 870 0 0 {name=l85 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} -300 930 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {0.32 pF, node at 2.71 pF on code 0 with the cells and loads} -260 940 0 0 0.15 0.15 {}
+T {0.1 pF, node at 2.8 pF on code 0 with the cells, loads and dummy} -260 940 0 0 0.15 0.15 {}
 C {devices/capa.sym} -150 900 0 0 {name=Cnwire
 m=1
 value=25f

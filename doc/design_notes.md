@@ -56,3 +56,31 @@ Node B's loop corrects its own cell and gm_in through one quarter of gm2's loads
 its DC loop gain is about 13 dB, so a 2.5% error in gm_in's loads moved node B by
 about 100 mV. The fixed loads are trimmed to put both nodes within 15 mV of vcm at
 tt, slow and fast. A stronger loop is the better fix and is open.
+
+## Node A dummy too small
+
+The node A dummy was first sized for the mixer load alone (0.59 pF), but gm_in's L = 4
+loads put 0.63 pF of drain on node B (an AC run of vhf_gm_in alone at typical), so Ca
+was about 0.5 pF below Cb at code 0. The dummy is now 1.13 pF (23.6 um square), and the
+bank's fixed MIM shrank to 0.1 pF to keep 237 MHz at code 0 at typical (199 MHz at
+slow).
+
+## IIP3 at slow
+
+In-band IIP3 is -3.4 dBm at typical and -6.3 dBm at slow against -5 dBm. At slow the
+constant-gm bias lowers the pair's Vov (vdsat 0.11 V), and G3 = 1.25 G, which keeps NF
+under 20 dB at fast, raises the node swing by about 2 dB. Three attempts were run on
+the linearity bench at slow, each from the netlists of the whole sign-off run with one
+change:
+
+| Attempt | IIP3 at slow | Cost |
+|---|---|---|
+| G3 back to G (R_deg of gm_in 345 ohm) | -4.6 dBm | NF 21.0 dB at typical |
+| vcm 60 mV higher (replica resistor L 15 um) | -6.0 dBm | less load headroom at slow |
+| input pairs 260 um with R_deg for the same G, and vcm 60 mV higher | -5.5 dBm | NF 19.8 dB at fast |
+
+None meets both rows, because the split tails set the noise (2 gamma g_mt R_deg^2 a
+cell) while the pair's Vov at slow sets the linearity, and both move with R_deg and G3
+in opposite directions. The row stays open with its best figure that keeps NF met
+(-6.3 dBm). The next step is a cell with more dynamic range per milliamp, for example a
+lower-noise tail or more of the 12 mA budget in the gyrator cells.
