@@ -19,9 +19,10 @@ Status says where the first schematic stands against it.
      - At typical the cells' own output resistance (about 20 kohm each) was left out
        of the Q budget, so Q came out near 3.2 at typical and 2.9 at fast.
      - Blocks the Q rows
-     - Loads at L = 4 give each cell about 15 kohm differential. R_Q (4.4 kohm) is
-       sized to what the cells, the 50 kohm sense resistors, gm_in and the keepers
-       leave for Q = 4 at typical.
+     - Loads at L = 4 give vhf_gm 13.9 kohm differential at typical and 7.6 kohm at
+       fast (AC runs of the cell alone), short of the plan's 15 kohm. R_Q (4.9 kohm)
+       is sized to what the cells, the 50 kohm sense resistors, gm_in and the keepers
+       leave, for Q = 4.1 at typical and above 3 at fast.
      - q_45, q_100 and q_180 at every corner and their mismatch rows.
    * - R2
      - Node B's error amplifier drove gm_in's loads as well as gm2's, so at code 0 its

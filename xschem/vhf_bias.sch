@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 20 -350 0 1 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l73 lab=pg}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l74 lab=vbn}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l75 lab=vdd}
-T {51.4 uA, tails at V_DS 0.35 V get 1.6 mA} 60 -370 0 0 0.2 0.2 {}
+T {51 uA into the vbn diode} 60 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=Mnref
 L=1
 W=6.25
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 720 -210 0 1 {name=l92 lab=vcm}
 C {devices/lab_pin.sym} 680 -180 0 0 {name=l93 lab=vcm}
 C {devices/lab_pin.sym} 720 -150 0 1 {name=l94 lab=tcm}
 C {devices/lab_pin.sym} 720 -180 0 1 {name=l95 lab=vss}
-T {input device W 128 / 16} 760 -230 0 0 0.2 0.2 {}
+T {replica at 12.5 uA/um, denser than the pair, so vcm errs high} 760 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 -60 0 0 {name=Rtcm
 W=1
 L=12.5
@@ -466,7 +466,7 @@ C {devices/lab_pin.sym} 1320 -210 0 1 {name=l105 lab=vcmi}
 C {devices/lab_pin.sym} 1280 -180 0 0 {name=l106 lab=vcmi}
 C {devices/lab_pin.sym} 1320 -150 0 1 {name=l107 lab=tcmi}
 C {devices/lab_pin.sym} 1320 -180 0 1 {name=l108 lab=vss}
-T {input device W 128 / 16} 1360 -230 0 0 0.2 0.2 {}
+T {replica at 12.5 uA/um, denser than the pair, so vcm errs high} 1360 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1320 -60 0 0 {name=Rtcmi
 W=1
 L=12.5

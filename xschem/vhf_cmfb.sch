@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=srcs}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {0.15 mA at 8 uA/um on vbn} -40 350 0 0 0.15 0.15 {}
+T {0.14 mA from vbn} -40 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
 L=1
 W=18.75
@@ -96,7 +96,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l23 sig_type=std_logic lab=srcs}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l24 sig_type=std_logic lab=srcr}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {3.1 kohm, loop gain 17 dB, crossover 26 MHz at code 0} 560 50 0 0 0.15 0.15 {}
+T {3.1 kohm sets loop gain and crossover (13 to 20 dB, 20 to 30 MHz at code 0)} 560 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M5
 L=1
 W=34

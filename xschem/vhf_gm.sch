@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l12 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l13 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {gm 16.5 mS at 1.52 mA, wide for tail headroom} -40 50 0 0 0.15 0.15 {}
+T {g_m 16 mS at 1.5 mA, wide for tail headroom} -40 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2
 L=0.5
 W=180
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l19 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l20 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {1.6 mA at 8 uA/um on vbn, 1.52 mA at Vds 0.33 V} -40 350 0 0 0.15 0.15 {}
+T {1:32 of the vbn diode, 1.5 mA} -40 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
 L=1
 W=200
@@ -100,7 +100,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l27 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l28 sig_type=std_logic lab=srcn}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {R_deg 345 ohm, G = 2.0 mS, gm R/2 = 2.8} 560 50 0 0 0.15 0.15 {}
+T {R_deg 345 ohm, G = 2.0 mS, g_m R_deg/2 = 2.8} 560 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M5
 L=4
 W=605

@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l12 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=gatep}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {same pair as vhf_gm, g_m 16.5 mS} -40 50 0 0 0.15 0.15 {}
+T {same pair as vhf_gm, g_m 16 mS} -40 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2
 L=0.5
 W=180
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l19 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l21 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {1.6 mA at 8 uA/um on vbn} -40 350 0 0 0.15 0.15 {}
+T {1:32 of the vbn diode, 1.5 mA} -40 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
 L=1
 W=200

@@ -52,14 +52,14 @@ C {devices/lab_pin.sym} 800 400 0 1 {name=l40 sig_type=std_logic lab=vpcb}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l41 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R1
 W=1.41
-L=18
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l42 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l43 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {R_Q 4.4 kohm, Q = 4 at typical with the cells, sense resistors, gm_in and keepers} 1060 50 0 0 0.15 0.15 {}
+T {R_Q 4.9 kohm, Q = 4.1 at typical, so the fast corner keeps Q above 3} 1060 50 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1300 0 0 0 {name=C1
 m=1
 value=100f
@@ -124,3 +124,11 @@ device="wire load estimate"}
 C {devices/lab_pin.sym} 2700 -30 0 1 {name=l59 sig_type=std_logic lab=senseb}
 C {devices/lab_pin.sym} 2700 30 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {wire estimate 10f} 2660 50 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2900 0 0 0 {name=C9
+m=1
+value=100f
+footprint=1206
+device="wire load estimate"}
+C {devices/lab_pin.sym} 2900 -30 0 1 {name=l90 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 2900 30 0 1 {name=l91 sig_type=std_logic lab=vss}
+T {wire estimate 100f, the vpb line across both cells} 2860 50 0 0 0.15 0.15 {}

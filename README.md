@@ -19,36 +19,41 @@ each gyrator node, so Ca equals Cb on every code and Q stays constant while f0 m
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/napvhf.toml` on the
-schematic (no layout is drawn yet), as CI runs it, and is the worst over the corners the
-row is held at: tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, high R and C) and fast (ff,
-85 C, 1.98 V, low R and C). Mismatch rows take 16 fixed-seed samples at typical.
+Every figure below is from the schematic (no layout is drawn yet) and comes from one
+whole `signoff run signoff/napvhf.toml`, the run that CI makes, taken from its
+`spec/values.csv` on 2026-12-20. The corners are tt (27 C, 1.8 V), slow (ss, -20 C,
+1.62 V, high R and C) and fast (ff, 85 C, 1.98 V, low R and C). A blank cell is a corner
+the row is not held at. Mismatch rows take 16 fixed-seed samples at typical.
 
-| Row | Limit | Figure | Worst at | Status |
-|---|---|---|---|---|
-| tuning_top | at least 180 MHz | 204.8 MHz | slow | met |
-| tuning_bottom | at most 45 MHz | 41.6 MHz | fast | met |
-| tuning_step | at most 6 % | 2.96 % | slow | met |
-| q_45, q_100, q_180 | 3 to 5.5 | 3.15 to 4.19 | fast (low end) | met |
-| q mismatch, 16 samples | 3 to 5.5 | 3.67 to 4.23 | tt | met |
-| reject_3f0 | at least 17 dB | 18.6 dB | fast | met |
-| iip3 | at least -5 dBm | -3.4 dBm (tt), -6.3 dBm (slow) | slow | pending at slow |
-| nf | at most 20 dB | 19.4 dB | fast | met |
-| cmfb phase margin, A and B | at least 45 deg | 65.8 deg | slow | met |
-| cmfb gain margin, A and B | at least 10 dB | 15.2 dB | tt | met |
-| startup | at most 2 us | 0.67 us | slow | met |
-| supply_current | at most 12 mA at tt | 10.2 mA | tt | met |
-| function_typical | at least 17 dB | 20.3 dB | tt | met |
-| function | at least 17 dB | 18.5 dB | fast | met |
-| model_f0 | at most 3 % | none | | pending, no model yet |
-| code_step_low_cm (project) | at least 0.5 V | 0.67 V | slow | met |
-| code_step_settling (project) | at most 1 us | 0.12 us | slow | met |
-| enable_startup (project) | at most 2 us | 0.75 us | slow | met |
-| disabled_current (project) | at most 10 uA | 0.10 uA | fast | met |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| tuning_top | at least 180 MHz | 237.2 | 199.3 | 281.7 | met |
+| tuning_bottom | at most 45 MHz | 32.6 | 26.1 | 41.4 | met |
+| tuning_step | at most 6 % | 2.51 | 2.83 | 2.31 | met |
+| q_45 | 3 to 5.5 | 4.12 | 4.32 | 3.31 | met |
+| q_100 | 3 to 5.5 | 3.98 | 4.11 | 3.25 | met |
+| q_180 | 3 to 5.5 | 3.88 | 3.99 | 3.21 | met |
+| reject_3f0 | at least 17 dB | 20.5 | 20.8 | 18.8 | met |
+| iip3 | at least -5 dBm | -3.86 | -6.78 |  | open at slow |
+| nf | at most 20 dB | 19.0 | 18.6 | 19.3 | met |
+| cmfb_a_phase_margin | at least 45 deg | 69.0 | 68.4 | 80.0 | met |
+| cmfb_a_gain_margin | at least 10 dB | 16.0 | 16.6 | 16.3 | met |
+| cmfb_b_phase_margin | at least 45 deg | 98.9 | 93.4 | 115.4 | met |
+| cmfb_b_gain_margin | at least 10 dB | 18.1 | 18.6 | 19.0 | met |
+| startup | at most 2 us | 0.379 | 0.673 | 0.127 | met |
+| supply_current | at most 12 mA, tt only | 10.2 |  |  | met |
+| function_typical | at least 17 dB, tt only | 20.4 |  |  | met |
+| function | at least 17 dB | 20.4 | 20.7 | 18.7 | met |
+| code_step_low_cm | at least 0.5 V (project) | 0.873 | 0.676 | 1.11 | met |
+| code_step_settling | at most 1 us (project) | 0.0867 | 0.122 | 0.0499 | met |
+| enable_startup | at most 2 us (project) | 0.624 | 0.749 | 0.506 | met |
+| disabled_current | at most 10 uA (project) | 0.00062 | 7.1e-05 | 0.0984 | met |
+| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 3.67 to 4.33, 3.55 to 4.18, 3.46 to 4.09 | | | met |
+| model_f0 | at most 3 % | | | | open, no model yet |
 
-The stretch rows are printed and gate nothing: IIP3 of 0 dBm is missed at both corners
-and NF of 16 dB at every corner (18.8 to 19.4 dB). Open items are listed in
-`signoff/pending`, which CI prints.
+The stretch rows gate nothing: IIP3 of 0 dBm is missed at both corners it is held at,
+and NF of 16 dB at every corner. The same run's startup bench prints 7.0 mA of supply current at slow and
+15.1 mA at fast, where no row holds it. Open items are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 

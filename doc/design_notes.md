@@ -65,22 +65,29 @@ was about 0.5 pF below Cb at code 0. The dummy is now 1.13 pF (23.6 um square), 
 bank's fixed MIM shrank to 0.1 pF to keep 237 MHz at code 0 at typical (199 MHz at
 slow).
 
+## Q low at the fast corner
+
+The cells' output resistance halves from typical to fast (13.9 kohm to 7.6 kohm
+differential for vhf_gm alone, an AC run at each corner), while R_Q tracks the
+resistor corner only. With R_Q at 4.4 kohm Q was 3.9 at typical and 3.1 at fast. R_Q
+is now 4.9 kohm, which centres Q between the limits over the corners at the cost of
+about 0.5 dB of IIP3.
+
 ## IIP3 at slow
 
-In-band IIP3 is -3.4 dBm at typical and -6.3 dBm at slow against -5 dBm. At slow the
-constant-gm bias lowers the pair's Vov (vdsat 0.11 V), and G3 = 1.25 G, which keeps NF
-under 20 dB at fast, raises the node swing by about 2 dB. Three attempts were run on
-the linearity bench at slow, each from the netlists of the whole sign-off run with one
-change:
+In-band IIP3 is met at typical and misses -5 dBm at slow. At slow the constant-gm bias
+lowers the pair's Vov (vdsat 0.11 V), and G3 = 1.25 G, which keeps NF under 20 dB at
+fast, raises the node swing by about 2 dB. Three attempts were run, each with one
+change from the design of the time:
 
 | Attempt | IIP3 at slow | Cost |
 |---|---|---|
-| G3 back to G (R_deg of gm_in 345 ohm) | -4.6 dBm | NF 21.0 dB at typical |
-| vcm 60 mV higher (replica resistor L 15 um) | -6.0 dBm | less load headroom at slow |
-| input pairs 260 um with R_deg for the same G, and vcm 60 mV higher | -5.5 dBm | NF 19.8 dB at fast |
+| G3 back to G (R_deg of gm_in 345 ohm), linearity bench at slow | -4.6 dBm | NF 21.0 dB at typical |
+| vcm 60 mV higher (replica resistor L 15 um), linearity bench at slow | -6.0 dBm | less load headroom at slow |
+| input pairs 260 um with R_deg for the same G, and vcm 60 mV higher, whole sign-off run | -5.4 dBm | Q 2.75 and function 17.4 dB at fast, NF 19.7 dB at fast |
 
 None meets both rows, because the split tails set the noise (2 gamma g_mt R_deg^2 a
 cell) while the pair's Vov at slow sets the linearity, and both move with R_deg and G3
-in opposite directions. The row stays open with its best figure that keeps NF met
-(-6.3 dBm). The next step is a cell with more dynamic range per milliamp, for example a
-lower-noise tail or more of the 12 mA budget in the gyrator cells.
+in opposite directions. The row stays open with the figure of the design that keeps
+every other row met. The next step is a cell with more dynamic range per milliamp, for
+example a lower-noise tail or more of the 12 mA budget in the gyrator cells.
