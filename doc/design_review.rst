@@ -4,7 +4,6 @@ Design review
 The plan was reviewed before design work began. Each finding below was shown with a
 concrete failing case, and the plan was changed before any circuit was drawn. The
 table keeps each finding with its fix and with the row or run that covers it.
-Status says where the first schematic stands against it.
 
 .. list-table::
    :header-rows: 1

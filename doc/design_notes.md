@@ -9,8 +9,9 @@ The first assembled filter sat with node A at 1.55 V and node B at 0.78 V, and Q
 0.9 (selectivity at typical). The fixed loads had been sized against a stand-in bias,
 so gm_in's loads gave less than its tails sank and node B fell until gm1's tails left
 saturation, which in turn let node A rise. The fixed loads are now sized as ratios of
-the bias's own references (see below) and both nodes sit within 15 mV of vcm at every
-corner.
+the bias's own references (see below). The cmfb bench of the whole sign-off run puts
+the nodes at 1.17 and 1.18 V at typical, 1.05 V at slow and 1.32 V at fast, within
+15 mV of vcm (1.167, 1.061 and 1.329 V in hand operating-point runs).
 
 ## Fixed loads did not track the tails over corners
 
@@ -25,8 +26,8 @@ and the tails.
 
 The supply current took about 5 us to settle after en rose (enable bench at typical)
 and 3.6 us after the supply ramp. The L = 4 loads put about 330 pF of gate on vpb,
-which the 50 uA vpb diode slewed slowly. The vpb branch now runs 400 uA, and start-up
-takes 0.43 us from the ramp and 0.62 us from en.
+which the 50 uA vpb diode slewed slowly. The vpb branch now runs 400 uA, and in the whole
+sign-off run start-up takes 0.38 us from the ramp and 0.62 us from en at typical.
 
 ## Tuning range too low at code 0
 
@@ -41,8 +42,8 @@ With G3 = G the noise figure was 20.96 dB at typical. The split tails dominate: 
 tail's noise current reaches the output through R_deg, so each cell adds
 2 gamma g_mt R_deg^2 referred to its input, about 2,000 ohm, four times the plan's
 tail term. R_deg of gm_in went from 345 to 253 ohm, so G3 = 1.25 G, which lowers the
-gyrator's share by (G/G3)^2 and gm_in's own tail term with R_deg^2. NF is now 19.1 dB
-at typical and 19.4 dB at fast, and IIP3 pays about 2 dB.
+gyrator's share by (G/G3)^2 and gm_in's own tail term with R_deg^2. In the whole
+sign-off run NF is 19.0 dB at typical and 19.3 dB at fast, and IIP3 pays about 2 dB.
 
 ## Simulator settings for hand runs
 
