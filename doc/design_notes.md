@@ -5,8 +5,8 @@ fix. Figures come from `signoff sim` runs on the schematic unless a note says ot
 
 ## Both common-mode loops pinned at the rails
 
-The first assembled filter sat with node A at 1.55 V and node B at 0.78 V, and Q read
-0.9 (selectivity at typical). The fixed loads had been sized against a stand-in bias,
+The first assembled filter sat with node A at 1.55 V and node B at 0.78 V (a hand
+operating-point run), and Q read 0.9 (selectivity at typical). The fixed loads had been sized against a stand-in bias,
 so gm_in's loads gave less than its tails sank and node B fell until gm1's tails left
 saturation, which in turn let node A rise. The fixed loads are now sized as ratios of
 the bias's own references (see below). The cmfb bench of the whole sign-off run puts
@@ -17,7 +17,7 @@ the nodes at 1.17 and 1.18 V at typical, 1.05 V at slow and 1.32 V at fast, with
 
 The loads are L = 4 for output resistance, but vpb came from an L = 1 diode. The ratio
 of load to tail current then moved with the corner, and node B, whose loop also
-absorbs gm_in's error, ended 130 mV above vcm at slow. The vpb diode is now L = 4 like
+absorbs gm_in's error, ended 130 mV above vcm at slow (a hand operating-point run). The vpb diode is now L = 4 like
 the loads, and each load is a ratio of it (605/400 in vhf_gm, 800/400 in vhf_gm_in),
 trimmed once at typical for the difference in drain voltage between the vpb reference
 and the tails.
