@@ -59,7 +59,6 @@ for {set i $start} {$i < $stop} {incr i} {
     }
     lset words 9 ${vpc}_probe
     lset lines $i $words
-    dict set loops $sense node $node
     set break($node) $vpc
 }
 if {![info exists break(a)] || ![info exists break(b)]} {

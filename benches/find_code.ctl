@@ -1,6 +1,8 @@
 * Code nearest the frequency in vector target (Hz), by bisection on AC runs.
 * f0 falls as the code rises. Leaves the code applied, in vector code, with its f0 in code_f0.
 .control
+* Every vector is made here, before any analysis, so it lives in the const plot and
+* survives the destroy of each AC plot below.
 let code_low = 0
 let code_high = 255
 let f0_low = -1
@@ -40,6 +42,7 @@ while runs < 12
   ac dec 40 5e6 1.5e9
   let gain_db = db(v(outp) - v(outn))
   let slope = deriv(gain_db)
+  * a failed meas keeps the old value, so -1 marks a miss
   let peak = -1
   meas ac peak when slope=0 fall=1
   let probe_f0 = peak
