@@ -425,6 +425,130 @@ proc vhfmeas::tian {vx vy iy} {
     cdiv [cadd [cmul $tv $ti] {-1 0}] [cadd [cadd $tv $ti] {2 0}]
 }
 
+# SPICE netlist as a list of lines, with continuation lines joined
+proc vhfmeas::read_netlist {path} {
+    if {![file readable $path]} {
+        error "vhfmeas: cannot read $path"
+    }
+    set channel [open $path r]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+    return $lines
+}
+
+# Breaks both common-mode loops of vhf_gyrator for a Tian probe: the gates of
+# the loads that each error amplifier drives move to a new net NET_probe, and a
+# series source (vtian_a, vtian_b) and an injection (itian_a, itian_b) go in at
+# the break. The schematic's vhf_gm instances and an extraction's flat pfets
+# (gate on vpca or vpcb, a channel end on a node line) are both found.
+# Returns the new lines and a dict from node (a, b) to the driver's net.
+proc vhfmeas::probe_cmfb {lines} {
+    set start [lsearch -regexp $lines {(?i)^\.subckt\s+vhf_gyrator\s}]
+    if {$start < 0} {
+        error "vhfmeas: no vhf_gyrator in the netlist"
+    }
+    set stop [lsearch -start $start -regexp $lines {(?i)^\.ends}]
+    set node_of [dict create ap a an a bp b bn b]
+    set break [dict create]
+    set hierarchical [expr {[lsearch -regexp [lrange $lines $start $stop] {(?i)\svhf_gm\s*$}] >= 0}]
+    for {set i $start} {$i < $stop} {incr i} {
+        set words [lindex $lines $i]
+        if {$hierarchical} {
+            # vhf_gm pins: vdd vss inp inn outp outn vbn vpb vpc sense
+            if {[string tolower [lindex $words end]] ne "vhf_gm"} continue
+            set gate_index 9
+            set ends [lrange $words 5 6]
+        } else {
+            if {![regexp -nocase {^[xm]} [lindex $words 0]] || ![string match -nocase *pfet* [lindex $words 5]]} continue
+            set gate_index 2
+            set ends [list [lindex $words 1] [lindex $words 3]]
+        }
+        set gate [lindex $words $gate_index]
+        if {$gate ni {vpca vpcb}} continue
+        set nodes {}
+        foreach net $ends {
+            if {[dict exists $node_of $net]} {
+                lappend nodes [dict get $node_of $net]
+            }
+        }
+        set nodes [lsort -unique $nodes]
+        if {[llength $nodes] == 0} {
+            # the error amplifier's own diode
+            continue
+        }
+        if {[llength $nodes] != 1} {
+            error "vhfmeas: [lindex $words 0] is gated by $gate but drives [join $ends {, }]"
+        }
+        set node [lindex $nodes 0]
+        if {[dict exists $break $node] && [dict get $break $node] ne $gate} {
+            error "vhfmeas: node $node's loads take both [dict get $break $node] and $gate"
+        }
+        dict set break $node $gate
+        lset words $gate_index ${gate}_probe
+        lset lines $i $words
+    }
+    if {[lsort [dict keys $break]] ne {a b}} {
+        error "vhfmeas: found loops for nodes [lsort [dict keys $break]], expected a and b"
+    }
+    set probes {}
+    dict for {node gate} $break {
+        lappend probes "vtian_$node ${gate}_probe $gate dc 0 ac 0" "itian_$node 0 $gate dc 0 ac 0"
+    }
+    return [list [linsert $lines $stop {*}$probes] $break]
+}
+
+# Control lines for the two Tian runs of each loop; files voltage_NODE_TAG.txt
+# and current_NODE_TAG.txt. instance is the path to vhf_gyrator (xdut.xgyrator).
+proc vhfmeas::tian_runs {instance break tag} {
+    set lines {}
+    dict for {node gate} $break {
+        set source v.$instance.vtian_$node
+        set injection i.$instance.itian_$node
+        set x $instance.$gate
+        lappend lines "alter $source acmag = 1" "alter $injection acmag = 0" \
+            "ac dec 20 1e3 2e10" \
+            "wrdata voltage_${node}_$tag.txt v($x) v(${x}_probe)" \
+            "destroy \$curplot" \
+            "alter $source acmag = 0" "alter $injection acmag = 1" \
+            "ac dec 20 1e3 2e10" \
+            "wrdata current_${node}_$tag.txt -i($source)" \
+            "destroy \$curplot" \
+            "alter $injection acmag = 0"
+    }
+    return $lines
+}
+
+# Loop gain of one node's loop from the files of tian_runs: frequencies, re, im
+proc vhfmeas::tian_loop {folder node tag} {
+    set voltages [read_table [file join $folder voltage_${node}_$tag.txt] 6]
+    set currents [read_table [file join $folder current_${node}_$tag.txt] 3]
+    if {[llength $voltages] != [llength $currents]} {
+        error "vhfmeas: the two sweeps of loop $node ($tag) differ in length"
+    }
+    set freqs {}
+    set re {}
+    set im {}
+    foreach row $voltages current $currents {
+        lassign $row f xr xi f2 yr yi
+        lassign $current f3 ir ii
+        if {$f != $f2 || $f != $f3} {
+            error "vhfmeas: the sweeps of loop $node ($tag) are on different frequencies"
+        }
+        set loop [tian [list $xr $xi] [list $yr $yi] [list $ir $ii]]
+        lappend freqs $f
+        lappend re [lindex $loop 0]
+        lappend im [lindex $loop 1]
+    }
+    return [list $freqs $re $im]
+}
+
 # Worst phase and gain margin over several loop-gain results (dicts from margins)
 proc vhfmeas::worst_margins {results} {
     if {[llength $results] == 0} {

@@ -399,7 +399,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -350 0 1 {name=l88 lab=vdd}
 C {devices/lab_pin.sym} 680 -320 0 0 {name=l89 lab=pg}
-C {devices/lab_pin.sym} 720 -290 0 1 {name=l90 lab=vcm}
+C {devices/lab_pin.sym} 720 -290 0 1 {name=l90 lab=vbot}
 C {devices/lab_pin.sym} 720 -320 0 1 {name=l91 lab=vdd}
 T {100 uA, 1/16 of a side} 760 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -180 0 0 {name=Mrcm
@@ -414,21 +414,21 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -210 0 1 {name=l92 lab=vcm}
-C {devices/lab_pin.sym} 680 -180 0 0 {name=l93 lab=vcm}
+C {devices/lab_pin.sym} 720 -210 0 1 {name=l92 lab=vbot}
+C {devices/lab_pin.sym} 680 -180 0 0 {name=l93 lab=vbot}
 C {devices/lab_pin.sym} 720 -150 0 1 {name=l94 lab=tcm}
 C {devices/lab_pin.sym} 720 -180 0 1 {name=l95 lab=vss}
 T {replica at 12.5 uA/um, denser than the pair, so vcm errs high} 760 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 -60 0 0 {name=Rtcm
 W=1
-L=12.5
+L=4.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 -90 0 1 {name=l96 lab=tcm}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 700 -60 0 0 {name=l98 lab=vss}
-T {tail V_DS replica, 0.45 V, so the tails keep 0.33 V at slow} 760 -110 0 0 0.2 0.2 {}
+T {tail vdsat replica, 0.16 V at typical} 760 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 -60 0 0 {name=Ccm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 -90 0 1 {name=l99 lab=vcm}
 C {devices/lab_pin.sym} 950 -30 0 1 {name=l100 lab=vss}
@@ -520,3 +520,57 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -60 0 0 {name=Ck model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 1920 -90 0 1 {name=l122 lab=vk}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l123 lab=vss}
 T {0.2 pF} 1960 -110 0 0 0.2 0.2 {}
+T {vcm between the load and tail limits} 2200 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -320 0 0 {name=Mpft
+L=1
+W=6.25
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -350 0 1 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 2180 -320 0 0 {name=l201 lab=pg}
+C {devices/lab_pin.sym} 2220 -290 0 1 {name=l202 lab=vtop}
+C {devices/lab_pin.sym} 2220 -320 0 1 {name=l203 lab=vdd}
+T {25 uA} 2260 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -180 0 0 {name=Mft
+L=4
+W=400
+nf=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -210 0 1 {name=l204 lab=vtop}
+C {devices/lab_pin.sym} 2180 -180 0 0 {name=l205 lab=vpb}
+C {devices/lab_pin.sym} 2220 -150 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 2220 -180 0 1 {name=l207 lab=vtop}
+T {follower near threshold, vtop = vdd - load vdsat} 2260 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 -60 0 0 {name=Rtop
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2520 -90 0 1 {name=l208 lab=vtop}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=l209 lab=vcm}
+C {devices/lab_pin.sym} 2500 -60 0 0 {name=l210 lab=vss}
+T {vcm 26% of the way from vbot to vtop} 2560 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2820 -60 0 0 {name=Rbot
+W=0.35
+L=35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2820 -90 0 1 {name=l211 lab=vbot}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l212 lab=vcm}
+C {devices/lab_pin.sym} 2800 -60 0 0 {name=l213 lab=vss}

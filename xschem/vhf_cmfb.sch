@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=sense}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vcm}
-C {devices/opin.sym} -400 160 0 0 {name=p5 lab=vpc}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=vbn}
-T {common-mode error amplifier, diode on the vcm side so a rising sense raises vpc} -400 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+T {common-mode error amplifier, diode on the vcm side so a rising sense raises vpc} -500 -400 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -500 -300 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -500 300 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -500 0 0 0 {name=p3 lab=sense}
+C {devices/ipin.sym} 500 0 0 1 {name=p4 lab=vcm}
+C {devices/opin.sym} 500 -120 0 0 {name=p5 lab=vpc}
+C {devices/ipin.sym} -500 200 0 0 {name=p6 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 0 0 0 {name=M1
 L=0.5
 W=40
 nf=4
@@ -22,15 +22,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=dsense}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=srcs}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {0.14 mA, wide for a low Vgs so the tails stay saturated} -40 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
+T {lvt, keeps the tails saturated at 1.62 V} -190 28 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 1 {name=M2
 L=0.5
 W=40
 nf=4
@@ -41,15 +37,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l11 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l12 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l13 sig_type=std_logic lab=srcr}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {matched to M1} 260 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3
+T {matched to M1} 190 28 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -220 200 0 0 {name=M3
 L=1
 W=18.75
 nf=2
@@ -63,12 +55,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=srcs}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {0.14 mA from vbn} -40 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
+T {0.14 mA from vbn} -190 228 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 200 0 1 {name=M4
 L=1
 W=18.75
 nf=2
@@ -82,24 +70,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 270 0 1 {name=l19 sig_type=std_logic lab=srcr}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l20 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 300 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {matched to M3} 260 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1
+T {matched to M3} 190 228 0 1 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 100 3 0 {name=R1
 W=0.69
-L=5.5
+L=0.7
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 -30 0 1 {name=l23 sig_type=std_logic lab=srcs}
-C {devices/lab_pin.sym} 600 30 0 1 {name=l24 sig_type=std_logic lab=srcr}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {3.1 kohm sets loop gain and crossover (13 to 20 dB, 20 to 30 MHz at code 0)} 560 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M5
+T {light degeneration, loop gain 20 dB} 10 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -200 0 1 {name=M5
 L=1
-W=34
+W=44
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,14 +92,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l27 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l28 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l29 sig_type=std_logic lab=vdd}
-T {0.14 mA, sized so vpc sits near vpb at balance} 260 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M6
+T {0.14 mA, sets vpc at balance} 190 -172 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -200 0 0 {name=M6
 L=1
-W=34
+W=44
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,8 +107,46 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l30 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l31 sig_type=std_logic lab=dsense}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l32 sig_type=std_logic lab=dsense}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l33 sig_type=std_logic lab=vdd}
-T {matched to M5, keeps the pair symmetric} -40 -250 0 0 0.15 0.15 {}
+T {matched to M5, keeps the pair symmetric} -190 -172 0 0 0.15 0.15 {}
+N -500 -300 -200 -300 {lab=vdd}
+N -200 -300 200 -300 {lab=vdd}
+N -500 300 -200 300 {lab=vss}
+N -200 300 0 300 {lab=vss}
+N 0 300 200 300 {lab=vss}
+N -200 -230 -200 -300 {lab=vdd}
+N -200 -200 -200 -230 {lab=vdd}
+N -240 -200 -260 -200 {lab=dsense}
+N -260 -200 -260 -120 {lab=dsense}
+N -200 -120 -260 -120 {lab=dsense}
+N -200 -170 -200 -120 {lab=dsense}
+N -200 -120 -200 -30 {lab=dsense}
+N 200 -230 200 -300 {lab=vdd}
+N 200 -200 200 -230 {lab=vdd}
+N 240 -200 260 -200 {lab=vpc}
+N 260 -200 260 -120 {lab=vpc}
+N 200 -120 260 -120 {lab=vpc}
+N 200 -170 200 -120 {lab=vpc}
+N 200 -120 200 -30 {lab=vpc}
+C {devices/lab_wire.sym} -230 -120 0 0 {name=l1 sig_type=std_logic lab=dsense}
+N 260 -120 500 -120 {lab=vpc}
+N -200 0 -80 0 {lab=vss}
+C {devices/lab_pin.sym} -80 0 0 1 {name=l2 sig_type=std_logic lab=vss}
+N -200 30 -200 100 {lab=srcs}
+N -200 100 -200 170 {lab=srcs}
+N -200 100 -30 100 {lab=srcs}
+C {devices/lab_wire.sym} -120 100 0 0 {name=l3 sig_type=std_logic lab=srcs}
+N -200 200 -200 230 {lab=vss}
+N -200 230 -200 300 {lab=vss}
+N 200 0 80 0 {lab=vss}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+N 200 30 200 100 {lab=srcr}
+N 200 100 200 170 {lab=srcr}
+N 200 100 30 100 {lab=srcr}
+C {devices/lab_wire.sym} 120 100 0 0 {name=l5 sig_type=std_logic lab=srcr}
+N 200 200 200 230 {lab=vss}
+N 200 230 200 300 {lab=vss}
+N -500 0 -240 0 {lab=sense}
+N 500 0 240 0 {lab=vcm}
+N -500 200 -240 200 {lab=vbn}
+C {devices/lab_pin.sym} 240 200 0 1 {name=l6 sig_type=std_logic lab=vbn}
+N 0 120 0 300 {lab=vss}

@@ -4,131 +4,98 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=ap}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=an}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=bp}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=bn}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=vbn}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vpb}
-C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=vcm}
-T {gm1 from node B to node A, gm2 back with crossed outputs, one CMFB per node, R_Q on node B} -400 -80 0 0 0.25 0.25 {}
-C {vhf_gm.sym} 200 0 0 0 {name=x1}
-C {devices/lab_pin.sym} 100 0 0 0 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 100 20 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 100 40 0 0 {name=l12 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 100 60 0 0 {name=l13 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 300 0 0 1 {name=l14 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 300 20 0 1 {name=l15 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 100 80 0 0 {name=l16 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 100 100 0 0 {name=l17 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 100 120 0 0 {name=l18 sig_type=std_logic lab=vpca}
-C {devices/lab_pin.sym} 300 40 0 1 {name=l19 sig_type=std_logic lab=sensea}
-C {vhf_gm.sym} 200 400 0 0 {name=x2}
-C {devices/lab_pin.sym} 100 400 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 100 420 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 100 440 0 0 {name=l22 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 100 460 0 0 {name=l23 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 300 400 0 1 {name=l24 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 300 420 0 1 {name=l25 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 100 480 0 0 {name=l26 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 100 500 0 0 {name=l27 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 100 520 0 0 {name=l28 sig_type=std_logic lab=vpcb}
-C {devices/lab_pin.sym} 300 440 0 1 {name=l29 sig_type=std_logic lab=senseb}
-C {vhf_cmfb.sym} 700 0 0 0 {name=x3}
-C {devices/lab_pin.sym} 600 0 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 20 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 40 0 0 {name=l32 sig_type=std_logic lab=sensea}
-C {devices/lab_pin.sym} 600 60 0 0 {name=l33 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 800 0 0 1 {name=l34 sig_type=std_logic lab=vpca}
-C {devices/lab_pin.sym} 600 80 0 0 {name=l35 sig_type=std_logic lab=vbn}
-C {vhf_cmfb.sym} 700 400 0 0 {name=x4}
-C {devices/lab_pin.sym} 600 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 420 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 440 0 0 {name=l38 sig_type=std_logic lab=senseb}
-C {devices/lab_pin.sym} 600 460 0 0 {name=l39 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 800 400 0 1 {name=l40 sig_type=std_logic lab=vpcb}
-C {devices/lab_pin.sym} 600 480 0 0 {name=l41 sig_type=std_logic lab=vbn}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R1
+T {gm1 from node B to node A, gm2 back with crossed outputs, one CMFB per node, R_Q on node B} -500 -420 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -500 340 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -500 380 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} 300 -60 3 0 {name=p3 lab=ap}
+C {devices/iopin.sym} 300 100 1 0 {name=p4 lab=an}
+C {devices/iopin.sym} 700 -340 3 0 {name=p5 lab=bp}
+C {devices/iopin.sym} 700 -100 1 0 {name=p6 lab=bn}
+C {devices/ipin.sym} -500 420 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} -500 460 0 0 {name=p8 lab=vpb}
+C {devices/ipin.sym} -500 500 0 0 {name=p9 lab=vcm}
+C {vhf_gm.sym} 0 0 0 0 {name=x1}
+C {vhf_gm.sym} 800 0 0 0 {name=x2}
+C {vhf_cmfb.sym} 0 340 0 0 {name=x3}
+C {vhf_cmfb.sym} 800 340 0 0 {name=x4}
+C {sky130_fd_pr/res_high_po.sym} -150 -170 0 0 {name=R1
 W=1.41
-L=20
+L=9.4
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l42 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l43 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {R_Q 4.9 kohm, Q = 4.1 at typical, so the fast corner keeps Q above 3} 1060 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1300 0 0 0 {name=C1
-m=1
-value=100f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l45 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {wire estimate 100f} 1260 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1500 0 0 0 {name=C2
-m=1
-value=100f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 1500 -30 0 1 {name=l47 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 1500 30 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {wire estimate 100f} 1460 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1700 0 0 0 {name=C3
-m=1
-value=100f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l49 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {wire estimate 100f} 1660 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1900 0 0 0 {name=C4
-m=1
-value=100f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 1900 -30 0 1 {name=l51 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1900 30 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {wire estimate 100f} 1860 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2100 0 0 0 {name=C5
-m=1
-value=30f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 2100 -30 0 1 {name=l53 sig_type=std_logic lab=vpca}
-C {devices/lab_pin.sym} 2100 30 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {wire estimate 30f} 2060 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2300 0 0 0 {name=C6
-m=1
-value=30f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 2300 -30 0 1 {name=l55 sig_type=std_logic lab=vpcb}
-C {devices/lab_pin.sym} 2300 30 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {wire estimate 30f} 2260 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2500 0 0 0 {name=C7
-m=1
-value=10f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 2500 -30 0 1 {name=l57 sig_type=std_logic lab=sensea}
-C {devices/lab_pin.sym} 2500 30 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {wire estimate 10f} 2460 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2700 0 0 0 {name=C8
-m=1
-value=10f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 2700 -30 0 1 {name=l59 sig_type=std_logic lab=senseb}
-C {devices/lab_pin.sym} 2700 30 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {wire estimate 10f} 2660 50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2900 0 0 0 {name=C9
-m=1
-value=100f
-footprint=1206
-device="wire load estimate"}
-C {devices/lab_pin.sym} 2900 -30 0 1 {name=l90 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 2900 30 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {wire estimate 100f, the vpb line across both cells} 2860 50 0 0 0.15 0.15 {}
+T {two bars, R_Q 4.9 kohm sets Q} -50 -230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -150 -270 2 1 {name=R2
+W=1.41
+L=9.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -100 20 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 80 0 0 {name=l3 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} -100 100 0 0 {name=l4 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} -100 340 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -100 360 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 400 0 0 {name=l7 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -100 420 0 0 {name=l8 sig_type=std_logic lab=vbn}
+N 100 40 140 40 {lab=sensea}
+N 140 40 140 240 {lab=sensea}
+N 140 240 -170 240 {lab=sensea}
+N -170 240 -170 380 {lab=sensea}
+N -170 380 -100 380 {lab=sensea}
+N 100 340 200 340 {lab=vpca}
+N 200 340 200 520 {lab=vpca}
+N 200 520 -200 520 {lab=vpca}
+N -200 520 -200 120 {lab=vpca}
+N -200 120 -100 120 {lab=vpca}
+C {devices/lab_wire.sym} -40 240 0 0 {name=l9 sig_type=std_logic lab=sensea}
+C {devices/lab_wire.sym} -40 520 0 0 {name=l10 sig_type=std_logic lab=vpca}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 20 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 80 0 0 {name=l13 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 700 100 0 0 {name=l14 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 700 340 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 360 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 400 0 0 {name=l17 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 700 420 0 0 {name=l18 sig_type=std_logic lab=vbn}
+N 900 40 940 40 {lab=senseb}
+N 940 40 940 240 {lab=senseb}
+N 940 240 630 240 {lab=senseb}
+N 630 240 630 380 {lab=senseb}
+N 630 380 700 380 {lab=senseb}
+N 900 340 1000 340 {lab=vpcb}
+N 1000 340 1000 520 {lab=vpcb}
+N 1000 520 600 520 {lab=vpcb}
+N 600 520 600 120 {lab=vpcb}
+N 600 120 700 120 {lab=vpcb}
+C {devices/lab_wire.sym} 760 240 0 0 {name=l19 sig_type=std_logic lab=senseb}
+C {devices/lab_wire.sym} 760 520 0 0 {name=l20 sig_type=std_logic lab=vpcb}
+N 100 0 420 0 {lab=ap}
+N 420 0 420 40 {lab=ap}
+N 420 40 700 40 {lab=ap}
+N 100 20 400 20 {lab=an}
+N 400 20 400 60 {lab=an}
+N 400 60 700 60 {lab=an}
+N 300 0 300 -60 {lab=ap}
+N 300 20 300 100 {lab=an}
+N 900 0 960 0 {lab=bn}
+N 960 0 960 -140 {lab=bn}
+N 960 -140 700 -140 {lab=bn}
+N 700 -140 -150 -140 {lab=bn}
+N -150 -140 -300 -140 {lab=bn}
+N -300 -140 -300 60 {lab=bn}
+N -300 60 -100 60 {lab=bn}
+N 900 20 980 20 {lab=bp}
+N 980 20 980 -300 {lab=bp}
+N 980 -300 700 -300 {lab=bp}
+N 700 -300 -150 -300 {lab=bp}
+N -150 -300 -340 -300 {lab=bp}
+N -340 -300 -340 40 {lab=bp}
+N -340 40 -100 40 {lab=bp}
+N 700 -300 700 -340 {lab=bp}
+N 700 -140 700 -100 {lab=bn}
+N -150 -240 -150 -200 {lab=rq}
+C {devices/lab_wire.sym} -150 -220 3 0 {name=l21 sig_type=std_logic lab=rq}
+C {devices/lab_pin.sym} -170 -170 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -170 -270 0 0 {name=l23 sig_type=std_logic lab=vss}

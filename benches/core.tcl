@@ -1,0 +1,112 @@
+# Common-mode loops of vhf_gyrator alone: vhf_bias from its schematic, each node
+# line loaded by kit MIMs equal to the bank at codes 0 and 255 plus the node A
+# dummy, which stands for the mixer and gm_in on node B
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require vhfmeas
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        error "core: $name is not set; this bench runs under signoff"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+
+lassign [vhfmeas::probe_cmfb [vhfmeas::read_netlist $env(SIGNOFF_NETLIST)]] lines break
+set channel [open [file join $folder cells_probe.spice] w]
+puts $channel [join $lines \n]
+close $channel
+
+# xschem keeps the top cell as comment lines; make vhf_bias a subcircuit again
+set bias {}
+foreach line [vhfmeas::read_netlist [file join $root build netlists vhf_bias.spice]] {
+    regsub {^\*\*\.subckt } $line {.subckt } line
+    regsub {^\*\*\.ends} $line {.ends} line
+    if {[regexp -nocase {^\.end\s*$} $line]} continue
+    lappend bias $line
+}
+if {[lsearch -regexp $bias {^\.subckt vhf_bias }] < 0} {
+    error "core: no vhf_bias subcircuit in build/netlists/vhf_bias.spice"
+}
+set channel [open [file join $folder bias.spice] w]
+puts $channel [join $bias \n]
+close $channel
+
+# bank MIMs of one line, from the bank's own netlist: the fixed one, then the bits
+set fixed {}
+set bits {}
+foreach line [vhfmeas::read_netlist [file join $root build netlists vhf_capbank.spice]] {
+    if {[regexp {^XCpfix p vss sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)} $line -> w l]} {
+        set fixed [list $w $l]
+    } elseif {[regexp {^XCp(\d) \S+ p sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)} $line -> bit w l]} {
+        lappend bits [list $w $l]
+    }
+}
+if {$fixed eq "" || [llength $bits] != 8} {
+    error "core: found [llength $bits] bit MIMs and fixed '$fixed' in the bank netlist, expected 8 and one"
+}
+# node A dummy of the top level, which equals the mixer and gm_in on node B
+set dummy {}
+foreach line [vhfmeas::read_netlist [file join $root spice napvhf.spice]] {
+    if {[regexp {^xdummyp ap vss sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)} $line -> w l]} {
+        set dummy [list $w $l]
+    }
+}
+if {$dummy eq ""} {
+    error "core: no node A dummy in spice/napvhf.spice"
+}
+
+foreach code {0 255} {
+    set deck [list "* vhf_gyrator common-mode loops, code $code loads" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include [file join $folder cells_probe.spice]" \
+        ".include [file join $folder bias.spice]" \
+        "vsupply vdd 0 {vdd}" \
+        "xbias vdd 0 vdd vbn vpb vcm vcmi vk vhf_bias" \
+        "xgyrator vdd 0 ap an bp bn vbn vpb vcm vhf_gyrator"]
+    set index 0
+    foreach line {ap an bp bn} {
+        set caps [list $fixed $dummy]
+        if {$code == 255} {
+            lappend caps {*}$bits
+        }
+        foreach cap $caps {
+            lassign $cap w l
+            lappend deck "xload[incr index] $line 0 sky130_fd_pr__cap_mim_m3_1 W=$w L=$l MF=1 m=1"
+        }
+    }
+    lappend deck ".control" "set num_threads=1" "op" \
+        "let cm_a = (v(ap) + v(an)) / 2" "let cm_b = (v(bp) + v(bn)) / 2" \
+        "echo \"\$&cm_a \$&cm_b\" > cm_$code.txt" "destroy \$curplot" \
+        {*}[vhfmeas::tian_runs xgyrator $break $code] ".endc" ".end"
+    set channel [open [file join $folder core_$code.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+
+    cd $folder
+    if {[catch {exec ngspice -b [file join $folder core_$code.sp] > [file join $folder core_$code.log] 2>@1} message]} {
+        error "core: ngspice failed at code $code ($message); see core_$code.log"
+    }
+    set channel [open [file join $folder core_$code.log] r]
+    set log [read $channel]
+    close $channel
+    foreach entry [split $log \n] {
+        if {[regexp -nocase {^\s*error} $entry]} {
+            error "core: ngspice reported '$entry' at code $code; see core_$code.log"
+        }
+    }
+}
+
+# worst phase margin over both loops and both codes
+set results {}
+set figures {}
+foreach node {a b} {
+    foreach code {0 255} {
+        set result [vhfmeas::margins {*}[vhfmeas::tian_loop $folder $node $code]]
+        lappend results $result
+        lappend figures pm_${node}_${code}_deg [dict get $result pm] gm_${node}_${code}_db [dict get $result gm]
+    }
+}
+lassign [lindex [vhfmeas::read_table [file join $folder cm_0.txt] 2] 0] cm_a cm_b
+lappend figures cm_a_v $cm_a cm_b_v $cm_b cmfb_pm_deg [dict get [vhfmeas::worst_margins $results] pm]
+vhfmeas::figures $figures
