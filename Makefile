@@ -2,16 +2,19 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := vhf_bias vhf_gm_in vhf_gyrator vhf_capbank
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+LAYOUT   := build/gds/vhf_gyrator.gds
 CONFIG   := signoff/napvhf.toml
+CORE     := signoff/vhf_gyrator.toml
 
-.PHONY: all main netlists check signoff clean
+.PHONY: all main netlists layout check signoff crossings clean
 
 all: main
 
 # the filter at typical: f0, Q and gain at the codes nearest 45, 100 and 180 MHz
-main: netlists
+main: netlists layout
 	signoff sim $(CONFIG) selectivity --corner tt --samples 0 --out build/main
 
 netlists: $(NETLISTS)
@@ -24,11 +27,27 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(@D) $< || { rm -f $@; exit 1; }
 
+# Magic reports a script error without failing, so a missing GDS is the test.
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vhf_gyrator.tcl </dev/null >build/gds/magic.log 2>&1
+	@test -s $@ || { echo "layout: no $@ was written; see build/gds/magic.log"; exit 1; }
+
 check: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists
-	signoff run $(CONFIG)
+signoff: netlists layout
+	status=0; \
+	signoff run $(CORE) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
+
+# shortest benches at the two crossings of the specification's ranges, into doc/crossings.md
+crossings: netlists layout
+	tclsh benches/crossings.tcl
 
 clean:
 	rm -rf build

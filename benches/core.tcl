@@ -1,6 +1,7 @@
 # Common-mode loops of vhf_gyrator alone: vhf_bias from its schematic, each node
-# line loaded by kit MIMs equal to the bank at codes 0 and 255 plus the node A
-# dummy, which stands for the mixer and gm_in on node B
+# line loaded by kit MIMs equal to the bank's at codes 0 and 255 plus the node A
+# dummy, which stands for the mixer and gm_in on node B. The off bits' switch
+# capacitance at code 0 is left out, so code 0 is the lighter load.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require vhfmeas
 
@@ -32,18 +33,15 @@ set channel [open [file join $folder bias.spice] w]
 puts $channel [join $bias \n]
 close $channel
 
-# bank MIMs of one line, from the bank's own netlist: the fixed one, then the bits
-set fixed {}
+# bit MIMs of one bank line, from the bank's own netlist
 set bits {}
 foreach line [vhfmeas::read_netlist [file join $root build netlists vhf_capbank.spice]] {
-    if {[regexp {^XCpfix p vss sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)} $line -> w l]} {
-        set fixed [list $w $l]
-    } elseif {[regexp {^XCp(\d) \S+ p sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)} $line -> bit w l]} {
+    if {[regexp {^XCp(\d) \S+ p sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)} $line -> bit w l]} {
         lappend bits [list $w $l]
     }
 }
-if {$fixed eq "" || [llength $bits] != 8} {
-    error "core: found [llength $bits] bit MIMs and fixed '$fixed' in the bank netlist, expected 8 and one"
+if {[llength $bits] != 8} {
+    error "core: found [llength $bits] bit MIMs in the bank netlist, expected 8"
 }
 # node A dummy of the top level, which equals the mixer and gm_in on node B
 set dummy {}
@@ -66,7 +64,7 @@ foreach code {0 255} {
         "xgyrator vdd 0 ap an bp bn vbn vpb vcm vhf_gyrator"]
     set index 0
     foreach line {ap an bp bn} {
-        set caps [list $fixed $dummy]
+        set caps [list $dummy]
         if {$code == 255} {
             lappend caps {*}$bits
         }

@@ -490,6 +490,11 @@ proc vhfmeas::probe_cmfb {lines} {
         if {[dict exists $break $node] && [dict get $break $node] ne $gate} {
             error "vhfmeas: node $node's loads take both [dict get $break $node] and $gate"
         }
+        dict for {other net} $break {
+            if {$other ne $node && $net eq $gate} {
+                error "vhfmeas: $gate drives the loads of both node $other and node $node"
+            }
+        }
         dict set break $node $gate
         lset words $gate_index ${gate}_probe
         lset lines $i $words

@@ -306,4 +306,35 @@ test read-7 {a cut-off last sweep fails} -body {
     vhfmeas::read_ac_sweeps [file join $cases cut_sweeps_ac.txt]
 } -returnCodes error -match glob -result {*unequal length*}
 
+# Common-mode loop probes
+
+set netlists [file join $cases netlists]
+
+test probe-1 {the schematic's vhf_gm instances take the probe nets} -body {
+    lassign [vhfmeas::probe_cmfb [vhfmeas::read_netlist [file join $netlists hierarchical.spice]]] lines break
+    list $break [lindex $lines 2 9] [lindex $lines 3 9] [lindex $lines 4 5] \
+        [lsearch -inline $lines vtian_a*] [lsearch -inline $lines itian_b*] [lindex $lines 6]
+} -result {{a vpca b vpcb} vpca_probe vpcb_probe vpca {vtian_a vpca_probe vpca dc 0 ac 0} {itian_b 0 vpcb dc 0 ac 0} {XR1 bn rq vss sky130_fd_pr__res_high_po W=1.41 L=9.4  mult=1 m=1}}
+
+test probe-2 {an extraction's loads move, in either channel order, and the diodes stay} -body {
+    lassign [vhfmeas::probe_cmfb [vhfmeas::read_netlist [file join $netlists flat.spice]]] lines break
+    list [dict get $break a] [dict get $break b] [lmap i {2 3 4 5 6 7 8} {lindex $lines $i 2}]
+} -result {vpca vpcb {vpcb_probe vpcb_probe vpca_probe vpca_probe vpca vpcb vpb}}
+
+test probe-3 {a gate net that drives both nodes fails} -body {
+    vhfmeas::probe_cmfb [vhfmeas::read_netlist [file join $netlists crossed.spice]]
+} -returnCodes error -match glob -result {*vpca drives the loads of both node b and node a*}
+
+test probe-4 {a netlist with one loop fails} -body {
+    vhfmeas::probe_cmfb [vhfmeas::read_netlist [file join $netlists one_loop.spice]]
+} -returnCodes error -match glob -result {*found loops for nodes a, expected a and b*}
+
+test probe-5 {a netlist without vhf_gyrator fails} -body {
+    vhfmeas::probe_cmfb [vhfmeas::read_netlist [file join $cases empty.txt]]
+} -returnCodes error -match glob -result {*no vhf_gyrator*}
+
+test probe-6 {a missing netlist fails} -body {
+    vhfmeas::read_netlist [file join $netlists nothing.spice]
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests

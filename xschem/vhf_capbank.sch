@@ -19,10 +19,6 @@ C {devices/iopin.sym} -600 440 0 0 {name=p12 lab=vss}
 T {binary MIM bank, one line per row} -600 -120 0 0 0.25 0.25 {}
 T {Top plate (c0) goes to the switch so the bottom plate's parasitic lands on the line, not in Coff.} -600 -90 0 0 0.2 0.2 {}
 T {line p} -600 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 200 0 0 {name=Cpfix model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -300 170 0 0 {name=l1 sig_type=std_logic lab=p}
-C {devices/lab_pin.sym} -300 230 0 0 {name=l2 sig_type=std_logic lab=vss}
-T {0.1 pF, node at 2.8 pF on code 0 with the cells, loads and dummy} -260 240 0 0 0.15 0.15 {}
 C {devices/capa.sym} -150 200 0 0 {name=Cpwire
 m=1
 value=25f
@@ -252,8 +248,8 @@ C {devices/lab_pin.sym} 1400 230 0 0 {name=l56 sig_type=std_logic lab=p}
 T {32 x 66.9 fF} 1440 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=Mps5
 L=0.15
-W=115.2
-nf=32
+W=57.6
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -268,7 +264,7 @@ C {devices/lab_pin.sym} 1420 370 0 1 {name=l57 sig_type=std_logic lab=plate_p5}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l58 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {8.2 ohm, RonC 20 ps at slow} 1360 460 0 0 0.15 0.15 {}
+T {16 ohm, RonC 40 ps at slow, less Coff at the top} 1360 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1530 400 0 0 {name=Mpk5
 L=5
 W=0.42
@@ -295,8 +291,8 @@ C {devices/lab_pin.sym} 1660 230 0 0 {name=l66 sig_type=std_logic lab=p}
 T {64 x 66.9 fF} 1700 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 400 0 0 {name=Mps6
 L=0.15
-W=230.4
-nf=64
+W=115.2
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,7 +307,7 @@ C {devices/lab_pin.sym} 1680 370 0 1 {name=l67 sig_type=std_logic lab=plate_p6}
 C {devices/lab_pin.sym} 1640 400 0 0 {name=l68 sig_type=std_logic lab=b6}
 C {devices/lab_pin.sym} 1680 430 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 400 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {4.1 ohm, RonC 20 ps at slow} 1620 460 0 0 0.15 0.15 {}
+T {8.2 ohm, RonC 40 ps at slow} 1620 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1790 400 0 0 {name=Mpk6
 L=5
 W=0.42
@@ -338,8 +334,8 @@ C {devices/lab_pin.sym} 1920 230 0 0 {name=l76 sig_type=std_logic lab=p}
 T {128 x 66.9 fF} 1960 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 400 0 0 {name=Mps7
 L=0.15
-W=460.8
-nf=128
+W=230.4
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -354,7 +350,7 @@ C {devices/lab_pin.sym} 1940 370 0 1 {name=l77 sig_type=std_logic lab=plate_p7}
 C {devices/lab_pin.sym} 1900 400 0 0 {name=l78 sig_type=std_logic lab=b7}
 C {devices/lab_pin.sym} 1940 430 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 400 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {2.0 ohm, RonC 20 ps at slow} 1880 460 0 0 0.15 0.15 {}
+T {4.1 ohm, RonC 40 ps at slow} 1880 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 400 0 0 {name=Mpk7
 L=5
 W=0.42
@@ -376,10 +372,6 @@ C {devices/lab_pin.sym} 2070 400 0 1 {name=l84 sig_type=std_logic lab=p}
 T {2.2 Mohm at fast, off with the bit} 2010 460 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 2010 480 0 0 0.15 0.15 {}
 T {line n} -600 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 900 0 0 {name=Cnfix model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -300 870 0 0 {name=l85 sig_type=std_logic lab=n}
-C {devices/lab_pin.sym} -300 930 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {0.1 pF, node at 2.8 pF on code 0 with the cells, loads and dummy} -260 940 0 0 0.15 0.15 {}
 C {devices/capa.sym} -150 900 0 0 {name=Cnwire
 m=1
 value=25f
@@ -609,8 +601,8 @@ C {devices/lab_pin.sym} 1400 930 0 0 {name=l140 sig_type=std_logic lab=n}
 T {32 x 66.9 fF} 1440 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=Mns5
 L=0.15
-W=115.2
-nf=32
+W=57.6
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -625,7 +617,7 @@ C {devices/lab_pin.sym} 1420 1070 0 1 {name=l141 sig_type=std_logic lab=plate_n5
 C {devices/lab_pin.sym} 1380 1100 0 0 {name=l142 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} 1420 1130 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1100 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {8.2 ohm, RonC 20 ps at slow} 1360 1160 0 0 0.15 0.15 {}
+T {16 ohm, RonC 40 ps at slow, less Coff at the top} 1360 1160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1530 1100 0 0 {name=Mnk5
 L=5
 W=0.42
@@ -652,8 +644,8 @@ C {devices/lab_pin.sym} 1660 930 0 0 {name=l150 sig_type=std_logic lab=n}
 T {64 x 66.9 fF} 1700 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1100 0 0 {name=Mns6
 L=0.15
-W=230.4
-nf=64
+W=115.2
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -668,7 +660,7 @@ C {devices/lab_pin.sym} 1680 1070 0 1 {name=l151 sig_type=std_logic lab=plate_n6
 C {devices/lab_pin.sym} 1640 1100 0 0 {name=l152 sig_type=std_logic lab=b6}
 C {devices/lab_pin.sym} 1680 1130 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 1100 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {4.1 ohm, RonC 20 ps at slow} 1620 1160 0 0 0.15 0.15 {}
+T {8.2 ohm, RonC 40 ps at slow} 1620 1160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1790 1100 0 0 {name=Mnk6
 L=5
 W=0.42
@@ -695,8 +687,8 @@ C {devices/lab_pin.sym} 1920 930 0 0 {name=l160 sig_type=std_logic lab=n}
 T {128 x 66.9 fF} 1960 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 1100 0 0 {name=Mns7
 L=0.15
-W=460.8
-nf=128
+W=230.4
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -711,7 +703,7 @@ C {devices/lab_pin.sym} 1940 1070 0 1 {name=l161 sig_type=std_logic lab=plate_n7
 C {devices/lab_pin.sym} 1900 1100 0 0 {name=l162 sig_type=std_logic lab=b7}
 C {devices/lab_pin.sym} 1940 1130 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 1100 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {2.0 ohm, RonC 20 ps at slow} 1880 1160 0 0 0.15 0.15 {}
+T {4.1 ohm, RonC 40 ps at slow} 1880 1160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 1100 0 0 {name=Mnk7
 L=5
 W=0.42

@@ -1,7 +1,9 @@
 # Design notes
 
-Failures met while bringing up the first schematic of napvhf, each with its cause and
-fix. Figures come from `signoff sim` runs on the schematic unless a note says otherwise.
+Failures met while bringing up napvhf, each with its cause and fix. The first part is
+the first schematic; the second part covers the corners, the crossings and the drawn
+core. Figures come from `signoff sim` runs on the schematic unless a note says
+otherwise, and a note that gives a figure of the first cut says so.
 
 ## Both common-mode loops pinned at the rails
 
