@@ -42,18 +42,7 @@ set channel [open [file join $folder loop.sp] w]
 puts $channel [join $deck \n]
 close $channel
 
-cd $folder
-if {[catch {exec ngspice -b [file join $folder loop.sp] > [file join $folder loop.log] 2>@1} message]} {
-    error "cmfb: ngspice failed ($message); see [file join $folder loop.log]"
-}
-set channel [open [file join $folder loop.log] r]
-set log [read $channel]
-close $channel
-foreach line [split $log \n] {
-    if {[regexp -nocase {^\s*error} $line]} {
-        error "cmfb: ngspice reported '$line'; see [file join $folder loop.log]"
-    }
-}
+vhfmeas::run_ngspice [file join $folder loop.sp] [file join $folder loop.log]
 
 # margins, the worse of the two codes for each loop, and the larger node offset
 set figures {}

@@ -81,18 +81,7 @@ foreach code {0 255} {
     puts $channel [join $deck \n]
     close $channel
 
-    cd $folder
-    if {[catch {exec ngspice -b [file join $folder core_$code.sp] > [file join $folder core_$code.log] 2>@1} message]} {
-        error "core: ngspice failed at code $code ($message); see core_$code.log"
-    }
-    set channel [open [file join $folder core_$code.log] r]
-    set log [read $channel]
-    close $channel
-    foreach entry [split $log \n] {
-        if {[regexp -nocase {^\s*error} $entry]} {
-            error "core: ngspice reported '$entry' at code $code; see core_$code.log"
-        }
-    }
+    vhfmeas::run_ngspice [file join $folder core_$code.sp] [file join $folder core_$code.log]
 }
 
 # worst phase margin over both loops and both codes

@@ -54,9 +54,10 @@ table keeps each finding with its fix and with the row or run that covers it.
      - At ss, -20 C, 1.62 V with low resistors the stack does not fit at the largest
        constant-gm current, so a tail or a load leaves saturation at the two-tone peak.
      - Blocks iip3 at a crossing
-     - The replica's tail drop is 0.45 V at typical, which keeps 0.32 V across the
-       tails at slow. The crossing runs are still to be made.
-     - Crossing runs of the linearity and function benches (pending).
+     - vcm is placed from both rails (see F1), so the tails keep 0.10 V above vdsat at
+       the cold crossing. The crossing runs are made by ``make crossings``.
+     - doc/crossings.md (linearity at the cold crossing, and the shortest benches at
+       both crossings); the function row at the hot crossing.
    * - R7
      - With keepers to vdd, the code step 127 to 128 pulls both nodes about 1.36 V
        down and below ground.
@@ -78,3 +79,60 @@ table keeps each finding with its fix and with the row or run that covers it.
        2 gamma g_mt R_deg^2 a cell), so G3 is raised to 1.25 G, which brings NF under
        20 dB at typical and fast.
      - nf at every corner, nf_stretch printed.
+
+The first whole circuit was then run at the three corners and at the two crossings of
+the specification's ranges, and reviewed from those runs. The change of topology that
+answers it (vcm from both rails, the lvt error amplifier, the sense MIMs) was read once
+more by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ff, 85 C, 1.62 V with low resistors every load sat 34 mV above vdsat, Q fell
+       to 1.9, the gain at f0 to 6.5 dB and both common-mode loops lost their DC gain.
+     - Blocks the specification at a crossing
+     - vcm from both rails: a tap 26% of the way from a tail-side replica (pair V_GS plus
+       a tail vdsat) to a load-side one (vdd less a load vdsat). Pairs 270 um. Loads keep
+       0.15 V and tails 70 mV at the hot crossing, and Q there is 3.08 to 3.22 extracted.
+     - q_45, q_100, q_180, reject_3f0, function and both loops' margins at fast with
+       vdd 1.62 V (project rows); doc/headroom.md.
+   * - F2
+     - 13 to 20 dB of common-mode loop gain left node B 113 mV off vcm at the hot
+       crossing, and the error amplifier's tails left saturation there.
+     - Blocks F1's fix
+     - Degeneration 0.7 um, a 0.15 pF MIM across each sense resistor for the sense pole,
+       an lvt input pair. Loop gain 18 to 35 dB, offset at most 33 mV.
+     - node_offset at every corner, at fast with vdd 1.62 V and over 16 mismatch
+       samples (project rows, 50 mV).
+   * - F3
+     - The current sources make 76% of the output noise.
+     - Limits IIP3 at slow and the stretch rows
+     - None here. iip3 at slow stays pending (-6.1 dBm).
+     - nf at every corner; nf_stretch and iip3_stretch, printed.
+   * - F4
+     - The constant-gm current spans 1.02 to 2.21 mA a side.
+     - Drives F1
+     - Not flattened: the stack is sized at the largest current by placing vcm from
+       both rails (F1).
+     - F1's rows; the supply current at every corner in doc/headroom.md.
+   * - F5
+     - Every leaf schematic had a label on each pin and no wires.
+     - Readability
+     - vhf_gm, vhf_cmfb and vhf_gyrator are drawn with wires. vhf_bias, vhf_gm_in and
+       vhf_capbank are not redrawn yet.
+     - Reading the schematics.
+   * - T1
+     - At slow, two -20 dBm tones swing each source node 0.15 V peak, and the tails
+       have 0.14 V above vdsat, so they leave saturation by 10 to 25 mV at each envelope
+       peak (review of the change).
+     - Worsens iip3 at slow, already open
+     - None: a higher tap gives the tails 35 mV more at slow but takes 20 mV from the
+       loads at the hot crossing, where Q is 3.08 against 3. Recorded with iip3.
+     - iip3 at slow (pending).

@@ -305,6 +305,31 @@ proc vhfmeas::noise_figure {inoise rs t_source} {
     return [expr {10.0 * log10(1.0 + $added / (4.0 * $k_boltzmann * $t_reference * $rs))}]
 }
 
+# Simulator runs
+
+# Runs one ngspice deck in batch in its own folder and fails on a non-zero exit or
+# any error line in its log, which ngspice does not always turn into an exit code
+proc vhfmeas::run_ngspice {deck log} {
+    if {![file readable $deck]} {
+        error "vhfmeas: cannot read the deck $deck"
+    }
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "vhfmeas: ngspice failed on $deck ($message); see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            error "vhfmeas: ngspice reported '$line' on $deck; see $log"
+        }
+    }
+}
+
 # Loop stability
 
 # Phase and gain margin of a loop gain T (negative feedback, so T is positive at

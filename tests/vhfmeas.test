@@ -337,4 +337,25 @@ test probe-6 {a missing netlist fails} -body {
     vhfmeas::read_netlist [file join $netlists nothing.spice]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# Simulator runs
+
+test ngspice-1 {a good deck runs in its own folder} -setup {
+    set folder [makeDirectory ngspice_good]
+    file copy -force [file join $cases decks divider.sp] $folder
+} -body {
+    vhfmeas::run_ngspice [file join $folder divider.sp] [file join $folder divider.log]
+    format %.3f [lindex [vhfmeas::read_table [file join $folder divider.txt] 1] 0 0]
+} -result 0.500
+
+test ngspice-2 {an error line in the log fails} -setup {
+    set folder [makeDirectory ngspice_bad]
+    file copy -force [file join $cases decks bad_node.sp] $folder
+} -body {
+    vhfmeas::run_ngspice [file join $folder bad_node.sp] [file join $folder bad_node.log]
+} -returnCodes error -match glob -result {*ngspice reported*}
+
+test ngspice-3 {a missing deck fails} -body {
+    vhfmeas::run_ngspice [file join $cases decks nothing.sp] [file join [temporaryDirectory] nothing.log]
+} -returnCodes error -match glob -result {*cannot read the deck*}
+
 cleanupTests

@@ -57,21 +57,50 @@ and NF of 16 dB at every corner. The same run's startup bench prints 7.0 mA of s
 
 ## Getting started
 
-The machine must have xschem, ngspice, the sky130A kit under `PDK_ROOT` (default
+The machine must have xschem, ngspice, Magic, the sky130A kit under `PDK_ROOT` (default
 `/opt/pdk`), tclsh and `signoff`. Two commands do all the set-up and checks:
 
 ```
-make          # netlists from the schematics, then the filter at typical: f0, Q and gain
+make          # netlists, the core's GDS, then the filter at typical: f0, Q and gain
 make check    # netlists and the measurement package's tcltest cases
 ```
 
-`make signoff` runs the whole sign-off, which takes about five minutes on 8 cores.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws vhf_gyrator with Magic into build/gds/vhf_gyrator.gds (never committed) |
+| `make signoff` | both sign-off runs, the drawn core's and the whole filter's |
+| `make crossings` | the shortest benches at the two crossings and the headroom table, into doc/crossings.md and doc/headroom.md |
+
+With the core extracted, the whole filter's sign-off takes about 35 minutes on 8 cores,
+most of it in the transient benches and the 256 AC runs of the tuning bench.
+
+## The drawn core
+
+vhf_gyrator is drawn by layout/vhf_gyrator.tcl from the kit's device generators in three
+stacked blocks, one file each: the error amplifiers with the sense and R_Q resistor
+arrays and the sense MIMs at the bottom (cmfb_res), the NMOS rows of both transconductors
+with the R_deg array in the middle (pairs_tails), and all PMOS loads on top (loads).
+gm1's and gm2's input pairs share one common-centroid row with dummies at its ends, and
+so do their tails and their loads. The node lines run in vertical metal3 straps,
+mirrored for each differential pair, over metal2 buses along the blocks' edges. The core
+is 199 x 274 um.
+
+`signoff run signoff/vhf_gyrator.toml` checks it on its own: DRC in KLayout and Magic,
+LVS with netgen, extraction (capacitance only), and the locked row on the core alone,
+the common-mode loops' phase margin with each node line loaded by kit MIMs equal to the
+bank at codes 0 and 255 and biased by vhf_bias from its schematic. The planted layout
+fault tests/faults/pair_unit_swapped.patch types one unit of the pair row as the wrong
+device, and LVS refuses it. In `signoff/napvhf.toml` every row simulates this
+extraction in place of the schematic of vhf_gyrator.
 
 ## Sign-off
 
 The project's sign-off is `signoff`, a tool this project needs but does not contain. It
 runs every bench of `signoff/napvhf.toml` at every corner and holds each figure to the
-locked limits in `signoff/napvhf.limits.toml`. Its last line is the verdict, and only
+locked limits in `signoff/napvhf.limits.toml`, and checks the drawn core through
+`signoff/vhf_gyrator.toml` and its locked `signoff/vhf_gyrator.limits.toml`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. While `signoff/pending` lists an open row the verdict is
 `SIGNOFF OPEN` or `SIGNOFF FAIL`, and no release is cut.
 
@@ -80,12 +109,13 @@ locked limits in `signoff/napvhf.limits.toml`. Its last line is the verdict, and
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells and their symbols: vhf_bias, vhf_gm_in, vhf_gm, vhf_cmfb, vhf_gyrator, vhf_capbank |
+| layout | the Magic Tcl script of vhf_gyrator and its three blocks |
 | spice | napvhf, the hand-written top level |
 | benches | one ngspice deck a bench, its Tcl post script, and the common surroundings |
 | tcl | vhfmeas, the measurement package (f0 and Q, tones, IIP3, NF, margins, settling) |
 | tests | tcltest cases, their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design notes and the design review |
+| signoff | both configurations, the locked limits and the pending list |
+| doc | design notes, the design review, and the generated crossing and headroom tables |
 
 ## Ports
 

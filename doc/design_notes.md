@@ -58,7 +58,7 @@ Hand runs must copy the kit's spinit into the run folder as .spiceinit.
 Node B's loop corrects its own cell and gm_in through one quarter of gm2's loads, and
 its DC loop gain is about 13 dB, so a 2.5% error in gm_in's loads moved node B by
 about 100 mV. The fixed loads are trimmed to put both nodes within 15 mV of vcm at
-tt, slow and fast. A stronger loop is the better fix and is open.
+tt, slow and fast. The stronger loops of the second part replaced this trim (see below).
 
 ## Node A dummy too small
 
@@ -93,4 +93,84 @@ None meets both rows, because the split tails set the noise (2 gamma g_mt R_deg^
 cell) while the pair's Vov at slow sets the linearity, and both move with R_deg and G3
 in opposite directions. The row stays open with the figure of the design that keeps
 every other row met. The next step is a cell with more dynamic range per milliamp, for
-example a lower-noise tail or more of the 12 mA budget in the gyrator cells.
+example a lower-noise tail or more of the 12 mA budget in the gyrator cells. No attempt
+was spent on it while the corners were closed; with the core extracted it reads
+-6.1 dBm at slow and -2.8 dBm at typical in the whole sign-off run.
+
+# Corners, crossings and the drawn core
+
+The notes below come from the work that closed the corners and drew vhf_gyrator. Unless
+a note says otherwise, its figures come from `signoff sim` on prototype netlists of the
+schematic (hand runs), and the final figures are those of the README, from the whole
+sign-off run with the core extracted.
+
+## Stack out of saturation at the hot crossing
+
+At ff, 85 C and 1.62 V with low resistors the first cut put vcm at 1.215 V, 135 mV above
+the best place for it, because vcm was a replica of the pair's V_GS on a resistor whose
+drop grows as the constant-gm current rises. The loads kept only 34 mV above vdsat, Q
+fell to 1.9 and the common-mode loops lost their DC gain (the figures of the review of
+the first cut). vcm is now placed from both rails in vhf_bias: vbot is the old replica
+with a shorter resistor (pair V_GS plus about one tail vdsat), vtop is a wide L = 4 lvt
+follower on vpb (vdd less the loads' vdsat, within 40 mV at every case), and vcm sits
+26% of the way from vbot to vtop. The loads keep 0.15 V at the hot crossing and the tails
+70 mV, and Q there is 3.08 to 3.22 on the extracted core.
+
+The tap is set low on purpose. Every step toward the tails' side cost Q at the hot
+crossing, and every step toward the loads' side cost IIP3 at typical, because the gain
+at f0 rises with Q. These are the attempts, each a whole set of prototype runs:
+
+| Attempt | Q at the hot crossing (45, 100, 180 MHz) | Cost |
+|---|---|---|
+| vcm from both rails at the midpoint | 2.54, 2.49, 2.43 | |
+| plus pairs 1.5x, controlled loads 1.6x, tap 0.36, R_Q 5.2 kohm | 2.90, 2.85, 2.81 | IIP3 -4.9 dBm at typical |
+| pairs 2x, R_Q 5.3 to 6.1 kohm | 3.07 to 3.15 | IIP3 -5.4 dBm at typical, top of the range 182.5 MHz at slow |
+| pairs 1.5x, tap 0.26, tail replica 4.5 um, R_Q 4.8 kohm (kept) | 3.45, 3.35, 3.27 | tails at slow 0.14 V above vdsat |
+
+The measured stack is in doc/headroom.md (`make crossings`).
+
+## Common-mode loops too weak to hold the nodes
+
+The error amplifier's 3.1 kohm degeneration left 13 to 20 dB of DC loop gain, so node B
+sat up to 113 mV off vcm at the crossings. With the degeneration cut to 0.7 um the loop
+gain rose by 5 dB but the phase margin fell to 42 degrees. The second pole was the sense
+node: two 50 kohm resistors into the amplifier's gate put a pole near the 50 MHz
+crossover. A 0.15 pF MIM across each sense resistor cancels it (phase margin 72 degrees
+with the old degeneration), so the degeneration could go. The DC loop gain is now 18 to
+35 dB and the larger node offset is at most 33 mV at the corners and 31 mV over the
+mismatch samples.
+
+## Error amplifier turned the loop over at the hot crossing
+
+With vcm moved down to 1.01 V at the hot crossing, the amplifier's standard-Vt pair
+(V_GS 0.75 V) left its tails 9 mV below vdsat. The split tails then behaved as one
+resistive tail, the common mode of the sense input reached the diode with the wrong
+sign, and the cmfb bench measured a DC loop gain of -39. The pair is now nfet_01v8_lvt
+(V_GS 0.65 V), which keeps the tails 0.11 V above vdsat there.
+
+## Resistor bars simulated higher than the schematic
+
+The first extraction put G 15% low and the top of the range at 139 MHz at slow. Magic
+extracts each res_high_po bar with the kit's fixed-width model, which adds one contact
+resistance per bar, so R_deg drawn as two 2.4 um bars came out at 407 ohm against the
+schematic's 338 ohm. Every resistor of the core is now two bars in the schematic too
+(R_deg 2 x 1.8 um, the sense resistors 2 x 24.5 um, R_Q 2 x 9.4 um), and LVS checks the
+lengths.
+
+## Top of the range lost to the core's parasitics
+
+With the core extracted the top of the range fell from 190 MHz (schematic) to 156 MHz at
+slow. The drain wiring of the first load block carried 0.43 pF a node line, mostly
+metal2 tracks over the rows, and the off bank switches carry most of the rest of the
+fixed capacitance. The load block was redrawn with short collection pieces and narrow
+metal3 straps (0.30 pF a net, of which 0.19 pF is inside the kit's device cells), which
+gave 161 MHz. Removing the bank's 0.1 pF fixed MIM and halving the switches of bits 5
+to 7 (R_on C 40 ps at slow, the plan's budget) gave 181 to 183 MHz. Quarter switches
+gained only 3 MHz more and cut Q at the hot crossing to 2.89, and a 0.2 pF sense MIM
+(for phase margin) cost 4 MHz, so neither was kept.
+
+## GDS without high-po resistors
+
+A GDS written by Magic after a DRC or an extraction in the same session carried the
+resistors as generic poly, and LVS found res_generic_po in the layout. The layout script
+now only draws and writes the GDS, and signoff runs the checks on it.
