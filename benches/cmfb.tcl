@@ -11,10 +11,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 }
 set folder $env(SIGNOFF_DIR)
 
-lassign [vhfmeas::probe_cmfb [vhfmeas::read_netlist $env(SIGNOFF_NETLIST)]] lines break
-set channel [open [file join $folder cells_probe.spice] w]
-puts $channel [join $lines \n]
-close $channel
+set break [vhfmeas::write_probed $env(SIGNOFF_NETLIST) [file join $folder cells_probe.spice]]
 
 # deck
 set deck [list "* napvhf common-mode loop gain" \

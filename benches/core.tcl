@@ -13,10 +13,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder $env(SIGNOFF_DIR)
 
-lassign [vhfmeas::probe_cmfb [vhfmeas::read_netlist $env(SIGNOFF_NETLIST)]] lines break
-set channel [open [file join $folder cells_probe.spice] w]
-puts $channel [join $lines \n]
-close $channel
+set break [vhfmeas::write_probed $env(SIGNOFF_NETLIST) [file join $folder cells_probe.spice]]
 
 # xschem keeps the top cell as comment lines; make vhf_bias a subcircuit again
 set bias {}

@@ -534,6 +534,15 @@ proc vhfmeas::probe_cmfb {lines} {
     return [list [linsert $lines $stop {*}$probes] $break]
 }
 
+# Writes the netlist at source with both loops broken to target; returns the breaks
+proc vhfmeas::write_probed {source target} {
+    lassign [probe_cmfb [read_netlist $source]] lines break
+    set channel [open $target w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $break
+}
+
 # Control lines for the two Tian runs of each loop; files voltage_NODE_TAG.txt
 # and current_NODE_TAG.txt. instance is the path to vhf_gyrator (xdut.xgyrator).
 proc vhfmeas::tian_runs {instance break tag} {

@@ -19,41 +19,65 @@ each gyrator node, so Ca equals Cb on every code and Q stays constant while f0 m
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from one
-whole `signoff run signoff/napvhf.toml`, the run that CI makes, taken from its
-`spec/values.csv` on 2026-12-20. The corners are tt (27 C, 1.8 V), slow (ss, -20 C,
-1.62 V, high R and C) and fast (ff, 85 C, 1.98 V, low R and C). A blank cell is a corner
-the row is not held at. Mismatch rows take 16 fixed-seed samples at typical.
+Every figure below comes from one whole `signoff run` of each configuration, made as CI
+makes it (a fresh clone, an empty HOME, `bash .ci/run`) on commit e7b6c27 on 2026-12-21,
+and is taken from its `spec/values.csv`. In the filter's rows vhf_gyrator is its
+extracted layout (capacitance only), and vhf_bias, vhf_gm_in and vhf_capbank are
+schematics with junction areas and wire estimates; signoff marks such a mix "on the
+schematic". The corners are tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, high R and C) and
+fast (ff, 85 C, 1.98 V, low R and C). A blank cell is a corner the row is not held at.
+Mismatch rows take 16 fixed-seed samples at typical.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| tuning_top | at least 180 MHz | 237.2 | 199.3 | 281.7 | met |
-| tuning_bottom | at most 45 MHz | 32.6 | 26.1 | 41.4 | met |
-| tuning_step | at most 6 % | 2.51 | 2.83 | 2.31 | met |
-| q_45 | 3 to 5.5 | 4.12 | 4.32 | 3.31 | met |
-| q_100 | 3 to 5.5 | 3.98 | 4.11 | 3.25 | met |
-| q_180 | 3 to 5.5 | 3.88 | 3.99 | 3.21 | met |
-| reject_3f0 | at least 17 dB | 20.5 | 20.8 | 18.8 | met |
-| iip3 | at least -5 dBm | -3.86 | -6.78 |  | open at slow |
-| nf | at most 20 dB | 19.0 | 18.6 | 19.3 | met |
-| cmfb_a_phase_margin | at least 45 deg | 69.0 | 68.4 | 80.0 | met |
-| cmfb_a_gain_margin | at least 10 dB | 16.0 | 16.6 | 16.3 | met |
-| cmfb_b_phase_margin | at least 45 deg | 98.9 | 93.4 | 115.4 | met |
-| cmfb_b_gain_margin | at least 10 dB | 18.1 | 18.6 | 19.0 | met |
-| startup | at most 2 us | 0.379 | 0.673 | 0.127 | met |
+| tuning_top | at least 180 MHz | 217.3 | 181.1 | 263.3 | met |
+| tuning_bottom | at most 45 MHz | 32.8 | 26.1 | 42.0 | met |
+| tuning_step | at most 6 % | 2.24 | 2.49 | 2.08 | met |
+| q_45 | 3 to 5.5 | 4.29 | 4.26 | 4.05 | met |
+| q_100 | 3 to 5.5 | 4.06 | 3.95 | 3.86 | met |
+| q_180 | 3 to 5.5 | 4.02 | 3.96 | 3.88 | met |
+| reject_3f0 | at least 17 dB | 20.7 | 20.5 | 20.3 | met |
+| iip3 | at least -5 dBm | -2.83 | -6.10 |  | open at slow |
+| nf | at most 20 dB | 19.2 | 18.8 | 19.5 | met |
+| cmfb_a_phase_margin | at least 45 deg | 58.2 | 64.0 | 52.9 | met |
+| cmfb_a_gain_margin | at least 10 dB | 32.4 | 34.2 | 31.7 | met |
+| cmfb_b_phase_margin | at least 45 deg | 74.8 | 82.5 | 69.3 | met |
+| cmfb_b_gain_margin | at least 10 dB | 33.7 | 35.5 | 33.4 | met |
+| startup | at most 2 us | 0.313 | 0.603 | 0.145 | met |
 | supply_current | at most 12 mA, tt only | 10.2 |  |  | met |
-| function_typical | at least 17 dB, tt only | 20.4 |  |  | met |
-| function | at least 17 dB | 20.4 | 20.7 | 18.7 | met |
-| code_step_low_cm | at least 0.5 V (project) | 0.873 | 0.676 | 1.11 | met |
-| code_step_settling | at most 1 us (project) | 0.0867 | 0.122 | 0.0499 | met |
-| enable_startup | at most 2 us (project) | 0.624 | 0.749 | 0.506 | met |
-| disabled_current | at most 10 uA (project) | 0.00062 | 7.1e-05 | 0.0984 | met |
-| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 3.67 to 4.33, 3.55 to 4.18, 3.46 to 4.09 | | | met |
+| function_typical | at least 17 dB, tt only | 20.6 |  |  | met |
+| function | at least 17 dB | 20.6 | 20.4 | 20.2 | met |
+| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.14 to 4.36, 3.91 to 4.15, 3.83 to 4.14 | | | met |
 | model_f0 | at most 3 % | | | | open, no model yet |
 
-The stretch rows gate nothing: IIP3 of 0 dBm is missed at both corners it is held at,
-and NF of 16 dB at every corner. The same run's startup bench prints 7.0 mA of supply current at slow and
-15.1 mA at fast, where no row holds it. Open items are listed in `signoff/pending`, which CI prints.
+Project rows (signoff/napvhf.toml). The hot crossing of the specification's ranges is
+the fast corner at 1.62 V (ff, 85 C, low R and C), so these rows are held there.
+
+| Row | Limit | tt | slow | fast | fast at 1.62 V | Status |
+|---|---|---|---|---|---|---|
+| q_45, q_100, q_180 | 3 to 5.5 | | | | 3.22, 3.08, 3.09 | met |
+| reject_3f0 | at least 17 dB | | | | 18.3 | met |
+| function | at least 17 dB | | | | 18.3 | met |
+| cmfb_a phase and gain margin | 45 deg, 10 dB | | | | 46.4, 33.1 | met |
+| cmfb_b phase and gain margin | 45 deg, 10 dB | | | | 67.0, 36.4 | met |
+| node_offset | at most 50 mV | 19.1 | 3.3 | 33.1 | 19.9 | met |
+| node_offset with mismatch | at most 50 mV | 7.6 to 31.2 | | | | met |
+| code_step_low_cm | at least 0.5 V | 0.737 | 0.619 | 0.907 | | met |
+| code_step_settling | at most 1 us | 0.053 | 0.077 | 0.031 | | met |
+| enable_startup | at most 2 us | 0.684 | 0.912 | 0.526 | | met |
+| disabled_current | at most 10 uA | 0.0011 | 0.00025 | 0.107 | | met |
+
+The drawn core's own row (signoff/vhf_gyrator.toml, extracted layout), with DRC and LVS
+clean and the layout fault caught by LVS:
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| core_cmfb_phase_margin | at least 45 deg | 60.1 | 67.2 | 53.4 | met |
+
+The stretch rows gate nothing: IIP3 of 0 dBm is missed at slow and NF of 16 dB at every
+corner. The planted bank fault is caught by q_180, which falls to 2.43 at fast. The
+crossing runs are in doc/crossings.md and the stack's headroom in doc/headroom.md. Open
+items are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -73,7 +97,7 @@ Other targets:
 | `make signoff` | both sign-off runs, the drawn core's and the whole filter's |
 | `make crossings` | the shortest benches at the two crossings and the headroom table, into doc/crossings.md and doc/headroom.md |
 
-With the core extracted, the whole filter's sign-off takes about 35 minutes on 8 cores,
+With the core extracted, CI takes about 50 minutes on 8 cores, 44 of them in the filter's sign-off,
 most of it in the transient benches and the 256 AC runs of the tuning bench.
 
 ## The drawn core
