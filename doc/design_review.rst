@@ -42,7 +42,8 @@ table keeps each finding with its fix and with the row or run that covers it.
      - With standard-Vt loads at slow the load gates sit near 0.1 to 0.3 V, the error
        amplifier's pair leaves saturation and the common mode ends 0.2 V off.
      - Blocks the slow rows
-     - pfet_01v8_lvt loads and diode, nfet_01v8 error-amplifier pair.
+     - pfet_01v8_lvt loads and diode, nfet_01v8 error-amplifier pair, since made
+       nfet_01v8_lvt for the hot crossing (F2).
      - Node common modes printed by the cmfb bench, function and linearity at slow.
    * - R5
      - The constant-gm bias lowers Vov at slow, so IIP3 falls about 3 dB there.
@@ -82,8 +83,8 @@ table keeps each finding with its fix and with the row or run that covers it.
 
 The first whole circuit was then run at the three corners and at the two crossings of
 the specification's ranges, and reviewed from those runs. The change of topology that
-answers it (vcm from both rails, the lvt error amplifier, the sense MIMs) was read once
-more by a reviewer who had no part in it.
+answers it (vcm from both rails, the lvt error amplifier, the sense MIMs) was reviewed
+again by reading, from the requirements and the change alone; its one finding is T1.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +132,7 @@ more by a reviewer who had no part in it.
    * - T1
      - At slow, two -20 dBm tones swing each source node 0.15 V peak, and the tails
        have 0.14 V above vdsat, so they leave saturation by 10 to 25 mV at each envelope
-       peak (review of the change).
+       peak.
      - Worsens iip3 at slow, already open
      - None: a higher tap gives the tails 35 mV more at slow but takes 20 mV from the
        loads at the hot crossing, where Q is 3.08 against 3. Recorded with iip3.
