@@ -20,7 +20,7 @@ each gyrator node, so Ca equals Cb on every code and Q stays constant while f0 m
 ## Results
 
 Every figure below comes from one whole `signoff run` of each configuration, made as CI
-makes it (a fresh clone, an empty HOME, `bash .ci/run`) on commit e7b6c27 on 2026-12-21,
+makes it (a fresh clone, an empty HOME, `bash .ci/run`) on commit f52dbbb on 2026-12-21,
 and is taken from its `spec/values.csv`. In the filter's rows vhf_gyrator is its
 extracted layout (capacitance only), and vhf_bias, vhf_gm_in and vhf_capbank are
 schematics with junction areas and wire estimates; signoff marks such a mix "on the
@@ -97,7 +97,7 @@ Other targets:
 | `make signoff` | both sign-off runs, the drawn core's and the whole filter's |
 | `make crossings` | the shortest benches at the two crossings and the headroom table, into doc/crossings.md and doc/headroom.md |
 
-With the core extracted, CI takes about 50 minutes on 8 cores, 44 of them in the filter's sign-off,
+With the core extracted, CI takes 43 to 51 minutes on 8 cores, most of it in the filter's sign-off,
 most of it in the transient benches and the 256 AC runs of the tuning bench.
 
 ## The drawn core
