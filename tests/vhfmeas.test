@@ -358,4 +358,44 @@ test ngspice-3 {a missing deck fails} -body {
     vhfmeas::run_ngspice [file join $cases decks nothing.sp] [file join [temporaryDirectory] nothing.log]
 } -returnCodes error -match glob -result {*cannot read the deck*}
 
+# Tian files as the loop benches write them: voltage_NODE_TAG.txt (f, vx, f, vy) and
+# current_NODE_TAG.txt (f, iy), for a driver of gain -A into Zs/Zl = ratio
+proc tian_files {folder node tag gain ratio freqs {shift 0}} {
+    set vy [vhfmeas::cdiv {1 0} [vhfmeas::cadd [vhfmeas::cadd {1 0} $gain] $ratio]]
+    set vx [vhfmeas::cadd $vy {-1 0}]
+    set iy [vhfmeas::cdiv $ratio [vhfmeas::cadd $ratio [vhfmeas::cadd {1 0} $gain]]]
+    set voltage [open [file join $folder voltage_${node}_$tag.txt] w]
+    set current [open [file join $folder current_${node}_$tag.txt] w]
+    foreach f $freqs {
+        puts $voltage "$f [join $vx] $f [join $vy]"
+        puts $current "[expr {$f + $shift}] [join $iy]"
+    }
+    close $voltage
+    close $current
+}
+
+test tian-loop-1 {the loop gain comes back from the bench's files} -setup {
+    set folder [makeDirectory tian_known]
+    tian_files $folder a 0 {3.0 0.5} {1.0 -0.4} {1e3 1e4 1e5}
+} -body {
+    lassign [vhfmeas::tian_loop $folder a 0] freqs re im
+    set expected [vhfmeas::cdiv {3.0 0.5} {2.0 -0.4}]
+    list $freqs [near [lindex $re 2] [lindex $expected 0] 1e-9] [near [lindex $im 2] [lindex $expected 1] 1e-9]
+} -result {{1e3 1e4 1e5} 1 1}
+
+test tian-loop-2 {sweeps on different frequencies fail} -setup {
+    set folder [makeDirectory tian_shifted]
+    tian_files $folder b 255 {3.0 0.5} {1.0 -0.4} {1e3 1e4 1e5} 1.0
+} -body {
+    vhfmeas::tian_loop $folder b 255
+} -returnCodes error -match glob -result {*different frequencies*}
+
+test tian-loop-3 {a missing current file fails} -setup {
+    set folder [makeDirectory tian_missing]
+    tian_files $folder a 0 {3.0 0.5} {1.0 -0.4} {1e3 1e4 1e5}
+    file delete [file join $folder current_a_0.txt]
+} -body {
+    vhfmeas::tian_loop $folder a 0
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests
