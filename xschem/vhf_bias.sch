@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -900 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -860 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -820 0 0 {name=p3 lab=en}
-C {devices/opin.sym} -400 -780 0 0 {name=p4 lab=vbn}
-C {devices/opin.sym} -400 -740 0 0 {name=p5 lab=vpb}
-C {devices/opin.sym} -400 -700 0 0 {name=p6 lab=vcm}
-C {devices/opin.sym} -400 -660 0 0 {name=p7 lab=vcmi}
-C {devices/opin.sym} -400 -620 0 0 {name=p8 lab=vk}
-T {enable} 0 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=Minvp
+T {enable} 200 -50 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 1120 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 160 185 0 0 {name=p3 lab=en}
+C {devices/opin.sym} 250 825 0 1 {name=p4 lab=vbn}
+C {devices/opin.sym} 690 825 0 0 {name=p5 lab=vpb}
+C {devices/opin.sym} 2090 785 0 0 {name=p6 lab=vcm}
+C {devices/opin.sym} 1500 825 0 0 {name=p7 lab=vcmi}
+C {devices/opin.sym} 3160 825 0 0 {name=p8 lab=vk}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 110 0 0 {name=Minvp
 L=0.35
 W=1
 nf=1
@@ -25,12 +25,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -930 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 -900 0 0 {name=l2 lab=en}
-C {devices/lab_pin.sym} 20 -870 0 1 {name=l3 lab=enb}
-C {devices/lab_pin.sym} 20 -900 0 1 {name=l4 lab=vdd}
-T {en inverter, minimum} 60 -950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -780 0 0 {name=Minvn
+T {en inverter, minimum} 310 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 260 0 0 {name=Minvn
 L=0.15
 W=0.5
 nf=1
@@ -42,13 +38,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -810 0 1 {name=l5 lab=enb}
-C {devices/lab_pin.sym} -20 -780 0 0 {name=l6 lab=en}
-C {devices/lab_pin.sym} 20 -750 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 -780 0 1 {name=l8 lab=vss}
-T {en inverter, minimum} 60 -830 0 0 0.2 0.2 {}
-T {constant-gm core} 400 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -900 0 0 {name=Mcp1
+T {en inverter, minimum} 310 288 0 0 0.2 0.2 {}
+T {constant-gm core} 1130 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 110 0 0 {name=Mcp1
 L=1
 W=12.5
 nf=1
@@ -60,12 +52,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -930 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 380 -900 0 0 {name=l10 lab=pg}
-C {devices/lab_pin.sym} 420 -870 0 1 {name=l11 lab=pg}
-C {devices/lab_pin.sym} 420 -900 0 1 {name=l12 lab=vdd}
-T {50 uA, 4 uA/um} 460 -950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -900 0 0 {name=Mcp2
+T {50 uA, 4 uA/um} 1490 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 110 0 1 {name=Mcp2
 L=1
 W=12.5
 nf=1
@@ -77,12 +65,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -930 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 680 -900 0 0 {name=l14 lab=pg}
-C {devices/lab_pin.sym} 720 -870 0 1 {name=l15 lab=ng}
-C {devices/lab_pin.sym} 720 -900 0 1 {name=l16 lab=vdd}
-T {50 uA, 4 uA/um} 760 -950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -760 0 0 {name=Mcn2
+T {50 uA, 4 uA/um} 1220 138 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 260 0 0 {name=Mcn2
 L=0.5
 W=16
 nf=4
@@ -94,12 +78,8 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -790 0 1 {name=l17 lab=pg}
-C {devices/lab_pin.sym} 380 -760 0 0 {name=l18 lab=ng}
-C {devices/lab_pin.sym} 420 -730 0 1 {name=l19 lab=sb}
-C {devices/lab_pin.sym} 420 -760 0 1 {name=l20 lab=vss}
-T {K = 4, four fingers of Mcn1} 460 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -760 0 0 {name=Mcn1
+T {K = 4, four fingers of Mcn1} 1490 288 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 260 0 1 {name=Mcn1
 L=0.5
 W=4
 nf=1
@@ -111,23 +91,16 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -790 0 1 {name=l21 lab=ng}
-C {devices/lab_pin.sym} 680 -760 0 0 {name=l22 lab=ng}
-C {devices/lab_pin.sym} 720 -730 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 720 -760 0 1 {name=l24 lab=vss}
-T {50 uA, 12.5 uA/um as the input pair} 760 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 -640 0 0 {name=RB
+T {50 uA, 12.5 uA/um as the input pair} 1220 288 0 1 0.2 0.2 {}
+T {start-up} 550 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 390 0 1 {name=RB
 W=1
 L=5.86
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 420 -670 0 1 {name=l25 lab=sb}
-C {devices/lab_pin.sym} 420 -610 0 1 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 400 -640 0 0 {name=l27 lab=vss}
-T {R_B 2.3 kohm, 12.5 uA/um in Mcn1} 460 -690 0 0 0.2 0.2 {}
-T {start-up} 1000 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -900 0 0 {name=Msp
+T {R_B 2.3 kohm, 12.5 uA/um in Mcn1} 1530 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 630 110 0 0 {name=Msp
 L=20
 W=0.42
 nf=1
@@ -139,12 +112,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -930 0 1 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 980 -900 0 0 {name=l29 lab=enb}
-C {devices/lab_pin.sym} 1020 -870 0 1 {name=l30 lab=st}
-C {devices/lab_pin.sym} 1020 -900 0 1 {name=l31 lab=vdd}
-T {weak pull-up, about 1 uA} 1060 -950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -760 0 0 {name=Msn
+T {weak pull-up, about 1 uA} 660 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 630 260 0 0 {name=Msn
 L=1
 W=1
 nf=1
@@ -156,12 +125,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -790 0 1 {name=l32 lab=st}
-C {devices/lab_pin.sym} 980 -760 0 0 {name=l33 lab=vbn}
-C {devices/lab_pin.sym} 1020 -730 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 1020 -760 0 1 {name=l35 lab=vss}
-T {releases start-up once vbn is up} 1060 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -760 0 0 {name=Msi
+T {releases start-up once vbn is up} 660 288 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 890 110 0 0 {name=Msi
 L=0.5
 W=1
 nf=1
@@ -173,13 +138,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -790 0 1 {name=l36 lab=vdd}
-C {devices/lab_pin.sym} 1280 -760 0 0 {name=l37 lab=st}
-C {devices/lab_pin.sym} 1320 -730 0 1 {name=l38 lab=ng}
-C {devices/lab_pin.sym} 1320 -760 0 1 {name=l39 lab=vss}
-T {kicks ng off zero current} 1360 -810 0 0 0.2 0.2 {}
-T {off state, en low} 1600 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -900 0 0 {name=Moffpg
+T {kicks ng off zero current} 920 138 0 0 0.2 0.2 {}
+T {off state, en low} 1730 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1810 110 0 0 {name=Moffpg
 L=0.35
 W=1
 nf=1
@@ -191,12 +152,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -930 0 1 {name=l40 lab=vdd}
-C {devices/lab_pin.sym} 1580 -900 0 0 {name=l41 lab=en}
-C {devices/lab_pin.sym} 1620 -870 0 1 {name=l42 lab=pg}
-C {devices/lab_pin.sym} 1620 -900 0 1 {name=l43 lab=vdd}
-T {off-state switch} 1660 -950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -900 0 0 {name=Moffvpb
+T {off-state switch} 1840 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 110 0 0 {name=Moffvpb
 L=0.35
 W=2
 nf=1
@@ -208,12 +165,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -930 0 1 {name=l44 lab=vdd}
-C {devices/lab_pin.sym} 1880 -900 0 0 {name=l45 lab=en}
-C {devices/lab_pin.sym} 1920 -870 0 1 {name=l46 lab=vpb}
-C {devices/lab_pin.sym} 1920 -900 0 1 {name=l47 lab=vdd}
-T {off-state switch} 1960 -950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -760 0 0 {name=Moffng
+T {off-state switch} 2070 138 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1810 260 0 0 {name=Moffng
 L=0.15
 W=1
 nf=1
@@ -225,12 +178,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -790 0 1 {name=l48 lab=ng}
-C {devices/lab_pin.sym} 1580 -760 0 0 {name=l49 lab=enb}
-C {devices/lab_pin.sym} 1620 -730 0 1 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 1620 -760 0 1 {name=l51 lab=vss}
-T {off-state switch} 1660 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -760 0 0 {name=Moffst
+T {off-state switch} 1840 288 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 260 0 0 {name=Moffst
 L=0.15
 W=0.5
 nf=1
@@ -242,12 +191,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -790 0 1 {name=l52 lab=st}
-C {devices/lab_pin.sym} 1880 -760 0 0 {name=l53 lab=enb}
-C {devices/lab_pin.sym} 1920 -730 0 1 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 1920 -760 0 1 {name=l55 lab=vss}
-T {off-state switch} 1960 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -620 0 0 {name=Moffvbn
+T {off-state switch} 2070 288 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2270 260 0 0 {name=Moffvbn
 L=0.15
 W=2
 nf=1
@@ -259,12 +204,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -650 0 1 {name=l56 lab=vbn}
-C {devices/lab_pin.sym} 1580 -620 0 0 {name=l57 lab=enb}
-C {devices/lab_pin.sym} 1620 -590 0 1 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 1620 -620 0 1 {name=l59 lab=vss}
-T {off-state switch} 1660 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -620 0 0 {name=Moffvcm
+T {off-state switch} 2300 288 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 260 0 0 {name=Moffvcm
 L=0.15
 W=1
 nf=1
@@ -276,12 +217,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -650 0 1 {name=l60 lab=vcm}
-C {devices/lab_pin.sym} 1880 -620 0 0 {name=l61 lab=enb}
-C {devices/lab_pin.sym} 1920 -590 0 1 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 1920 -620 0 1 {name=l63 lab=vss}
-T {off-state switch} 1960 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -620 0 0 {name=Moffvcmi
+T {off-state switch} 2530 288 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2730 260 0 0 {name=Moffvcmi
 L=0.15
 W=1
 nf=1
@@ -293,12 +230,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 -650 0 1 {name=l64 lab=vcmi}
-C {devices/lab_pin.sym} 2180 -620 0 0 {name=l65 lab=enb}
-C {devices/lab_pin.sym} 2220 -590 0 1 {name=l66 lab=vss}
-C {devices/lab_pin.sym} 2220 -620 0 1 {name=l67 lab=vss}
-T {off-state switch} 2260 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -760 0 0 {name=Moffvk
+T {off-state switch} 2760 288 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 260 0 0 {name=Moffvk
 L=0.15
 W=0.5
 nf=1
@@ -310,13 +243,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 -790 0 1 {name=l68 lab=vk}
-C {devices/lab_pin.sym} 2180 -760 0 0 {name=l69 lab=enb}
-C {devices/lab_pin.sym} 2220 -730 0 1 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 2220 -760 0 1 {name=l71 lab=vss}
-T {off-state switch} 2260 -810 0 0 0.2 0.2 {}
-T {vbn and vpb} 0 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -320 0 0 {name=Mpn
+T {off-state switch} 2990 288 0 0 0.2 0.2 {}
+T {vbn and vpb} 250 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 750 0 0 {name=Mpn
 L=1
 W=12.9
 nf=1
@@ -328,12 +257,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -350 0 1 {name=l72 lab=vdd}
-C {devices/lab_pin.sym} -20 -320 0 0 {name=l73 lab=pg}
-C {devices/lab_pin.sym} 20 -290 0 1 {name=l74 lab=vbn}
-C {devices/lab_pin.sym} 20 -320 0 1 {name=l75 lab=vdd}
-T {51 uA into the vbn diode} 60 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=Mnref
+T {51 uA into the vbn diode} 360 778 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 370 900 0 1 {name=Mnref
 L=1
 W=6.25
 nf=1
@@ -345,12 +270,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -210 0 1 {name=l76 lab=vbn}
-C {devices/lab_pin.sym} -20 -180 0 0 {name=l77 lab=vbn}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l79 lab=vss}
-T {8.3 uA/um as a diode, tails 1:32} 60 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 0 {name=Mpref
+T {8.3 uA/um as a diode, tails 1:32} 340 928 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 570 750 0 0 {name=Mpref
 L=4
 W=400
 nf=8
@@ -362,12 +283,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -350 0 1 {name=l80 lab=vdd}
-C {devices/lab_pin.sym} 280 -320 0 0 {name=l81 lab=vpb}
-C {devices/lab_pin.sym} 320 -290 0 1 {name=l82 lab=vpb}
-C {devices/lab_pin.sym} 320 -320 0 1 {name=l83 lab=vdd}
-T {L = 4 as the loads, so they track; 400 uA slews the 330 pF of load gates in under 1 us} 360 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -180 0 0 {name=Mnp
+T {L = 4 as the loads, so they track; 400 uA slews the 330 pF of load gates in under 1 us} 600 778 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 570 900 0 0 {name=Mnp
 L=1
 W=48.6
 nf=4
@@ -379,13 +296,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -210 0 1 {name=l84 lab=vpb}
-C {devices/lab_pin.sym} 280 -180 0 0 {name=l85 lab=vbn}
-C {devices/lab_pin.sym} 320 -150 0 1 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 320 -180 0 1 {name=l87 lab=vss}
-T {400 uA into Mpref} 360 -230 0 0 0.2 0.2 {}
-T {vcm and vcmi replicas} 700 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -320 0 0 {name=Mpcm
+T {400 uA into Mpref} 600 928 0 0 0.2 0.2 {}
+T {vcm and vcmi replicas} 1100 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 750 0 0 {name=Mpcm
 L=1
 W=25.8
 nf=2
@@ -397,12 +310,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -350 0 1 {name=l88 lab=vdd}
-C {devices/lab_pin.sym} 680 -320 0 0 {name=l89 lab=pg}
-C {devices/lab_pin.sym} 720 -290 0 1 {name=l90 lab=vbot}
-C {devices/lab_pin.sym} 720 -320 0 1 {name=l91 lab=vdd}
-T {100 uA, 1/16 of a side} 760 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -180 0 0 {name=Mrcm
+T {100 uA, 1/16 of a side} 1770 778 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 900 0 1 {name=Mrcm
 L=0.5
 W=8
 nf=1
@@ -414,26 +323,17 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -210 0 1 {name=l92 lab=vbot}
-C {devices/lab_pin.sym} 680 -180 0 0 {name=l93 lab=vbot}
-C {devices/lab_pin.sym} 720 -150 0 1 {name=l94 lab=tcm}
-C {devices/lab_pin.sym} 720 -180 0 1 {name=l95 lab=vss}
-T {replica at 12.5 uA/um, denser than the pair, so vcm errs high} 760 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 -60 0 0 {name=Rtcm
+T {replica at 12.5 uA/um, denser than the pair, so vcm errs high} 1750 928 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 1030 0 1 {name=Rtcm
 W=1
 L=4.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 720 -90 0 1 {name=l96 lab=tcm}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 700 -60 0 0 {name=l98 lab=vss}
-T {tail vdsat replica, 0.16 V at typical} 760 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 -60 0 0 {name=Ccm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 950 -90 0 1 {name=l99 lab=vcm}
-C {devices/lab_pin.sym} 950 -30 0 1 {name=l100 lab=vss}
-T {0.8 pF, quiet vcm} 990 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -320 0 0 {name=Mpcmi
+T {tail vdsat replica, 0.16 V at typical} 1750 1075 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1030 0 0 {name=Ccm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {0.8 pF, quiet vcm} 2115 1075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 750 0 0 {name=Mpcmi
 L=1
 W=25.8
 nf=2
@@ -445,12 +345,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -350 0 1 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 1280 -320 0 0 {name=l102 lab=pg}
-C {devices/lab_pin.sym} 1320 -290 0 1 {name=l103 lab=vcmi}
-C {devices/lab_pin.sym} 1320 -320 0 1 {name=l104 lab=vdd}
-T {100 uA, 1/16 of a side} 1360 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -180 0 0 {name=Mrcmi
+T {100 uA, 1/16 of a side} 1210 778 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 900 0 1 {name=Mrcmi
 L=0.5
 W=8
 nf=1
@@ -462,27 +358,18 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -210 0 1 {name=l105 lab=vcmi}
-C {devices/lab_pin.sym} 1280 -180 0 0 {name=l106 lab=vcmi}
-C {devices/lab_pin.sym} 1320 -150 0 1 {name=l107 lab=tcmi}
-C {devices/lab_pin.sym} 1320 -180 0 1 {name=l108 lab=vss}
-T {replica at 12.5 uA/um, denser than the pair, so vcm errs high} 1360 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 -60 0 0 {name=Rtcmi
+T {replica at 12.5 uA/um, denser than the pair, so vcm errs high} 1190 928 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1030 0 1 {name=Rtcmi
 W=1
 L=12.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1320 -90 0 1 {name=l109 lab=tcmi}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 1300 -60 0 0 {name=l111 lab=vss}
-T {tail V_DS replica, 0.45 V, so the tails keep 0.33 V at slow} 1360 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -60 0 0 {name=Ccmi model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1550 -90 0 1 {name=l112 lab=vcmi}
-C {devices/lab_pin.sym} 1550 -30 0 1 {name=l113 lab=vss}
-T {0.8 pF, quiet vcmi} 1590 -110 0 0 0.2 0.2 {}
-T {vk} 1900 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -320 0 0 {name=Mpk
+T {tail V_DS replica, 0.45 V, so the tails keep 0.33 V at slow} 1190 1075 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1030 0 0 {name=Ccmi model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {0.8 pF, quiet vcmi} 1415 1075 0 0 0.2 0.2 {}
+T {vk} 2740 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 750 0 0 {name=Mpk
 L=2
 W=1
 nf=1
@@ -494,12 +381,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -350 0 1 {name=l114 lab=vdd}
-C {devices/lab_pin.sym} 1880 -320 0 0 {name=l115 lab=pg}
-C {devices/lab_pin.sym} 1920 -290 0 1 {name=l116 lab=vk}
-C {devices/lab_pin.sym} 1920 -320 0 1 {name=l117 lab=vdd}
-T {about 2 uA, weak inversion below} 1960 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -180 0 0 {name=Mnk
+T {about 2 uA, weak inversion below} 2850 778 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 900 0 0 {name=Mnk
 L=1
 W=8.0
 nf=1
@@ -511,17 +394,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -210 0 1 {name=l118 lab=vk}
-C {devices/lab_pin.sym} 1880 -180 0 0 {name=l119 lab=vk}
-C {devices/lab_pin.sym} 1920 -150 0 1 {name=l120 lab=vss}
-C {devices/lab_pin.sym} 1920 -180 0 1 {name=l121 lab=vss}
-T {about 0.5 V with 1 uA of keepers} 1960 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -60 0 0 {name=Ck model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -90 0 1 {name=l122 lab=vk}
-C {devices/lab_pin.sym} 1920 -30 0 1 {name=l123 lab=vss}
-T {0.2 pF} 1960 -110 0 0 0.2 0.2 {}
-T {vcm between the load and tail limits} 2200 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -320 0 0 {name=Mpft
+T {about 0.5 V with 1 uA of keepers} 2850 928 0 0 0.2 0.2 {}
+T {vcm between the load and tail limits} 1910 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 1030 0 0 {name=Ck model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {0.2 pF} 3075 1075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 750 0 0 {name=Mpft
 L=1
 W=6.25
 nf=1
@@ -533,12 +410,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 -350 0 1 {name=l200 lab=vdd}
-C {devices/lab_pin.sym} 2180 -320 0 0 {name=l201 lab=pg}
-C {devices/lab_pin.sym} 2220 -290 0 1 {name=l202 lab=vtop}
-C {devices/lab_pin.sym} 2220 -320 0 1 {name=l203 lab=vdd}
-T {25 uA} 2260 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -180 0 0 {name=Mft
+T {25 uA} 2370 778 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 900 0 0 {name=Mft
 L=4
 W=400
 nf=4
@@ -550,27 +423,245 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 -210 0 1 {name=l204 lab=vtop}
-C {devices/lab_pin.sym} 2180 -180 0 0 {name=l205 lab=vpb}
-C {devices/lab_pin.sym} 2220 -150 0 1 {name=l206 lab=vss}
-C {devices/lab_pin.sym} 2220 -180 0 1 {name=l207 lab=vtop}
-T {follower near threshold, vtop = vdd - load vdsat} 2260 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 -60 0 0 {name=Rtop
+T {follower near threshold, vtop = vdd - load vdsat} 2370 928 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2240 825 1 1 {name=Rtop
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2520 -90 0 1 {name=l208 lab=vtop}
-C {devices/lab_pin.sym} 2520 -30 0 1 {name=l209 lab=vcm}
-C {devices/lab_pin.sym} 2500 -60 0 0 {name=l210 lab=vss}
-T {vcm 26% of the way from vbot to vtop} 2560 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2820 -60 0 0 {name=Rbot
+T {vcm 26% of the way from vbot to vtop} 2000 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1960 825 3 0 {name=Rbot
 W=0.35
 L=35
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2820 -90 0 1 {name=l211 lab=vbot}
-C {devices/lab_pin.sym} 2820 -30 0 1 {name=l212 lab=vcm}
-C {devices/lab_pin.sym} 2800 -60 0 0 {name=l213 lab=vss}
+N 300 80 300 0 {lab=vdd}
+N 300 110 300 80 {lab=vdd}
+N 300 290 300 480 {lab=vss}
+N 300 260 300 290 {lab=vss}
+N 260 110 240 110 {lab=en}
+N 240 110 240 185 {lab=en}
+N 240 185 240 260 {lab=en}
+N 240 260 260 260 {lab=en}
+N 160 185 240 185 {lab=en}
+N 650 80 650 0 {lab=vdd}
+N 650 110 650 80 {lab=vdd}
+N 650 290 650 480 {lab=vss}
+N 650 260 650 290 {lab=vss}
+C {devices/lab_pin.sym} 610 260 0 0 {name=l1 sig_type=std_logic lab=vbn}
+N 300 140 300 185 {lab=enb}
+N 300 185 300 230 {lab=enb}
+N 300 185 610 185 {lab=enb}
+N 610 185 610 110 {lab=enb}
+C {devices/lab_wire.sym} 450 185 0 0 {name=l2 sig_type=std_logic lab=enb}
+N 650 140 650 185 {lab=st}
+N 650 185 650 230 {lab=st}
+N 910 80 910 0 {lab=vdd}
+N 650 185 870 185 {lab=st}
+N 870 185 870 110 {lab=st}
+C {devices/lab_wire.sym} 750 185 0 0 {name=l3 sig_type=std_logic lab=st}
+N 910 110 1030 110 {lab=vss}
+C {devices/lab_pin.sym} 1030 110 0 1 {name=l4 sig_type=std_logic lab=vss}
+N 1230 80 1230 0 {lab=vdd}
+N 1230 110 1230 80 {lab=vdd}
+N 1480 80 1480 0 {lab=vdd}
+N 1480 110 1480 80 {lab=vdd}
+N 1230 290 1230 480 {lab=vss}
+N 1230 260 1230 290 {lab=vss}
+N 1270 110 1410 110 {lab=pg}
+N 1410 110 1440 110 {lab=pg}
+N 1410 110 1410 160 {lab=pg}
+N 1410 160 1480 160 {lab=pg}
+N 1480 140 1480 160 {lab=pg}
+N 1480 160 1480 230 {lab=pg}
+C {devices/lab_wire.sym} 1360 110 0 0 {name=l5 sig_type=std_logic lab=pg}
+N 1270 260 1300 260 {lab=ng}
+N 1300 260 1440 260 {lab=ng}
+N 1300 260 1300 210 {lab=ng}
+N 1300 210 1230 210 {lab=ng}
+N 1230 140 1230 210 {lab=ng}
+N 1230 210 1230 230 {lab=ng}
+N 910 140 910 210 {lab=ng}
+N 910 210 1230 210 {lab=ng}
+C {devices/lab_wire.sym} 1060 210 0 0 {name=l6 sig_type=std_logic lab=ng}
+N 1480 260 1600 260 {lab=vss}
+C {devices/lab_pin.sym} 1600 260 0 1 {name=l7 sig_type=std_logic lab=vss}
+N 1480 290 1480 360 {lab=sb}
+C {devices/lab_wire.sym} 1480 325 3 0 {name=l8 sig_type=std_logic lab=sb}
+N 1480 420 1480 480 {lab=vss}
+N 1500 390 1520 390 {lab=vss}
+N 1520 390 1520 480 {lab=vss}
+N 1830 80 1830 0 {lab=vdd}
+N 1830 110 1830 80 {lab=vdd}
+C {devices/lab_pin.sym} 1790 110 0 0 {name=l9 sig_type=std_logic lab=en}
+N 1830 140 1830 165 {lab=pg}
+C {devices/lab_pin.sym} 1830 165 0 1 {name=l10 sig_type=std_logic lab=pg}
+N 2060 80 2060 0 {lab=vdd}
+N 2060 110 2060 80 {lab=vdd}
+C {devices/lab_pin.sym} 2020 110 0 0 {name=l11 sig_type=std_logic lab=en}
+N 2060 140 2060 165 {lab=vpb}
+C {devices/lab_pin.sym} 2060 165 0 1 {name=l12 sig_type=std_logic lab=vpb}
+N 1830 290 1830 480 {lab=vss}
+N 1830 260 1830 290 {lab=vss}
+C {devices/lab_pin.sym} 1790 260 0 0 {name=l13 sig_type=std_logic lab=enb}
+N 1830 230 1830 205 {lab=ng}
+C {devices/lab_pin.sym} 1830 205 0 1 {name=l14 sig_type=std_logic lab=ng}
+N 2060 290 2060 480 {lab=vss}
+N 2060 260 2060 290 {lab=vss}
+C {devices/lab_pin.sym} 2020 260 0 0 {name=l15 sig_type=std_logic lab=enb}
+N 2060 230 2060 205 {lab=st}
+C {devices/lab_pin.sym} 2060 205 0 1 {name=l16 sig_type=std_logic lab=st}
+N 2290 290 2290 480 {lab=vss}
+N 2290 260 2290 290 {lab=vss}
+C {devices/lab_pin.sym} 2250 260 0 0 {name=l17 sig_type=std_logic lab=enb}
+N 2290 230 2290 205 {lab=vbn}
+C {devices/lab_pin.sym} 2290 205 0 1 {name=l18 sig_type=std_logic lab=vbn}
+N 2520 290 2520 480 {lab=vss}
+N 2520 260 2520 290 {lab=vss}
+C {devices/lab_pin.sym} 2480 260 0 0 {name=l19 sig_type=std_logic lab=enb}
+N 2520 230 2520 205 {lab=vcm}
+C {devices/lab_pin.sym} 2520 205 0 1 {name=l20 sig_type=std_logic lab=vcm}
+N 2750 290 2750 480 {lab=vss}
+N 2750 260 2750 290 {lab=vss}
+C {devices/lab_pin.sym} 2710 260 0 0 {name=l21 sig_type=std_logic lab=enb}
+N 2750 230 2750 205 {lab=vcmi}
+C {devices/lab_pin.sym} 2750 205 0 1 {name=l22 sig_type=std_logic lab=vcmi}
+N 2980 290 2980 480 {lab=vss}
+N 2980 260 2980 290 {lab=vss}
+C {devices/lab_pin.sym} 2940 260 0 0 {name=l23 sig_type=std_logic lab=enb}
+N 2980 230 2980 205 {lab=vk}
+C {devices/lab_pin.sym} 2980 205 0 1 {name=l24 sig_type=std_logic lab=vk}
+N 350 720 350 640 {lab=vdd}
+N 350 750 350 720 {lab=vdd}
+N 350 930 350 1120 {lab=vss}
+N 350 900 350 930 {lab=vss}
+N 590 720 590 640 {lab=vdd}
+N 590 750 590 720 {lab=vdd}
+N 590 930 590 1120 {lab=vss}
+N 590 900 590 930 {lab=vss}
+C {devices/lab_pin.sym} 310 750 0 0 {name=l25 sig_type=std_logic lab=pg}
+N 350 780 350 825 {lab=vbn}
+N 350 825 350 870 {lab=vbn}
+N 390 900 420 900 {lab=vbn}
+N 420 900 420 825 {lab=vbn}
+N 420 825 350 825 {lab=vbn}
+N 420 900 550 900 {lab=vbn}
+N 350 825 250 825 {lab=vbn}
+N 550 750 520 750 {lab=vpb}
+N 520 750 520 825 {lab=vpb}
+N 520 825 590 825 {lab=vpb}
+N 590 780 590 825 {lab=vpb}
+N 590 825 590 870 {lab=vpb}
+N 590 825 690 825 {lab=vpb}
+N 1200 720 1200 640 {lab=vdd}
+N 1200 750 1200 720 {lab=vdd}
+C {devices/lab_pin.sym} 1160 750 0 0 {name=l26 sig_type=std_logic lab=pg}
+N 1200 780 1200 825 {lab=vcmi}
+N 1200 825 1200 870 {lab=vcmi}
+N 1240 900 1270 900 {lab=vcmi}
+N 1270 900 1270 825 {lab=vcmi}
+N 1270 825 1200 825 {lab=vcmi}
+N 1200 900 1080 900 {lab=vss}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l27 sig_type=std_logic lab=vss}
+N 1200 930 1200 1000 {lab=tcmi}
+C {devices/lab_wire.sym} 1200 965 3 0 {name=l28 sig_type=std_logic lab=tcmi}
+N 1200 1060 1200 1120 {lab=vss}
+N 1220 1030 1240 1030 {lab=vss}
+N 1240 1030 1240 1120 {lab=vss}
+N 1760 720 1760 640 {lab=vdd}
+N 1760 750 1760 720 {lab=vdd}
+C {devices/lab_pin.sym} 1720 750 0 0 {name=l29 sig_type=std_logic lab=pg}
+N 1760 780 1760 825 {lab=vbot}
+N 1760 825 1760 870 {lab=vbot}
+N 1800 900 1830 900 {lab=vbot}
+N 1830 900 1830 825 {lab=vbot}
+N 1830 825 1760 825 {lab=vbot}
+N 1760 900 1640 900 {lab=vss}
+C {devices/lab_pin.sym} 1640 900 0 0 {name=l30 sig_type=std_logic lab=vss}
+N 1760 930 1760 1000 {lab=tcm}
+C {devices/lab_wire.sym} 1760 965 3 0 {name=l31 sig_type=std_logic lab=tcm}
+N 1760 1060 1760 1120 {lab=vss}
+N 1780 1030 1800 1030 {lab=vss}
+N 1800 1030 1800 1120 {lab=vss}
+N 1270 825 1400 825 {lab=vcmi}
+N 1400 825 1500 825 {lab=vcmi}
+N 1400 825 1400 1000 {lab=vcmi}
+N 1400 1060 1400 1120 {lab=vss}
+N 1830 825 1930 825 {lab=vbot}
+C {devices/lab_wire.sym} 1870 825 0 0 {name=l32 sig_type=std_logic lab=vbot}
+N 1990 825 2040 825 {lab=vcm}
+N 2040 825 2100 825 {lab=vcm}
+N 2100 825 2210 825 {lab=vcm}
+N 2100 825 2100 1000 {lab=vcm}
+N 2100 1060 2100 1120 {lab=vss}
+N 2040 825 2040 785 {lab=vcm}
+N 2040 785 2090 785 {lab=vcm}
+N 1960 845 1960 1120 {lab=vss}
+N 2240 845 2240 1120 {lab=vss}
+N 2360 720 2360 640 {lab=vdd}
+N 2360 750 2360 720 {lab=vdd}
+N 2360 900 2360 870 {lab=vtop}
+N 2360 930 2360 1120 {lab=vss}
+C {devices/lab_pin.sym} 2320 750 0 0 {name=l33 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2320 900 0 0 {name=l34 sig_type=std_logic lab=vpb}
+N 2270 825 2360 825 {lab=vtop}
+N 2360 780 2360 825 {lab=vtop}
+N 2360 825 2360 870 {lab=vtop}
+C {devices/lab_wire.sym} 2340 825 0 0 {name=l35 sig_type=std_logic lab=vtop}
+N 2840 720 2840 640 {lab=vdd}
+N 2840 750 2840 720 {lab=vdd}
+N 2840 930 2840 1120 {lab=vss}
+N 2840 900 2840 930 {lab=vss}
+C {devices/lab_pin.sym} 2800 750 0 0 {name=l36 sig_type=std_logic lab=pg}
+N 2840 780 2840 825 {lab=vk}
+N 2840 825 2840 870 {lab=vk}
+N 2800 900 2770 900 {lab=vk}
+N 2770 900 2770 825 {lab=vk}
+N 2770 825 2840 825 {lab=vk}
+N 2840 825 3060 825 {lab=vk}
+N 3060 825 3160 825 {lab=vk}
+N 3060 825 3060 1000 {lab=vk}
+N 3060 1060 3060 1120 {lab=vss}
+N 40 0 40 640 {lab=vdd}
+N 3310 480 3310 1120 {lab=vss}
+N 0 0 40 0 {lab=vdd}
+N 40 0 300 0 {lab=vdd}
+N 300 0 650 0 {lab=vdd}
+N 650 0 910 0 {lab=vdd}
+N 910 0 1230 0 {lab=vdd}
+N 1230 0 1480 0 {lab=vdd}
+N 1480 0 1830 0 {lab=vdd}
+N 1830 0 2060 0 {lab=vdd}
+N 40 640 350 640 {lab=vdd}
+N 350 640 590 640 {lab=vdd}
+N 590 640 1200 640 {lab=vdd}
+N 1200 640 1760 640 {lab=vdd}
+N 1760 640 2360 640 {lab=vdd}
+N 2360 640 2840 640 {lab=vdd}
+N 300 480 650 480 {lab=vss}
+N 650 480 1230 480 {lab=vss}
+N 1230 480 1480 480 {lab=vss}
+N 1480 480 1520 480 {lab=vss}
+N 1520 480 1830 480 {lab=vss}
+N 1830 480 2060 480 {lab=vss}
+N 2060 480 2290 480 {lab=vss}
+N 2290 480 2520 480 {lab=vss}
+N 2520 480 2750 480 {lab=vss}
+N 2750 480 2980 480 {lab=vss}
+N 2980 480 3310 480 {lab=vss}
+N 0 1120 350 1120 {lab=vss}
+N 350 1120 590 1120 {lab=vss}
+N 590 1120 1200 1120 {lab=vss}
+N 1200 1120 1240 1120 {lab=vss}
+N 1240 1120 1400 1120 {lab=vss}
+N 1400 1120 1760 1120 {lab=vss}
+N 1760 1120 1800 1120 {lab=vss}
+N 1800 1120 1960 1120 {lab=vss}
+N 1960 1120 2100 1120 {lab=vss}
+N 2100 1120 2240 1120 {lab=vss}
+N 2240 1120 2360 1120 {lab=vss}
+N 2360 1120 2840 1120 {lab=vss}
+N 2840 1120 3060 1120 {lab=vss}
+N 3060 1120 3310 1120 {lab=vss}

@@ -4,34 +4,30 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=p}
-C {devices/iopin.sym} -600 40 0 0 {name=p2 lab=n}
-C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=b7}
-C {devices/ipin.sym} -600 120 0 0 {name=p4 lab=b6}
-C {devices/ipin.sym} -600 160 0 0 {name=p5 lab=b5}
-C {devices/ipin.sym} -600 200 0 0 {name=p6 lab=b4}
-C {devices/ipin.sym} -600 240 0 0 {name=p7 lab=b3}
-C {devices/ipin.sym} -600 280 0 0 {name=p8 lab=b2}
-C {devices/ipin.sym} -600 320 0 0 {name=p9 lab=b1}
-C {devices/ipin.sym} -600 360 0 0 {name=p10 lab=b0}
-C {devices/ipin.sym} -600 400 0 0 {name=p11 lab=vk}
-C {devices/iopin.sym} -600 440 0 0 {name=p12 lab=vss}
-T {binary MIM bank, one line per row} -600 -120 0 0 0.25 0.25 {}
-T {Top plate (c0) goes to the switch so the bottom plate's parasitic lands on the line, not in Coff.} -600 -90 0 0 0.2 0.2 {}
-T {line p} -600 80 0 0 0.3 0.3 {}
-C {devices/capa.sym} -150 200 0 0 {name=Cpwire
+T {binary MIM bank, one row per bit} 150 -100 0 0 0.25 0.25 {}
+T {Top plate (c0) goes to the switch so the bottom plate's parasitic lands on the line, not in Coff.} 150 -60 0 0 0.2 0.2 {}
+T {line p} 20 -100 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -300 -120 0 1 {name=p1 lab=p}
+C {devices/iopin.sym} 850 -120 0 1 {name=p2 lab=n}
+C {devices/ipin.sym} -300 200 0 0 {name=p3 lab=b7}
+C {devices/ipin.sym} -300 260 0 0 {name=p4 lab=b6}
+C {devices/ipin.sym} -300 320 0 0 {name=p5 lab=b5}
+C {devices/ipin.sym} -300 380 0 0 {name=p6 lab=b4}
+C {devices/ipin.sym} -300 440 0 0 {name=p7 lab=b3}
+C {devices/ipin.sym} -300 500 0 0 {name=p8 lab=b2}
+C {devices/ipin.sym} -300 560 0 0 {name=p9 lab=b1}
+C {devices/ipin.sym} -300 620 0 0 {name=p10 lab=b0}
+C {devices/ipin.sym} -300 680 0 0 {name=p11 lab=vk}
+C {devices/iopin.sym} -300 2250 0 1 {name=p12 lab=vss}
+C {devices/capa.sym} 0 2150 0 0 {name=Cpwire
 m=1
 value=25f
 footprint=1206
 device="wire load estimate"}
-C {devices/lab_pin.sym} -150 170 0 0 {name=l3 sig_type=std_logic lab=p}
-C {devices/lab_pin.sym} -150 230 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {estimate, line wiring} -110 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=Cp0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 170 0 0 {name=l5 sig_type=std_logic lab=plate_p0}
-C {devices/lab_pin.sym} 100 230 0 0 {name=l6 sig_type=std_logic lab=p}
-T {1 x 66.9 fF} 140 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=Mps0
+T {estimate, line wiring} 40 2190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 200 1 0 {name=Cp0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
+T {1 x 66.9 fF} 165 178 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 1 {name=Mps0
 L=0.15
 W=3.6
 nf=2
@@ -45,12 +41,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 370 0 1 {name=l7 sig_type=std_logic lab=plate_p0}
-C {devices/lab_pin.sym} 80 400 0 0 {name=l8 sig_type=std_logic lab=b0}
-C {devices/lab_pin.sym} 120 430 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 400 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {263 ohm, RonC 20 ps at slow} 60 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 230 400 0 0 {name=Mpk0
+T {263 ohm, RonC 20 ps at slow} 370 288 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 140 0 1 {name=Mpk0
 L=5
 W=0.42
 nf=1
@@ -64,17 +56,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 250 370 0 1 {name=l11 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 210 400 0 0 {name=l12 sig_type=std_logic lab=b0}
-C {devices/lab_pin.sym} 250 430 0 1 {name=l13 sig_type=std_logic lab=plate_p0}
-C {devices/lab_pin.sym} 250 400 0 1 {name=l14 sig_type=std_logic lab=p}
-T {2.2 Mohm at fast, off with the bit} 190 460 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 190 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 200 0 0 {name=Cp1 model=cap_mim_m3_1 W=8.03 L=8.03 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 170 0 0 {name=l15 sig_type=std_logic lab=plate_p1}
-C {devices/lab_pin.sym} 360 230 0 0 {name=l16 sig_type=std_logic lab=p}
-T {2 x 66.9 fF} 400 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=Mps1
+T {2.2 Mohm at fast, off with the bit} 465 125 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 465 143 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 450 1 0 {name=Cp1 model=cap_mim_m3_1 W=8.03 L=8.03 MF=1 spiceprefix=X}
+T {2 x 66.9 fF} 165 428 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 510 0 1 {name=Mps1
 L=0.15
 W=7.2
 nf=2
@@ -88,12 +74,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 370 0 1 {name=l17 sig_type=std_logic lab=plate_p1}
-C {devices/lab_pin.sym} 340 400 0 0 {name=l18 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 380 430 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 400 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {131 ohm, RonC 20 ps at slow} 320 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 490 400 0 0 {name=Mpk1
+T {131 ohm, RonC 20 ps at slow} 370 538 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 390 0 1 {name=Mpk1
 L=5
 W=0.42
 nf=1
@@ -107,17 +89,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 510 370 0 1 {name=l21 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 470 400 0 0 {name=l22 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 510 430 0 1 {name=l23 sig_type=std_logic lab=plate_p1}
-C {devices/lab_pin.sym} 510 400 0 1 {name=l24 sig_type=std_logic lab=p}
-T {2.2 Mohm at fast, off with the bit} 450 460 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 450 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 200 0 0 {name=Cp2 model=cap_mim_m3_1 W=11.42 L=11.42 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 0 {name=l25 sig_type=std_logic lab=plate_p2}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l26 sig_type=std_logic lab=p}
-T {4 x 66.9 fF} 660 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=Mps2
+T {2.2 Mohm at fast, off with the bit} 465 375 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 465 393 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 700 1 0 {name=Cp2 model=cap_mim_m3_1 W=11.42 L=11.42 MF=1 spiceprefix=X}
+T {4 x 66.9 fF} 165 678 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 760 0 1 {name=Mps2
 L=0.15
 W=14.4
 nf=4
@@ -131,12 +107,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 370 0 1 {name=l27 sig_type=std_logic lab=plate_p2}
-C {devices/lab_pin.sym} 600 400 0 0 {name=l28 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 640 430 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 400 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {66 ohm, RonC 20 ps at slow} 580 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 400 0 0 {name=Mpk2
+T {66 ohm, RonC 20 ps at slow} 370 788 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 640 0 1 {name=Mpk2
 L=5
 W=0.42
 nf=1
@@ -150,17 +122,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 770 370 0 1 {name=l31 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 730 400 0 0 {name=l32 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 770 430 0 1 {name=l33 sig_type=std_logic lab=plate_p2}
-C {devices/lab_pin.sym} 770 400 0 1 {name=l34 sig_type=std_logic lab=p}
-T {2.2 Mohm at fast, off with the bit} 710 460 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 710 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 200 0 0 {name=Cp3 model=cap_mim_m3_1 W=16.21 L=16.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 170 0 0 {name=l35 sig_type=std_logic lab=plate_p3}
-C {devices/lab_pin.sym} 880 230 0 0 {name=l36 sig_type=std_logic lab=p}
-T {8 x 66.9 fF} 920 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 400 0 0 {name=Mps3
+T {2.2 Mohm at fast, off with the bit} 465 625 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 465 643 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 950 1 0 {name=Cp3 model=cap_mim_m3_1 W=16.21 L=16.21 MF=1 spiceprefix=X}
+T {8 x 66.9 fF} 165 928 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1010 0 1 {name=Mps3
 L=0.15
 W=28.8
 nf=8
@@ -174,12 +140,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 370 0 1 {name=l37 sig_type=std_logic lab=plate_p3}
-C {devices/lab_pin.sym} 860 400 0 0 {name=l38 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 900 430 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 900 400 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {33 ohm, RonC 20 ps at slow} 840 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1010 400 0 0 {name=Mpk3
+T {33 ohm, RonC 20 ps at slow} 370 1038 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 890 0 1 {name=Mpk3
 L=5
 W=0.42
 nf=1
@@ -193,17 +155,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1030 370 0 1 {name=l41 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 990 400 0 0 {name=l42 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 1030 430 0 1 {name=l43 sig_type=std_logic lab=plate_p3}
-C {devices/lab_pin.sym} 1030 400 0 1 {name=l44 sig_type=std_logic lab=p}
-T {2.2 Mohm at fast, off with the bit} 970 460 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 970 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 200 0 0 {name=Cp4 model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 170 0 0 {name=l45 sig_type=std_logic lab=plate_p4}
-C {devices/lab_pin.sym} 1140 230 0 0 {name=l46 sig_type=std_logic lab=p}
-T {16 x 66.9 fF} 1180 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 400 0 0 {name=Mps4
+T {2.2 Mohm at fast, off with the bit} 465 875 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 465 893 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1200 1 0 {name=Cp4 model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
+T {16 x 66.9 fF} 165 1178 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1260 0 1 {name=Mps4
 L=0.15
 W=57.6
 nf=16
@@ -217,12 +173,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 370 0 1 {name=l47 sig_type=std_logic lab=plate_p4}
-C {devices/lab_pin.sym} 1120 400 0 0 {name=l48 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} 1160 430 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1160 400 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {16 ohm, RonC 20 ps at slow} 1100 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1270 400 0 0 {name=Mpk4
+T {16 ohm, RonC 20 ps at slow} 370 1288 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1140 0 1 {name=Mpk4
 L=5
 W=0.42
 nf=1
@@ -236,17 +188,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1290 370 0 1 {name=l51 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1250 400 0 0 {name=l52 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} 1290 430 0 1 {name=l53 sig_type=std_logic lab=plate_p4}
-C {devices/lab_pin.sym} 1290 400 0 1 {name=l54 sig_type=std_logic lab=p}
-T {2.2 Mohm at fast, off with the bit} 1230 460 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 1230 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=Cp5 model=cap_mim_m3_1 W=32.57 L=32.57 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 170 0 0 {name=l55 sig_type=std_logic lab=plate_p5}
-C {devices/lab_pin.sym} 1400 230 0 0 {name=l56 sig_type=std_logic lab=p}
-T {32 x 66.9 fF} 1440 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=Mps5
+T {2.2 Mohm at fast, off with the bit} 465 1125 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 465 1143 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1450 1 0 {name=Cp5 model=cap_mim_m3_1 W=32.57 L=32.57 MF=1 spiceprefix=X}
+T {32 x 66.9 fF} 165 1428 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1510 0 1 {name=Mps5
 L=0.15
 W=57.6
 nf=16
@@ -260,12 +206,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 370 0 1 {name=l57 sig_type=std_logic lab=plate_p5}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l58 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} 1420 430 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {16 ohm, RonC 40 ps at slow, less Coff at the top} 1360 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1530 400 0 0 {name=Mpk5
+T {16 ohm, RonC 40 ps at slow, less Coff at the top} 370 1538 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1390 0 1 {name=Mpk5
 L=5
 W=0.42
 nf=1
@@ -279,17 +221,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1550 370 0 1 {name=l61 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1510 400 0 0 {name=l62 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} 1550 430 0 1 {name=l63 sig_type=std_logic lab=plate_p5}
-C {devices/lab_pin.sym} 1550 400 0 1 {name=l64 sig_type=std_logic lab=p}
-T {2.2 Mohm at fast, off with the bit} 1490 460 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 1490 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 200 0 0 {name=Cp6 model=cap_mim_m3_1 W=32.5 L=65.42 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 170 0 0 {name=l65 sig_type=std_logic lab=plate_p6}
-C {devices/lab_pin.sym} 1660 230 0 0 {name=l66 sig_type=std_logic lab=p}
-T {64 x 66.9 fF} 1700 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 400 0 0 {name=Mps6
+T {2.2 Mohm at fast, off with the bit} 465 1375 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 465 1393 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1700 1 0 {name=Cp6 model=cap_mim_m3_1 W=32.5 L=65.42 MF=1 spiceprefix=X}
+T {64 x 66.9 fF} 165 1678 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1760 0 1 {name=Mps6
 L=0.15
 W=115.2
 nf=32
@@ -303,12 +239,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 370 0 1 {name=l67 sig_type=std_logic lab=plate_p6}
-C {devices/lab_pin.sym} 1640 400 0 0 {name=l68 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} 1680 430 0 1 {name=l69 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 400 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {8.2 ohm, RonC 40 ps at slow} 1620 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1790 400 0 0 {name=Mpk6
+T {8.2 ohm, RonC 40 ps at slow} 370 1788 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1640 0 1 {name=Mpk6
 L=5
 W=0.42
 nf=1
@@ -322,17 +254,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1810 370 0 1 {name=l71 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1770 400 0 0 {name=l72 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} 1810 430 0 1 {name=l73 sig_type=std_logic lab=plate_p6}
-C {devices/lab_pin.sym} 1810 400 0 1 {name=l74 sig_type=std_logic lab=p}
-T {2.2 Mohm at fast, off with the bit} 1750 460 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 1750 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 200 0 0 {name=Cp7 model=cap_mim_m3_1 W=32.5 L=130.99 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 170 0 0 {name=l75 sig_type=std_logic lab=plate_p7}
-C {devices/lab_pin.sym} 1920 230 0 0 {name=l76 sig_type=std_logic lab=p}
-T {128 x 66.9 fF} 1960 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 400 0 0 {name=Mps7
+T {2.2 Mohm at fast, off with the bit} 465 1625 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 465 1643 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1950 1 0 {name=Cp7 model=cap_mim_m3_1 W=32.5 L=130.99 MF=1 spiceprefix=X}
+T {128 x 66.9 fF} 165 1928 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2010 0 1 {name=Mps7
 L=0.15
 W=230.4
 nf=64
@@ -346,12 +272,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 370 0 1 {name=l77 sig_type=std_logic lab=plate_p7}
-C {devices/lab_pin.sym} 1900 400 0 0 {name=l78 sig_type=std_logic lab=b7}
-C {devices/lab_pin.sym} 1940 430 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 400 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {4.1 ohm, RonC 40 ps at slow} 1880 460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 400 0 0 {name=Mpk7
+T {4.1 ohm, RonC 40 ps at slow} 370 2038 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1890 0 1 {name=Mpk7
 L=5
 W=0.42
 nf=1
@@ -365,26 +287,18 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2070 370 0 1 {name=l81 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 2030 400 0 0 {name=l82 sig_type=std_logic lab=b7}
-C {devices/lab_pin.sym} 2070 430 0 1 {name=l83 sig_type=std_logic lab=plate_p7}
-C {devices/lab_pin.sym} 2070 400 0 1 {name=l84 sig_type=std_logic lab=p}
-T {2.2 Mohm at fast, off with the bit} 2010 460 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 2010 480 0 0 0.15 0.15 {}
-T {line n} -600 780 0 0 0.3 0.3 {}
-C {devices/capa.sym} -150 900 0 0 {name=Cnwire
+T {2.2 Mohm at fast, off with the bit} 465 1875 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 465 1893 0 0 0.15 0.15 {}
+T {line n} 1020 -100 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1000 2150 0 0 {name=Cnwire
 m=1
 value=25f
 footprint=1206
 device="wire load estimate"}
-C {devices/lab_pin.sym} -150 870 0 0 {name=l87 sig_type=std_logic lab=n}
-C {devices/lab_pin.sym} -150 930 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {estimate, line wiring} -110 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=Cn0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 870 0 0 {name=l89 sig_type=std_logic lab=plate_n0}
-C {devices/lab_pin.sym} 100 930 0 0 {name=l90 sig_type=std_logic lab=n}
-T {1 x 66.9 fF} 140 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=Mns0
+T {estimate, line wiring} 1040 2190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 200 1 0 {name=Cn0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
+T {1 x 66.9 fF} 1165 178 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 260 0 1 {name=Mns0
 L=0.15
 W=3.6
 nf=2
@@ -398,12 +312,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l91 sig_type=std_logic lab=plate_n0}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l92 sig_type=std_logic lab=b0}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 1100 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {263 ohm, RonC 20 ps at slow} 60 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 230 1100 0 0 {name=Mnk0
+T {263 ohm, RonC 20 ps at slow} 1370 288 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 140 0 1 {name=Mnk0
 L=5
 W=0.42
 nf=1
@@ -417,17 +327,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 250 1070 0 1 {name=l95 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 210 1100 0 0 {name=l96 sig_type=std_logic lab=b0}
-C {devices/lab_pin.sym} 250 1130 0 1 {name=l97 sig_type=std_logic lab=plate_n0}
-C {devices/lab_pin.sym} 250 1100 0 1 {name=l98 sig_type=std_logic lab=n}
-T {2.2 Mohm at fast, off with the bit} 190 1160 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 190 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 900 0 0 {name=Cn1 model=cap_mim_m3_1 W=8.03 L=8.03 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 870 0 0 {name=l99 sig_type=std_logic lab=plate_n1}
-C {devices/lab_pin.sym} 360 930 0 0 {name=l100 sig_type=std_logic lab=n}
-T {2 x 66.9 fF} 400 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1100 0 0 {name=Mns1
+T {2.2 Mohm at fast, off with the bit} 1465 125 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 1465 143 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 450 1 0 {name=Cn1 model=cap_mim_m3_1 W=8.03 L=8.03 MF=1 spiceprefix=X}
+T {2 x 66.9 fF} 1165 428 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 510 0 1 {name=Mns1
 L=0.15
 W=7.2
 nf=2
@@ -441,12 +345,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 1070 0 1 {name=l101 sig_type=std_logic lab=plate_n1}
-C {devices/lab_pin.sym} 340 1100 0 0 {name=l102 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 380 1130 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 1100 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {131 ohm, RonC 20 ps at slow} 320 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 490 1100 0 0 {name=Mnk1
+T {131 ohm, RonC 20 ps at slow} 1370 538 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 390 0 1 {name=Mnk1
 L=5
 W=0.42
 nf=1
@@ -460,17 +360,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 510 1070 0 1 {name=l105 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 470 1100 0 0 {name=l106 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 510 1130 0 1 {name=l107 sig_type=std_logic lab=plate_n1}
-C {devices/lab_pin.sym} 510 1100 0 1 {name=l108 sig_type=std_logic lab=n}
-T {2.2 Mohm at fast, off with the bit} 450 1160 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 450 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 900 0 0 {name=Cn2 model=cap_mim_m3_1 W=11.42 L=11.42 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 870 0 0 {name=l109 sig_type=std_logic lab=plate_n2}
-C {devices/lab_pin.sym} 620 930 0 0 {name=l110 sig_type=std_logic lab=n}
-T {4 x 66.9 fF} 660 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1100 0 0 {name=Mns2
+T {2.2 Mohm at fast, off with the bit} 1465 375 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 1465 393 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 700 1 0 {name=Cn2 model=cap_mim_m3_1 W=11.42 L=11.42 MF=1 spiceprefix=X}
+T {4 x 66.9 fF} 1165 678 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 760 0 1 {name=Mns2
 L=0.15
 W=14.4
 nf=4
@@ -484,12 +378,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1070 0 1 {name=l111 sig_type=std_logic lab=plate_n2}
-C {devices/lab_pin.sym} 600 1100 0 0 {name=l112 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 640 1130 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 1100 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {66 ohm, RonC 20 ps at slow} 580 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 1100 0 0 {name=Mnk2
+T {66 ohm, RonC 20 ps at slow} 1370 788 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 640 0 1 {name=Mnk2
 L=5
 W=0.42
 nf=1
@@ -503,17 +393,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 770 1070 0 1 {name=l115 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 730 1100 0 0 {name=l116 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 770 1130 0 1 {name=l117 sig_type=std_logic lab=plate_n2}
-C {devices/lab_pin.sym} 770 1100 0 1 {name=l118 sig_type=std_logic lab=n}
-T {2.2 Mohm at fast, off with the bit} 710 1160 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 710 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 900 0 0 {name=Cn3 model=cap_mim_m3_1 W=16.21 L=16.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 870 0 0 {name=l119 sig_type=std_logic lab=plate_n3}
-C {devices/lab_pin.sym} 880 930 0 0 {name=l120 sig_type=std_logic lab=n}
-T {8 x 66.9 fF} 920 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1100 0 0 {name=Mns3
+T {2.2 Mohm at fast, off with the bit} 1465 625 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 1465 643 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 950 1 0 {name=Cn3 model=cap_mim_m3_1 W=16.21 L=16.21 MF=1 spiceprefix=X}
+T {8 x 66.9 fF} 1165 928 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1010 0 1 {name=Mns3
 L=0.15
 W=28.8
 nf=8
@@ -527,12 +411,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 1070 0 1 {name=l121 sig_type=std_logic lab=plate_n3}
-C {devices/lab_pin.sym} 860 1100 0 0 {name=l122 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 900 1130 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 900 1100 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {33 ohm, RonC 20 ps at slow} 840 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1010 1100 0 0 {name=Mnk3
+T {33 ohm, RonC 20 ps at slow} 1370 1038 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 890 0 1 {name=Mnk3
 L=5
 W=0.42
 nf=1
@@ -546,17 +426,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1030 1070 0 1 {name=l125 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 990 1100 0 0 {name=l126 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 1030 1130 0 1 {name=l127 sig_type=std_logic lab=plate_n3}
-C {devices/lab_pin.sym} 1030 1100 0 1 {name=l128 sig_type=std_logic lab=n}
-T {2.2 Mohm at fast, off with the bit} 970 1160 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 970 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 900 0 0 {name=Cn4 model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 870 0 0 {name=l129 sig_type=std_logic lab=plate_n4}
-C {devices/lab_pin.sym} 1140 930 0 0 {name=l130 sig_type=std_logic lab=n}
-T {16 x 66.9 fF} 1180 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1100 0 0 {name=Mns4
+T {2.2 Mohm at fast, off with the bit} 1465 875 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 1465 893 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1200 1 0 {name=Cn4 model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
+T {16 x 66.9 fF} 1165 1178 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1260 0 1 {name=Mns4
 L=0.15
 W=57.6
 nf=16
@@ -570,12 +444,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 1070 0 1 {name=l131 sig_type=std_logic lab=plate_n4}
-C {devices/lab_pin.sym} 1120 1100 0 0 {name=l132 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} 1160 1130 0 1 {name=l133 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1160 1100 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {16 ohm, RonC 20 ps at slow} 1100 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1270 1100 0 0 {name=Mnk4
+T {16 ohm, RonC 20 ps at slow} 1370 1288 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1140 0 1 {name=Mnk4
 L=5
 W=0.42
 nf=1
@@ -589,17 +459,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1290 1070 0 1 {name=l135 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1250 1100 0 0 {name=l136 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} 1290 1130 0 1 {name=l137 sig_type=std_logic lab=plate_n4}
-C {devices/lab_pin.sym} 1290 1100 0 1 {name=l138 sig_type=std_logic lab=n}
-T {2.2 Mohm at fast, off with the bit} 1230 1160 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 1230 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=Cn5 model=cap_mim_m3_1 W=32.57 L=32.57 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 870 0 0 {name=l139 sig_type=std_logic lab=plate_n5}
-C {devices/lab_pin.sym} 1400 930 0 0 {name=l140 sig_type=std_logic lab=n}
-T {32 x 66.9 fF} 1440 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=Mns5
+T {2.2 Mohm at fast, off with the bit} 1465 1125 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 1465 1143 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1450 1 0 {name=Cn5 model=cap_mim_m3_1 W=32.57 L=32.57 MF=1 spiceprefix=X}
+T {32 x 66.9 fF} 1165 1428 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1510 0 1 {name=Mns5
 L=0.15
 W=57.6
 nf=16
@@ -613,12 +477,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 1070 0 1 {name=l141 sig_type=std_logic lab=plate_n5}
-C {devices/lab_pin.sym} 1380 1100 0 0 {name=l142 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} 1420 1130 0 1 {name=l143 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 1100 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {16 ohm, RonC 40 ps at slow, less Coff at the top} 1360 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1530 1100 0 0 {name=Mnk5
+T {16 ohm, RonC 40 ps at slow, less Coff at the top} 1370 1538 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1390 0 1 {name=Mnk5
 L=5
 W=0.42
 nf=1
@@ -632,17 +492,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1550 1070 0 1 {name=l145 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1510 1100 0 0 {name=l146 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} 1550 1130 0 1 {name=l147 sig_type=std_logic lab=plate_n5}
-C {devices/lab_pin.sym} 1550 1100 0 1 {name=l148 sig_type=std_logic lab=n}
-T {2.2 Mohm at fast, off with the bit} 1490 1160 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 1490 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 900 0 0 {name=Cn6 model=cap_mim_m3_1 W=32.5 L=65.42 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 870 0 0 {name=l149 sig_type=std_logic lab=plate_n6}
-C {devices/lab_pin.sym} 1660 930 0 0 {name=l150 sig_type=std_logic lab=n}
-T {64 x 66.9 fF} 1700 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1100 0 0 {name=Mns6
+T {2.2 Mohm at fast, off with the bit} 1465 1375 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 1465 1393 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1700 1 0 {name=Cn6 model=cap_mim_m3_1 W=32.5 L=65.42 MF=1 spiceprefix=X}
+T {64 x 66.9 fF} 1165 1678 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1760 0 1 {name=Mns6
 L=0.15
 W=115.2
 nf=32
@@ -656,12 +510,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 1070 0 1 {name=l151 sig_type=std_logic lab=plate_n6}
-C {devices/lab_pin.sym} 1640 1100 0 0 {name=l152 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} 1680 1130 0 1 {name=l153 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 1100 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {8.2 ohm, RonC 40 ps at slow} 1620 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1790 1100 0 0 {name=Mnk6
+T {8.2 ohm, RonC 40 ps at slow} 1370 1788 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1640 0 1 {name=Mnk6
 L=5
 W=0.42
 nf=1
@@ -675,17 +525,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1810 1070 0 1 {name=l155 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1770 1100 0 0 {name=l156 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} 1810 1130 0 1 {name=l157 sig_type=std_logic lab=plate_n6}
-C {devices/lab_pin.sym} 1810 1100 0 1 {name=l158 sig_type=std_logic lab=n}
-T {2.2 Mohm at fast, off with the bit} 1750 1160 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 1750 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 900 0 0 {name=Cn7 model=cap_mim_m3_1 W=32.5 L=130.99 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 870 0 0 {name=l159 sig_type=std_logic lab=plate_n7}
-C {devices/lab_pin.sym} 1920 930 0 0 {name=l160 sig_type=std_logic lab=n}
-T {128 x 66.9 fF} 1960 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1100 0 0 {name=Mns7
+T {2.2 Mohm at fast, off with the bit} 1465 1625 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 1465 1643 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1950 1 0 {name=Cn7 model=cap_mim_m3_1 W=32.5 L=130.99 MF=1 spiceprefix=X}
+T {128 x 66.9 fF} 1165 1928 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2010 0 1 {name=Mns7
 L=0.15
 W=230.4
 nf=64
@@ -699,12 +543,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 1070 0 1 {name=l161 sig_type=std_logic lab=plate_n7}
-C {devices/lab_pin.sym} 1900 1100 0 0 {name=l162 sig_type=std_logic lab=b7}
-C {devices/lab_pin.sym} 1940 1130 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 1100 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {4.1 ohm, RonC 40 ps at slow} 1880 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 1100 0 0 {name=Mnk7
+T {4.1 ohm, RonC 40 ps at slow} 1370 2038 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1890 0 1 {name=Mnk7
 L=5
 W=0.42
 nf=1
@@ -718,9 +558,319 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2070 1070 0 1 {name=l165 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 2030 1100 0 0 {name=l166 sig_type=std_logic lab=b7}
-C {devices/lab_pin.sym} 2070 1130 0 1 {name=l167 sig_type=std_logic lab=plate_n7}
-C {devices/lab_pin.sym} 2070 1100 0 1 {name=l168 sig_type=std_logic lab=n}
-T {2.2 Mohm at fast, off with the bit} 2010 1160 0 0 0.15 0.15 {}
-T {nwell on the line raises |Vth|} 2010 1180 0 0 0.15 0.15 {}
+T {2.2 Mohm at fast, off with the bit} 1465 1875 0 0 0.15 0.15 {}
+T {nwell on the line raises |Vth|} 1465 1893 0 0 0.15 0.15 {}
+N 0 200 90 200 {lab=p}
+N 150 200 380 200 {lab=plate_p0}
+N 380 170 380 200 {lab=plate_p0}
+N 380 200 380 230 {lab=plate_p0}
+C {devices/lab_wire.sym} 300 200 0 0 {name=l1 sig_type=std_logic lab=plate_p0}
+N 380 260 380 290 {lab=vss}
+N 380 290 680 290 {lab=vss}
+N 380 110 380 90 {lab=vk}
+C {devices/lab_pin.sym} 380 90 0 1 {name=l2 sig_type=std_logic lab=vk}
+N 380 140 240 140 {lab=p}
+C {devices/lab_pin.sym} 240 140 0 0 {name=l3 sig_type=std_logic lab=p}
+N 420 140 440 140 {lab=b0}
+N 440 140 440 200 {lab=b0}
+N 440 200 440 260 {lab=b0}
+N 440 260 420 260 {lab=b0}
+N 440 200 480 200 {lab=b0}
+C {devices/lab_pin.sym} 480 200 0 1 {name=l4 sig_type=std_logic lab=b0}
+N 0 450 90 450 {lab=p}
+N 150 450 380 450 {lab=plate_p1}
+N 380 420 380 450 {lab=plate_p1}
+N 380 450 380 480 {lab=plate_p1}
+C {devices/lab_wire.sym} 300 450 0 0 {name=l5 sig_type=std_logic lab=plate_p1}
+N 380 510 380 540 {lab=vss}
+N 380 540 680 540 {lab=vss}
+N 380 360 380 340 {lab=vk}
+C {devices/lab_pin.sym} 380 340 0 1 {name=l6 sig_type=std_logic lab=vk}
+N 380 390 240 390 {lab=p}
+C {devices/lab_pin.sym} 240 390 0 0 {name=l7 sig_type=std_logic lab=p}
+N 420 390 440 390 {lab=b1}
+N 440 390 440 450 {lab=b1}
+N 440 450 440 510 {lab=b1}
+N 440 510 420 510 {lab=b1}
+N 440 450 480 450 {lab=b1}
+C {devices/lab_pin.sym} 480 450 0 1 {name=l8 sig_type=std_logic lab=b1}
+N 0 700 90 700 {lab=p}
+N 150 700 380 700 {lab=plate_p2}
+N 380 670 380 700 {lab=plate_p2}
+N 380 700 380 730 {lab=plate_p2}
+C {devices/lab_wire.sym} 300 700 0 0 {name=l9 sig_type=std_logic lab=plate_p2}
+N 380 760 380 790 {lab=vss}
+N 380 790 680 790 {lab=vss}
+N 380 610 380 590 {lab=vk}
+C {devices/lab_pin.sym} 380 590 0 1 {name=l10 sig_type=std_logic lab=vk}
+N 380 640 240 640 {lab=p}
+C {devices/lab_pin.sym} 240 640 0 0 {name=l11 sig_type=std_logic lab=p}
+N 420 640 440 640 {lab=b2}
+N 440 640 440 700 {lab=b2}
+N 440 700 440 760 {lab=b2}
+N 440 760 420 760 {lab=b2}
+N 440 700 480 700 {lab=b2}
+C {devices/lab_pin.sym} 480 700 0 1 {name=l12 sig_type=std_logic lab=b2}
+N 0 950 90 950 {lab=p}
+N 150 950 380 950 {lab=plate_p3}
+N 380 920 380 950 {lab=plate_p3}
+N 380 950 380 980 {lab=plate_p3}
+C {devices/lab_wire.sym} 300 950 0 0 {name=l13 sig_type=std_logic lab=plate_p3}
+N 380 1010 380 1040 {lab=vss}
+N 380 1040 680 1040 {lab=vss}
+N 380 860 380 840 {lab=vk}
+C {devices/lab_pin.sym} 380 840 0 1 {name=l14 sig_type=std_logic lab=vk}
+N 380 890 240 890 {lab=p}
+C {devices/lab_pin.sym} 240 890 0 0 {name=l15 sig_type=std_logic lab=p}
+N 420 890 440 890 {lab=b3}
+N 440 890 440 950 {lab=b3}
+N 440 950 440 1010 {lab=b3}
+N 440 1010 420 1010 {lab=b3}
+N 440 950 480 950 {lab=b3}
+C {devices/lab_pin.sym} 480 950 0 1 {name=l16 sig_type=std_logic lab=b3}
+N 0 1200 90 1200 {lab=p}
+N 150 1200 380 1200 {lab=plate_p4}
+N 380 1170 380 1200 {lab=plate_p4}
+N 380 1200 380 1230 {lab=plate_p4}
+C {devices/lab_wire.sym} 300 1200 0 0 {name=l17 sig_type=std_logic lab=plate_p4}
+N 380 1260 380 1290 {lab=vss}
+N 380 1290 680 1290 {lab=vss}
+N 380 1110 380 1090 {lab=vk}
+C {devices/lab_pin.sym} 380 1090 0 1 {name=l18 sig_type=std_logic lab=vk}
+N 380 1140 240 1140 {lab=p}
+C {devices/lab_pin.sym} 240 1140 0 0 {name=l19 sig_type=std_logic lab=p}
+N 420 1140 440 1140 {lab=b4}
+N 440 1140 440 1200 {lab=b4}
+N 440 1200 440 1260 {lab=b4}
+N 440 1260 420 1260 {lab=b4}
+N 440 1200 480 1200 {lab=b4}
+C {devices/lab_pin.sym} 480 1200 0 1 {name=l20 sig_type=std_logic lab=b4}
+N 0 1450 90 1450 {lab=p}
+N 150 1450 380 1450 {lab=plate_p5}
+N 380 1420 380 1450 {lab=plate_p5}
+N 380 1450 380 1480 {lab=plate_p5}
+C {devices/lab_wire.sym} 300 1450 0 0 {name=l21 sig_type=std_logic lab=plate_p5}
+N 380 1510 380 1540 {lab=vss}
+N 380 1540 680 1540 {lab=vss}
+N 380 1360 380 1340 {lab=vk}
+C {devices/lab_pin.sym} 380 1340 0 1 {name=l22 sig_type=std_logic lab=vk}
+N 380 1390 240 1390 {lab=p}
+C {devices/lab_pin.sym} 240 1390 0 0 {name=l23 sig_type=std_logic lab=p}
+N 420 1390 440 1390 {lab=b5}
+N 440 1390 440 1450 {lab=b5}
+N 440 1450 440 1510 {lab=b5}
+N 440 1510 420 1510 {lab=b5}
+N 440 1450 480 1450 {lab=b5}
+C {devices/lab_pin.sym} 480 1450 0 1 {name=l24 sig_type=std_logic lab=b5}
+N 0 1700 90 1700 {lab=p}
+N 150 1700 380 1700 {lab=plate_p6}
+N 380 1670 380 1700 {lab=plate_p6}
+N 380 1700 380 1730 {lab=plate_p6}
+C {devices/lab_wire.sym} 300 1700 0 0 {name=l25 sig_type=std_logic lab=plate_p6}
+N 380 1760 380 1790 {lab=vss}
+N 380 1790 680 1790 {lab=vss}
+N 380 1610 380 1590 {lab=vk}
+C {devices/lab_pin.sym} 380 1590 0 1 {name=l26 sig_type=std_logic lab=vk}
+N 380 1640 240 1640 {lab=p}
+C {devices/lab_pin.sym} 240 1640 0 0 {name=l27 sig_type=std_logic lab=p}
+N 420 1640 440 1640 {lab=b6}
+N 440 1640 440 1700 {lab=b6}
+N 440 1700 440 1760 {lab=b6}
+N 440 1760 420 1760 {lab=b6}
+N 440 1700 480 1700 {lab=b6}
+C {devices/lab_pin.sym} 480 1700 0 1 {name=l28 sig_type=std_logic lab=b6}
+N 0 1950 90 1950 {lab=p}
+N 150 1950 380 1950 {lab=plate_p7}
+N 380 1920 380 1950 {lab=plate_p7}
+N 380 1950 380 1980 {lab=plate_p7}
+C {devices/lab_wire.sym} 300 1950 0 0 {name=l29 sig_type=std_logic lab=plate_p7}
+N 380 2010 380 2040 {lab=vss}
+N 380 2040 680 2040 {lab=vss}
+N 380 1860 380 1840 {lab=vk}
+C {devices/lab_pin.sym} 380 1840 0 1 {name=l30 sig_type=std_logic lab=vk}
+N 380 1890 240 1890 {lab=p}
+C {devices/lab_pin.sym} 240 1890 0 0 {name=l31 sig_type=std_logic lab=p}
+N 420 1890 440 1890 {lab=b7}
+N 440 1890 440 1950 {lab=b7}
+N 440 1950 440 2010 {lab=b7}
+N 440 2010 420 2010 {lab=b7}
+N 440 1950 480 1950 {lab=b7}
+C {devices/lab_pin.sym} 480 1950 0 1 {name=l32 sig_type=std_logic lab=b7}
+N 0 -120 0 200 {lab=p}
+N 0 200 0 450 {lab=p}
+N 0 450 0 700 {lab=p}
+N 0 700 0 950 {lab=p}
+N 0 950 0 1200 {lab=p}
+N 0 1200 0 1450 {lab=p}
+N 0 1450 0 1700 {lab=p}
+N 0 1700 0 1950 {lab=p}
+N 0 1950 0 2120 {lab=p}
+N 0 2180 0 2250 {lab=vss}
+N 680 290 680 540 {lab=vss}
+N 680 540 680 790 {lab=vss}
+N 680 790 680 1040 {lab=vss}
+N 680 1040 680 1290 {lab=vss}
+N 680 1290 680 1540 {lab=vss}
+N 680 1540 680 1790 {lab=vss}
+N 680 1790 680 2040 {lab=vss}
+N 680 2040 680 2250 {lab=vss}
+N 1000 200 1090 200 {lab=n}
+N 1150 200 1380 200 {lab=plate_n0}
+N 1380 170 1380 200 {lab=plate_n0}
+N 1380 200 1380 230 {lab=plate_n0}
+C {devices/lab_wire.sym} 1300 200 0 0 {name=l33 sig_type=std_logic lab=plate_n0}
+N 1380 260 1380 290 {lab=vss}
+N 1380 290 1680 290 {lab=vss}
+N 1380 110 1380 90 {lab=vk}
+C {devices/lab_pin.sym} 1380 90 0 1 {name=l34 sig_type=std_logic lab=vk}
+N 1380 140 1240 140 {lab=n}
+C {devices/lab_pin.sym} 1240 140 0 0 {name=l35 sig_type=std_logic lab=n}
+N 1420 140 1440 140 {lab=b0}
+N 1440 140 1440 200 {lab=b0}
+N 1440 200 1440 260 {lab=b0}
+N 1440 260 1420 260 {lab=b0}
+N 1440 200 1480 200 {lab=b0}
+C {devices/lab_pin.sym} 1480 200 0 1 {name=l36 sig_type=std_logic lab=b0}
+N 1000 450 1090 450 {lab=n}
+N 1150 450 1380 450 {lab=plate_n1}
+N 1380 420 1380 450 {lab=plate_n1}
+N 1380 450 1380 480 {lab=plate_n1}
+C {devices/lab_wire.sym} 1300 450 0 0 {name=l37 sig_type=std_logic lab=plate_n1}
+N 1380 510 1380 540 {lab=vss}
+N 1380 540 1680 540 {lab=vss}
+N 1380 360 1380 340 {lab=vk}
+C {devices/lab_pin.sym} 1380 340 0 1 {name=l38 sig_type=std_logic lab=vk}
+N 1380 390 1240 390 {lab=n}
+C {devices/lab_pin.sym} 1240 390 0 0 {name=l39 sig_type=std_logic lab=n}
+N 1420 390 1440 390 {lab=b1}
+N 1440 390 1440 450 {lab=b1}
+N 1440 450 1440 510 {lab=b1}
+N 1440 510 1420 510 {lab=b1}
+N 1440 450 1480 450 {lab=b1}
+C {devices/lab_pin.sym} 1480 450 0 1 {name=l40 sig_type=std_logic lab=b1}
+N 1000 700 1090 700 {lab=n}
+N 1150 700 1380 700 {lab=plate_n2}
+N 1380 670 1380 700 {lab=plate_n2}
+N 1380 700 1380 730 {lab=plate_n2}
+C {devices/lab_wire.sym} 1300 700 0 0 {name=l41 sig_type=std_logic lab=plate_n2}
+N 1380 760 1380 790 {lab=vss}
+N 1380 790 1680 790 {lab=vss}
+N 1380 610 1380 590 {lab=vk}
+C {devices/lab_pin.sym} 1380 590 0 1 {name=l42 sig_type=std_logic lab=vk}
+N 1380 640 1240 640 {lab=n}
+C {devices/lab_pin.sym} 1240 640 0 0 {name=l43 sig_type=std_logic lab=n}
+N 1420 640 1440 640 {lab=b2}
+N 1440 640 1440 700 {lab=b2}
+N 1440 700 1440 760 {lab=b2}
+N 1440 760 1420 760 {lab=b2}
+N 1440 700 1480 700 {lab=b2}
+C {devices/lab_pin.sym} 1480 700 0 1 {name=l44 sig_type=std_logic lab=b2}
+N 1000 950 1090 950 {lab=n}
+N 1150 950 1380 950 {lab=plate_n3}
+N 1380 920 1380 950 {lab=plate_n3}
+N 1380 950 1380 980 {lab=plate_n3}
+C {devices/lab_wire.sym} 1300 950 0 0 {name=l45 sig_type=std_logic lab=plate_n3}
+N 1380 1010 1380 1040 {lab=vss}
+N 1380 1040 1680 1040 {lab=vss}
+N 1380 860 1380 840 {lab=vk}
+C {devices/lab_pin.sym} 1380 840 0 1 {name=l46 sig_type=std_logic lab=vk}
+N 1380 890 1240 890 {lab=n}
+C {devices/lab_pin.sym} 1240 890 0 0 {name=l47 sig_type=std_logic lab=n}
+N 1420 890 1440 890 {lab=b3}
+N 1440 890 1440 950 {lab=b3}
+N 1440 950 1440 1010 {lab=b3}
+N 1440 1010 1420 1010 {lab=b3}
+N 1440 950 1480 950 {lab=b3}
+C {devices/lab_pin.sym} 1480 950 0 1 {name=l48 sig_type=std_logic lab=b3}
+N 1000 1200 1090 1200 {lab=n}
+N 1150 1200 1380 1200 {lab=plate_n4}
+N 1380 1170 1380 1200 {lab=plate_n4}
+N 1380 1200 1380 1230 {lab=plate_n4}
+C {devices/lab_wire.sym} 1300 1200 0 0 {name=l49 sig_type=std_logic lab=plate_n4}
+N 1380 1260 1380 1290 {lab=vss}
+N 1380 1290 1680 1290 {lab=vss}
+N 1380 1110 1380 1090 {lab=vk}
+C {devices/lab_pin.sym} 1380 1090 0 1 {name=l50 sig_type=std_logic lab=vk}
+N 1380 1140 1240 1140 {lab=n}
+C {devices/lab_pin.sym} 1240 1140 0 0 {name=l51 sig_type=std_logic lab=n}
+N 1420 1140 1440 1140 {lab=b4}
+N 1440 1140 1440 1200 {lab=b4}
+N 1440 1200 1440 1260 {lab=b4}
+N 1440 1260 1420 1260 {lab=b4}
+N 1440 1200 1480 1200 {lab=b4}
+C {devices/lab_pin.sym} 1480 1200 0 1 {name=l52 sig_type=std_logic lab=b4}
+N 1000 1450 1090 1450 {lab=n}
+N 1150 1450 1380 1450 {lab=plate_n5}
+N 1380 1420 1380 1450 {lab=plate_n5}
+N 1380 1450 1380 1480 {lab=plate_n5}
+C {devices/lab_wire.sym} 1300 1450 0 0 {name=l53 sig_type=std_logic lab=plate_n5}
+N 1380 1510 1380 1540 {lab=vss}
+N 1380 1540 1680 1540 {lab=vss}
+N 1380 1360 1380 1340 {lab=vk}
+C {devices/lab_pin.sym} 1380 1340 0 1 {name=l54 sig_type=std_logic lab=vk}
+N 1380 1390 1240 1390 {lab=n}
+C {devices/lab_pin.sym} 1240 1390 0 0 {name=l55 sig_type=std_logic lab=n}
+N 1420 1390 1440 1390 {lab=b5}
+N 1440 1390 1440 1450 {lab=b5}
+N 1440 1450 1440 1510 {lab=b5}
+N 1440 1510 1420 1510 {lab=b5}
+N 1440 1450 1480 1450 {lab=b5}
+C {devices/lab_pin.sym} 1480 1450 0 1 {name=l56 sig_type=std_logic lab=b5}
+N 1000 1700 1090 1700 {lab=n}
+N 1150 1700 1380 1700 {lab=plate_n6}
+N 1380 1670 1380 1700 {lab=plate_n6}
+N 1380 1700 1380 1730 {lab=plate_n6}
+C {devices/lab_wire.sym} 1300 1700 0 0 {name=l57 sig_type=std_logic lab=plate_n6}
+N 1380 1760 1380 1790 {lab=vss}
+N 1380 1790 1680 1790 {lab=vss}
+N 1380 1610 1380 1590 {lab=vk}
+C {devices/lab_pin.sym} 1380 1590 0 1 {name=l58 sig_type=std_logic lab=vk}
+N 1380 1640 1240 1640 {lab=n}
+C {devices/lab_pin.sym} 1240 1640 0 0 {name=l59 sig_type=std_logic lab=n}
+N 1420 1640 1440 1640 {lab=b6}
+N 1440 1640 1440 1700 {lab=b6}
+N 1440 1700 1440 1760 {lab=b6}
+N 1440 1760 1420 1760 {lab=b6}
+N 1440 1700 1480 1700 {lab=b6}
+C {devices/lab_pin.sym} 1480 1700 0 1 {name=l60 sig_type=std_logic lab=b6}
+N 1000 1950 1090 1950 {lab=n}
+N 1150 1950 1380 1950 {lab=plate_n7}
+N 1380 1920 1380 1950 {lab=plate_n7}
+N 1380 1950 1380 1980 {lab=plate_n7}
+C {devices/lab_wire.sym} 1300 1950 0 0 {name=l61 sig_type=std_logic lab=plate_n7}
+N 1380 2010 1380 2040 {lab=vss}
+N 1380 2040 1680 2040 {lab=vss}
+N 1380 1860 1380 1840 {lab=vk}
+C {devices/lab_pin.sym} 1380 1840 0 1 {name=l62 sig_type=std_logic lab=vk}
+N 1380 1890 1240 1890 {lab=n}
+C {devices/lab_pin.sym} 1240 1890 0 0 {name=l63 sig_type=std_logic lab=n}
+N 1420 1890 1440 1890 {lab=b7}
+N 1440 1890 1440 1950 {lab=b7}
+N 1440 1950 1440 2010 {lab=b7}
+N 1440 2010 1420 2010 {lab=b7}
+N 1440 1950 1480 1950 {lab=b7}
+C {devices/lab_pin.sym} 1480 1950 0 1 {name=l64 sig_type=std_logic lab=b7}
+N 1000 -120 1000 200 {lab=n}
+N 1000 200 1000 450 {lab=n}
+N 1000 450 1000 700 {lab=n}
+N 1000 700 1000 950 {lab=n}
+N 1000 950 1000 1200 {lab=n}
+N 1000 1200 1000 1450 {lab=n}
+N 1000 1450 1000 1700 {lab=n}
+N 1000 1700 1000 1950 {lab=n}
+N 1000 1950 1000 2120 {lab=n}
+N 1000 2180 1000 2250 {lab=vss}
+N 1680 290 1680 540 {lab=vss}
+N 1680 540 1680 790 {lab=vss}
+N 1680 790 1680 1040 {lab=vss}
+N 1680 1040 1680 1290 {lab=vss}
+N 1680 1290 1680 1540 {lab=vss}
+N 1680 1540 1680 1790 {lab=vss}
+N 1680 1790 1680 2040 {lab=vss}
+N 1680 2040 1680 2250 {lab=vss}
+N -300 -120 0 -120 {lab=p}
+N 850 -120 1000 -120 {lab=n}
+N -300 2250 0 2250 {lab=vss}
+N 0 2250 680 2250 {lab=vss}
+N 680 2250 1000 2250 {lab=vss}
+N 1000 2250 1680 2250 {lab=vss}
