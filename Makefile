@@ -9,7 +9,7 @@ LAYOUT   := build/gds/vhf_gyrator.gds
 CONFIG   := signoff/napvhf.toml
 CORE     := signoff/vhf_gyrator.toml
 
-.PHONY: all main netlists layout check signoff crossings clean
+.PHONY: all main netlists layout check signoff crossings spectrum datasheet plot-tools clean
 
 all: main
 
@@ -48,6 +48,27 @@ signoff: netlists layout
 # shortest benches at the two crossings of the specification's ranges, into doc/crossings.md
 crossings: netlists layout
 	tclsh benches/crossings.tcl
+
+# the model at typical with VHF channels and an FM carrier, into build/spectrum
+spectrum: netlists layout plot-tools
+	rm -rf build/spectrum
+	signoff sim $(CONFIG) model --corner tt --out build/spectrum/run
+	tclsh benches/spectrum.tcl build/spectrum/run/spec/model/tt build/spectrum
+
+build/spectrum/spectrum.md:
+	$(MAKE) spectrum
+
+# doc/datasheet.md and doc/plots from a whole sign-off run in the clone RUN (CI's own run
+# on a fresh clone, or this tree after `make signoff`) and the spectrum
+RUN ?= .
+datasheet: plot-tools build/spectrum/spectrum.md
+	tclsh scripts/datasheet.tcl $(RUN) build/spectrum
+
+plot-tools:
+	@command -v gnuplot >/dev/null || { apt-get update -q && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	@command -v magick >/dev/null || { apt-get update -q && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -q imagemagick; }
 
 clean:
 	rm -rf build

@@ -220,10 +220,10 @@ proc vhfmeas::largest_step {f0s} {
 
 # Tones
 
-# Amplitude of the tone at f over [t0, t1], by trapezoidal integration of the
-# samples against cos and sin, so uneven time steps are fine. The window must
-# hold whole periods of f.
-proc vhfmeas::tone {times values f t0 t1} {
+# Phasor {re im} of the tone at f over [t0, t1], so that the signal is
+# re cos(wt) - im sin(wt), by trapezoidal integration of the samples against cos
+# and sin, so uneven time steps are fine. The window must hold whole periods of f.
+proc vhfmeas::phasor {times values f t0 t1} {
     set periods [expr {($t1 - $t0) * $f}]
     if {abs($periods - round($periods)) > 1e-6 * max(1.0, $periods) || round($periods) < 1} {
         error "vhfmeas: the window holds $periods periods of $f Hz, not a whole number"
@@ -270,7 +270,14 @@ proc vhfmeas::tone {times values f t0 t1} {
         set sum_c [expr {$sum_c + 0.5 * $h * ($vl * cos($w * $tl) + $v1 * cos($w * $t1))}]
         set sum_s [expr {$sum_s + 0.5 * $h * ($vl * sin($w * $tl) + $v1 * sin($w * $t1))}]
     }
-    return [expr {2.0 * hypot($sum_c, $sum_s) / ($t1 - $t0)}]
+    set scale [expr {2.0 / ($t1 - $t0)}]
+    return [list [expr {$scale * $sum_c}] [expr {-$scale * $sum_s}]]
+}
+
+# Amplitude of the tone at f over [t0, t1]
+proc vhfmeas::tone {times values f t0 t1} {
+    lassign [phasor $times $values $f $t0 $t1] re im
+    return [expr {hypot($re, $im)}]
 }
 
 # In-band IIP3 from two tones at power pin_dbm each: IIP3 = P_in + IMR3/2, with
@@ -448,6 +455,116 @@ proc vhfmeas::tian {vx vy iy} {
     set tv [cmul {-1 0} [cdiv $vx $vy]]
     set ti [cdiv [cadd {1 0} [cmul {-1 0} $iy]] $iy]
     cdiv [cadd [cmul $tv $ti] {-1 0}] [cadd [cadd $tv $ti] {2 0}]
+}
+
+# Characterisation for the model
+
+# Admittance matrix of a two-port from its two impedance columns: za holds the
+# node voltages {va vb} for a 1 A injection into A, zb those for one into B.
+proc vhfmeas::admittance {za zb} {
+    lassign $za zaa zba
+    lassign $zb zab zbb
+    set det [cadd [cmul $zaa $zbb] [cmul {-1 0} [cmul $zab $zba]]]
+    dict create yaa [cdiv $zbb $det] yab [cdiv [cmul {-1 0} $zab] $det] \
+        yba [cdiv [cmul {-1 0} $zba] $det] ybb [cdiv $zaa $det]
+}
+
+# Least squares: the coefficients c that minimise sum (y - sum c_k row_k)^2, by
+# the normal equations and elimination with partial pivoting
+proc vhfmeas::least_squares {rows ys} {
+    set n [llength [lindex $rows 0]]
+    if {[llength $rows] < $n || [llength $rows] != [llength $ys]} {
+        error "vhfmeas: a fit of $n terms needs at least $n points"
+    }
+    set matrix {}
+    for {set i 0} {$i < $n} {incr i} {
+        set line {}
+        for {set j 0} {$j <= $n} {incr j} {
+            set sum 0.0
+            foreach row $rows y $ys {
+                set other [expr {$j < $n ? [lindex $row $j] : $y}]
+                set sum [expr {$sum + [lindex $row $i] * $other}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    for {set col 0} {$col < $n} {incr col} {
+        set pivot $col
+        for {set r [expr {$col + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $matrix $r $col]) > abs([lindex $matrix $pivot $col])} {
+                set pivot $r
+            }
+        }
+        if {[lindex $matrix $pivot $col] == 0} {
+            error "vhfmeas: the fit is singular"
+        }
+        set line [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $col]
+        lset matrix $col $line
+        for {set r [expr {$col + 1}]} {$r < $n} {incr r} {
+            set factor [expr {[lindex $matrix $r $col] / [lindex $matrix $col $col]}]
+            for {set k $col} {$k <= $n} {incr k} {
+                lset matrix $r $k [expr {[lindex $matrix $r $k] - $factor * [lindex $matrix $col $k]}]
+            }
+        }
+    }
+    set result [lrepeat $n 0.0]
+    for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
+        set sum [lindex $matrix $r $n]
+        for {set k [expr {$r + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $r $k] * [lindex $result $k]}]
+        }
+        lset result $r [expr {$sum / [lindex $matrix $r $r]}]
+    }
+    return $result
+}
+
+# Odd polynomial y = g x + k x^3 + k5 x^5 through the points with |x| <= limit.
+# The fifth-order term keeps the large-swing bend out of k. Returns {g k k5}.
+proc vhfmeas::odd_fit {xs ys limit} {
+    set rows {}
+    set used {}
+    foreach x $xs y $ys {
+        if {abs($x) <= $limit} {
+            lappend rows [list $x [expr {$x ** 3}] [expr {$x ** 5}]]
+            lappend used $y
+        }
+    }
+    if {[llength $rows] < 5} {
+        error "vhfmeas: an odd fit needs at least five points within $limit"
+    }
+    least_squares $rows $used
+}
+
+# g(f) = a + b f^2 through the points; returns {a b}. Frequencies are scaled to
+# the largest so that the normal equations stay well conditioned.
+proc vhfmeas::quadratic_fit {freqs values} {
+    set top 0.0
+    foreach f $freqs {
+        set top [expr {max($top, abs($f))}]
+    }
+    if {$top == 0} {
+        error "vhfmeas: a quadratic fit needs non-zero frequencies"
+    }
+    set rows {}
+    foreach f $freqs {
+        lappend rows [list 1.0 [expr {($f / $top) ** 2}]]
+    }
+    lassign [least_squares $rows $values] a b
+    list $a [expr {$b / ($top * $top)}]
+}
+
+# Cubic term k of a transconductor i = g v + k v^3 from a two-tone test: input
+# phasors v1 and v2 at f1 and f2, output-current phasors at 2 f1 - f2 and
+# 2 f2 - f1. Each side gives k = 4/3 I3 / (v1^2 v2*) (real part); the side of
+# larger magnitude is returned.
+proc vhfmeas::cubic_two_tone {v1 v2 low high} {
+    set conj1 [list [lindex $v1 0] [expr {-[lindex $v1 1]}]]
+    set conj2 [list [lindex $v2 0] [expr {-[lindex $v2 1]}]]
+    set k_low [expr {4.0 / 3.0 * [lindex [cdiv $low [cmul [cmul $v1 $v1] $conj2]] 0]}]
+    set k_high [expr {4.0 / 3.0 * [lindex [cdiv $high [cmul [cmul $v2 $v2] $conj1]] 0]}]
+    expr {abs($k_low) >= abs($k_high) ? $k_low : $k_high}
 }
 
 # SPICE netlist as a list of lines, with continuation lines joined

@@ -398,4 +398,93 @@ test tian-loop-3 {a missing current file fails} -setup {
     vhfmeas::tian_loop $folder a 0
 } -returnCodes error -match glob -result {*cannot read*}
 
+# Characterisation for the model
+
+test admittance-1 {a known two-port comes back from its impedance columns} -body {
+    # y = [[2+1j, -3], [4, 0.5+2j]]; z is its inverse
+    set det [vhfmeas::cadd [vhfmeas::cmul {2 1} {0.5 2}] {12 0}]
+    set za [list [vhfmeas::cdiv {0.5 2} $det] [vhfmeas::cdiv {-4 0} $det]]
+    set zb [list [vhfmeas::cdiv {3 0} $det] [vhfmeas::cdiv {2 1} $det]]
+    set y [vhfmeas::admittance $za $zb]
+    set result {}
+    foreach key {yaa yab yba ybb} expected {{2 1} {-3 0} {4 0} {0.5 2}} {
+        lappend result [near [lindex [dict get $y $key] 0] [lindex $expected 0] 1e-12] \
+            [near [lindex [dict get $y $key] 1] [lindex $expected 1] 1e-12]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
+test odd-fit-1 {g and k of a cubic with a fifth-order bend, either sign} -body {
+    set result {}
+    foreach k {-7e-5 7e-5} {
+        set xs {}
+        set ys {}
+        for {set i -8} {$i <= 8} {incr i} {
+            set x [expr {0.05 * $i}]
+            lappend xs $x
+            lappend ys [expr {2e-3 * $x + $k * $x ** 3 - 1e-4 * $x ** 5}]
+        }
+        lassign [vhfmeas::odd_fit $xs $ys 0.4] g fitted
+        lappend result [near $g 2e-3 1e-12] [near $fitted $k 1e-10]
+    }
+    set result
+} -result {1 1 1 1}
+
+test odd-fit-2 {too few points within the limit fail} -body {
+    vhfmeas::odd_fit {-0.5 0 0.5} {-1 0 1} 0.4
+} -returnCodes error -match glob -result {*at least five points*}
+
+test quadratic-fit-1 {a + b f^2 over VHF frequencies} -body {
+    set freqs {20e6 60e6 100e6 140e6 180e6}
+    set values {}
+    foreach f $freqs {
+        lappend values [expr {7e-5 + 2e-21 * $f * $f}]
+    }
+    lassign [vhfmeas::quadratic_fit $freqs $values] a b
+    list [near $a 7e-5 1e-12] [near $b 2e-21 1e-27]
+} -result {1 1}
+
+test quadratic-fit-2 {one point cannot fit two terms} -body {
+    vhfmeas::quadratic_fit {1e8} {1e-4}
+} -returnCodes error -match glob -result {*at least 2 points*}
+
+test phasor-1 {phasor of a shifted cosine} -body {
+    lassign [sines {0.3} {20e6} 0.1e-9 300e-9] times values
+    lassign [vhfmeas::phasor $times $values 20e6 50e-9 300e-9] re im
+    list [near $re [expr {0.3 * cos(0.4)}] 1e-4] [near $im [expr {0.3 * sin(0.4)}] 1e-4]
+} -result {1 1}
+
+test cubic-two-tone-1 {k of a cubic transconductor from its two-tone products, either sign} -body {
+    set result {}
+    foreach k {-4e-4 4e-4 -8e-4} {
+        set times {}
+        set vin {}
+        set current {}
+        set pi [expr {acos(-1.0)}]
+        for {set i 0} {$i <= 3000} {incr i} {
+            set t [expr {$i * 0.1e-9}]
+            set v [expr {0.2 * sin(2 * $pi * 20e6 * $t) + 0.2 * sin(2 * $pi * 24e6 * $t)}]
+            lappend times $t
+            lappend vin $v
+            lappend current [expr {2.3e-3 * $v + $k * $v ** 3}]
+        }
+        set v1 [vhfmeas::phasor $times $vin 20e6 50e-9 300e-9]
+        set v2 [vhfmeas::phasor $times $vin 24e6 50e-9 300e-9]
+        set low [vhfmeas::phasor $times $current 16e6 50e-9 300e-9]
+        set high [vhfmeas::phasor $times $current 28e6 50e-9 300e-9]
+        lappend result [near [vhfmeas::cubic_two_tone $v1 $v2 $low $high] $k 1e-6]
+    }
+    set result
+} -result {1 1 1}
+
+test cubic-two-tone-2 {the larger of two unequal sides is taken, in both orders} -body {
+    # sides of k = -2e-4 and -6e-4 from unit tones
+    list [near [vhfmeas::cubic_two_tone {1 0} {1 0} {-1.5e-4 0} {-4.5e-4 0}] -6e-4 1e-12] \
+        [near [vhfmeas::cubic_two_tone {1 0} {1 0} {-4.5e-4 0} {-1.5e-4 0}] -6e-4 1e-12]
+} -result {1 1}
+
+test cubic-two-tone-3 {a zero input tone fails} -body {
+    vhfmeas::cubic_two_tone {0 0} {1 0} {1e-5 0} {1e-5 0}
+} -returnCodes error -match glob -result {*complex zero*}
+
 cleanupTests

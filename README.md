@@ -81,8 +81,9 @@ items are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-The machine must have xschem, ngspice, Magic, the sky130A kit under `PDK_ROOT` (default
-`/opt/pdk`), tclsh and `signoff`. Two commands do all the set-up and checks:
+The machine must have xschem, ngspice, Magic, Icarus Verilog (iverilog and vvp), the
+sky130A kit under `PDK_ROOT` (default `/opt/pdk`), tclsh and `signoff`, the project's
+sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. Two commands do all the set-up and checks:
 
 ```
 make          # netlists, the core's GDS, then the filter at typical: f0, Q and gain
@@ -96,6 +97,8 @@ Other targets:
 | `make layout` | draws vhf_gyrator with Magic into build/gds/vhf_gyrator.gds (never committed) |
 | `make signoff` | both sign-off runs, the drawn core's and the whole filter's |
 | `make crossings` | the shortest benches at the two crossings and the headroom table, into doc/crossings.md and doc/headroom.md |
+| `make spectrum` | the model bench at typical, then the model with VHF channels and an FM carrier, into build/spectrum |
+| `make datasheet RUN=DIR` | doc/datasheet.md and doc/plots from the whole sign-off run in the clone DIR and the spectrum; installs gnuplot and ImageMagick if they are missing |
 
 With the core extracted, CI takes 43 to 51 minutes on 8 cores, most of it in the filter's sign-off,
 most of it in the transient benches and the 256 AC runs of the tuning bench.
@@ -157,3 +160,33 @@ Limitations and Opportunities of Active Circuits for the Realization of a High
 Performance Frequency Tunable RF Selectivity for TV Tuners (doctoral thesis): section
 II.4 for gyrator-C filters, section III.2 for source degeneration and Appendix B.2.a for
 the in-band IIP3 relation used by the linearity bench.
+
+## The model
+
+model/napvhf_model.sv is a real-number SystemVerilog model of the filter for chip
+simulation, with the filter's pins (real voltages on inp, inn, outp and outn, the 8-bit
+code and en). It runs in Icarus (`iverilog -g2012`). It integrates the two node
+equations of the gyrator,
+
+    Ca dva/dt = i1(vb) - Ga va - ga3 va^3
+    Cb dvb/dt = -i2(va) + i3(vin) - Gb vb - gb3 vb^3
+
+with i = g v + k v^3 for each transconductor, each gyrator cell's input delayed by its
+excess phase, and Ca, Cb, Ga and Gb summed from code 0 and the bits that are set. The
+part of Ga and Gb that rises as f^2 (each on switch in series with its MIM) is taken at
+the code's own centre frequency. Integration is classic fourth-order Runge-Kutta at a
+fixed 50 ps step. On the test parameters of tests/model.test its f0 at 180.7 MHz lies
+0.007% from the analytic biquad, and the test holds it within 0.3%. With en low the outputs sit at their disabled common mode and carry
+nothing.
+
+The parameters come from the `model` bench (benches/model.tcl), which signoff runs at
+each corner on the same netlists as every other row, with the core extracted. It finds
+the code nearest 100 MHz by AC, brings both gyrator nodes out as ports and measures the
+nodes' admittance matrix by AC current injection at that code, at code 0 and at each bit
+alone, takes each gyrator cell's cubic term from a DC sweep with both loops closed and
+the input cell's from two tones, and writes napvhf.params into its run folder. It then
+runs the model over all 256 codes from impulse responses in Icarus and prints f0_error_pct
+against the transistors at the code nearest 100 MHz, the lowest and highest Q over all
+codes, the largest adjacent-code step and the model's IIP3. The tcl package vhfmodel
+reads and checks the parameter file, runs the model and holds the analytic biquad that
+the tests compare it with.

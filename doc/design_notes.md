@@ -174,3 +174,53 @@ gained only 3 MHz more and cut Q at the hot crossing to 2.89, and a 0.2 pF sense
 A GDS written by Magic after a DRC or an extraction in the same session carried the
 resistors as generic poly, and LVS found res_generic_po in the layout. The layout script
 now only draws and writes the GDS, and signoff runs the checks on it.
+
+# The model
+
+The model's parameters come from the whole filter at its operating point, not from
+cells benched alone. The model bench brings both gyrator nodes out as ports, injects a
+differential AC current into each in turn and inverts the two columns of node voltages
+into the nodes' admittance matrix. Y_AB and Y_BA give G1 and G2 with their excess phase,
+and Y_AA and Y_BB give each node's whole capacitance and conductance, at code 0 and with
+each bit alone. At tt the model then lands 0.2% from the transistors' f0 and 0.15% from
+their Q at the code nearest 100 MHz (hand run of the model bench at tt, extracted core).
+
+## Node loss rises with frequency
+
+In the first hand run at tt, node A's conductance at code 53 was 72 uS at 20 MHz and
+131 uS at 180 MHz, because each on bit's switch resistance in series with its MIM adds
+w^2 C^2 R_on. One value taken at 100 MHz would have put Q wrong at both ends of the band.
+The bench fits g = a + b f^2 to five frequencies from 20 to 180 MHz for code 0 and for
+each bit, and the model takes the f^2 part at each code's own centre frequency.
+
+## Excess phase of the transconductors
+
+In the same run Y_AB and Y_BA lead by 0.56 and 0.34 degrees at 100 MHz (-16 ps and
+-9 ps as delays), and the lead grows in proportion to frequency. Its source was not
+traced. Without it the biquad of the same parameters gives Q 4.35 at code 53 against
+4.07 with it and 4.06 on the transistors. The model delays each cell's input by its own
+tau, taken to first order from the node slope.
+
+## Model IIP3 reads high
+
+The cubic terms come from DC sweeps of each gyrator cell with both loops closed and from
+two tones at 20 and 24 MHz on the input cell. The model then gives +0.7 dBm at tt and
+-1.1 dBm at slow, against -2.8 and -6.1 dBm on the transistors. A hand run with tones at
+10 and 12 MHz gave the input cell IM3 products 11 dB apart on its two sides, which a
+memoryless cubic cannot give, so the transistors hold products that the model leaves
+out, most likely those mixed through the common-mode loops at f2 - f1. The model takes
+the worse side, so its IIP3 is an upper bound, and the linearity rows stay on the
+transistors.
+
+## A test file that stopped on an error still passed
+
+When the model's tests first failed to compile their testbench, tests/all.tcl printed
+"70 passed, 0 failed" and exited 0, because tcltest reports a file that stops on an
+error only as a line of text. The runner now counts the files that reach their end and
+fails when one does not.
+
+## Spectrum with a wrong frequency axis
+
+The first multi-channel spectrum took 16384 samples for its FFT from a record of 11253,
+so every bin was placed 1.46 times too low. The bench now takes 8192 samples and fails
+when the record is shorter than that.
