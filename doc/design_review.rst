@@ -69,9 +69,11 @@ table keeps each finding with its fix and with the row or run that covers it.
      - A model fed from a bank bench alone runs 8 to 30% high in f0, and cells benched
        without their common-mode loops give G at the wrong operating point.
      - Blocks model_f0
-     - The model's parameters come from benches of the gyrator with both loops
-       closed, gm_in on its real loads and each node's whole capacitance by code.
-     - model_f0 at every corner (pending, the model is not built).
+     - The model's parameters come from the whole filter at its operating point:
+       both nodes' admittances by AC current injection with both loops closed, at
+       code 0 and each bit alone, and G3 from gm_in on its real loads.
+     - model_f0 at every corner (the model bench), with model_q_lowest,
+       model_q_highest and model_step over all 256 codes.
    * - R9
      - The noise budget's tail term assumed a tail g_m below what the headroom rule
        allows.

@@ -143,7 +143,7 @@ proc corner_table {rows arrayName source} {
             continue
         }
         set cells {}
-        set status met
+        set missed {}
         set seen 0
         foreach corner $corners {
             if {[info exists value($name,$corner)]} {
@@ -151,7 +151,7 @@ proc corner_table {rows arrayName source} {
                 lappend cells [number $x]
                 incr seen
                 if {![passes $row $x]} {
-                    set status "missed at $corner"
+                    lappend missed $corner
                 }
             } else {
                 lappend cells "not held"
@@ -160,6 +160,7 @@ proc corner_table {rows arrayName source} {
         if {$seen == 0} {
             continue
         }
+        set status [expr {[llength $missed] ? "missed at [join $missed {, }]" : "met"}]
         if {[dict exists $row stretch] && $status ne "met"} {
             set status "stretch, $status"
         } elseif {$status ne "met" && [string first ":spec:$name " $pending] >= 0} {
@@ -188,7 +189,7 @@ foreach row $rows {
     }
     if {[dict exists $row samples]} {
         set samples {}
-        foreach key [array names value $name,tt sample *] {
+        foreach key [array names value "$name,tt sample *"] {
             lappend samples $value($key)
         }
         if {[llength $samples] != [dict get $row samples]} {
@@ -230,17 +231,47 @@ set tables(model) [join $lines \n]
 # Multi-channel spectrum
 set tables(spectrum) [string trim [read_file [file join $spectrum spectrum.md]]]
 
-# Crossings, as their own report gives them
-set crossing_lines {}
+# Crossings, from their own report: each row's value at the cold and the hot crossing
+set crossing {}
 foreach line [split [read_file [file join $root doc crossings.md]] \n] {
-    if {[string index $line 0] eq "|"} {
-        lappend crossing_lines $line
+    if {[regexp {^## (cross_\w+)} $line -> crossing]} {
+        continue
+    }
+    if {$crossing eq "" || ![string match "| *" $line]} {
+        continue
+    }
+    set cells [split $line |]
+    foreach item [split [lindex $cells 3] {;}] {
+        if {[regexp {^\s*(\w+): (met|missed) on the \w+: (\S+) ?(\S*) \(} $item -> row status number unit]} {
+            if {![string match *_fast_1v62 $row]} {
+                set crossed($row,$crossing) [list $number $status $unit]
+                set crossing_rows($row) 1
+            }
+        }
     }
 }
-if {[llength $crossing_lines] < 3} {
-    error "datasheet: doc/crossings.md holds no table"
+if {[array size crossed] == 0} {
+    error "datasheet: doc/crossings.md holds no rows"
 }
-set tables(crossings) [join $crossing_lines \n]
+set lines [list "| Row | Unit | Cold crossing | Hot crossing |" "|---|---|---|---|"]
+foreach row $rows {
+    set name [dict get $row name]
+    if {![info exists crossing_rows($name)]} {
+        continue
+    }
+    set cells {}
+    set unit ""
+    foreach where {cross_cold cross_hot} {
+        if {[info exists crossed($name,$where)]} {
+            lassign $crossed($name,$where) number status unit
+            lappend cells [expr {$status eq "met" ? [number $number] : "[number $number], missed"}]
+        } else {
+            lappend cells "not run"
+        }
+    }
+    lappend lines "| $name | $unit | [join $cells { | }] |"
+}
+set tables(crossings) [join $lines \n]
 
 # Plots
 
@@ -344,8 +375,8 @@ set xrange \[89:111\]
 set yrange \[-100:0\]
 set xlabel 'frequency (MHz)'
 set ylabel 'differential output (dBV)'
-set title 'Two -20 dBm tones at 99 and 101 MHz, slow corner, IIP3 [number [dict get $linear_slow iip3_dbm]] dBm ($run_name)' font ',9'
-plot '$data' using 1:2:(-100) with vectors nohead lw 3 lc rgb '#3060a0' notitle
+set title 'Two -20 dBm tones, slow corner, IIP3 [number [dict get $linear_slow iip3_dbm]] dBm ($run_name)' font ',9'
+plot '$data' using 1:(-100):(0):(\$2 + 100) with vectors nohead lw 3 lc rgb '#3060a0' notitle
 "
 
 # Start-up: supply current after the supply ramp

@@ -20,8 +20,9 @@ each gyrator node, so Ca equals Cb on every code and Q stays constant while f0 m
 ## Results
 
 Every figure below comes from one whole `signoff run` of each configuration, made as CI
-makes it (a fresh clone, an empty HOME, `bash .ci/run`) on commit f52dbbb on 2026-12-21,
-and is taken from its `spec/values.csv`. In the filter's rows vhf_gyrator is its
+makes it (a fresh clone, an empty HOME, `bash .ci/run`) on commit 0bb579d on 2026-12-21,
+and is taken from its `spec/values.csv`. doc/datasheet.md holds the same run's figures
+with plots, made by `make datasheet`. In the filter's rows vhf_gyrator is its
 extracted layout (capacitance only), and vhf_bias, vhf_gm_in and vhf_capbank are
 schematics with junction areas and wire estimates; signoff marks such a mix "on the
 schematic". The corners are tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, high R and C) and
@@ -48,7 +49,7 @@ Mismatch rows take 16 fixed-seed samples at typical.
 | function_typical | at least 17 dB, tt only | 20.6 |  |  | met |
 | function | at least 17 dB | 20.6 | 20.4 | 20.2 | met |
 | q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.14 to 4.36, 3.91 to 4.15, 3.83 to 4.14 | | | met |
-| model_f0 | at most 3 % | | | | open, no model yet |
+| model_f0 (model) | at most 3 % | 0.23 | 0.29 | 0.26 | met |
 
 Project rows (signoff/napvhf.toml). The hot crossing of the specification's ranges is
 the fast corner at 1.62 V (ff, 85 C, low R and C), so these rows are held there.
@@ -66,6 +67,9 @@ the fast corner at 1.62 V (ff, 85 C, low R and C), so these rows are held there.
 | code_step_settling | at most 1 us | 0.053 | 0.077 | 0.031 | | met |
 | enable_startup | at most 2 us | 0.684 | 0.912 | 0.526 | | met |
 | disabled_current | at most 10 uA | 0.0011 | 0.00025 | 0.107 | | met |
+| model_q_lowest (model, 256 codes) | at least 3 | 3.93 | 3.93 | 3.74 | | met |
+| model_q_highest (model, 256 codes) | at most 5.5 | 4.40 | 4.47 | 4.08 | | met |
+| model_step (model, 256 codes) | at most 6 % | 2.31 | 2.53 | 2.05 | | met |
 
 The drawn core's own row (signoff/vhf_gyrator.toml, extracted layout), with DRC and LVS
 clean and the layout fault caught by LVS:
@@ -74,8 +78,11 @@ clean and the layout fault caught by LVS:
 |---|---|---|---|---|---|
 | core_cmfb_phase_margin | at least 45 deg | 60.1 | 67.2 | 53.4 | met |
 
-The stretch rows gate nothing: IIP3 of 0 dBm is missed at slow and NF of 16 dB at every
-corner. The planted bank fault is caught by q_180, which falls to 2.43 at fast. The
+The stretch rows gate nothing: IIP3 of 0 dBm is missed at tt and slow and NF of 16 dB at
+every corner. The model rows hold the real-number model with its parameters from the
+transistors at each corner (see below). Both planted circuit faults are caught: the
+reversed bank bus by q_180, which falls to 2.43 at fast, and bank A's MSB tied to b6 by
+model_step, which rises to 150 to 162% over the three corners. The
 crossing runs are in doc/crossings.md and the stack's headroom in doc/headroom.md. Open
 items are listed in `signoff/pending`, which CI prints.
 
@@ -100,8 +107,9 @@ Other targets:
 | `make spectrum` | the model bench at typical, then the model with VHF channels and an FM carrier, into build/spectrum |
 | `make datasheet RUN=DIR` | doc/datasheet.md and doc/plots from the whole sign-off run in the clone DIR and the spectrum; installs gnuplot and ImageMagick if they are missing |
 
-With the core extracted, CI takes 43 to 51 minutes on 8 cores, most of it in the filter's sign-off,
-most of it in the transient benches and the 256 AC runs of the tuning bench.
+With the core extracted, CI takes about 44 minutes on 8 cores (43 to 51 in earlier runs),
+most of it in the filter's sign-off, in the transient benches and the 256 AC runs of the
+tuning bench. The model bench takes about 3 minutes a corner.
 
 ## The drawn core
 
