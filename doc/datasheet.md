@@ -4,14 +4,14 @@
 napvhf is a tunable VHF tracking filter for a fully integrated TV tuner on SKY130 at 1.8 V.
 It sits between the tuner's LNA and its mixer, where it takes the place of the off-chip
 coils of the usual LC tracking filter. The filter is a fully differential gyrator-C
-bandpass. One 8-bit code tunes it from 45 to 180 MHz at a Q near 4, so that it rejects
-the third and fifth LO-harmonic responses, the adjacent channels and the FM band while
-the tuner moves across VHF. The code switches two equal binary MIM banks, one on each
+bandpass. One 8-bit code tunes it from 45 to 180 MHz at a Q near 4, which attenuates
+the third and fifth LO-harmonic responses and the FM band while the tuner moves across
+VHF. The code switches two equal binary MIM banks, one on each
 gyrator node, so Ca equals Cb on every code and Q stays constant while f0 moves.
 
 The tuner's controller picks the code nearest the wanted channel. f0 falls as the code
-rises, in steps of about 2.5% or less. The code can change at any time; the node common
-modes settle within 0.1 us after the largest step. Pulling en low turns the filter off.
+rises, in steps of about 2.5% or less. The code may change at any time, and the node
+common modes settle within 0.1 us after the largest step. Pulling en low turns the filter off.
 
 ## Block diagram
 
