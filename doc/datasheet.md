@@ -26,8 +26,9 @@ common modes settle within 0.1 us after the largest step. Pulling en low turns t
  vhf_bias ── tails, loads, vcm, vcmi, vk        code b7..b0 ── both banks
 ```
 
-With G1 = G2 = G and Ca = Cb = C, f0 = G / (2 pi C), and the loss at node B (R_Q, the
-cells' output conductance and the switches' series resistance) sets Q. The gain at f0
+With G1 = G2 = G and Ca = Cb = C, f0 = G / (2 pi C), and the loss of both nodes sets Q.
+Most of it is R_Q at node B, the rest the cells' output conductance and the series
+resistance of the bank switches. The gain at f0
 is G3 times the node's whole loss resistance, about 13 dB from the input pins to the
 outputs.
 
