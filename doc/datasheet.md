@@ -27,8 +27,8 @@ common modes settle within 0.1 us after the largest step. Pulling en low turns t
 ```
 
 With G1 = G2 = G and Ca = Cb = C, f0 = G / (2 pi C), and the loss of both nodes sets Q.
-Most of it is R_Q at node B, the rest the cells' output conductance and the series
-resistance of the bank switches. The gain at f0
+R_Q at node B makes about half of it, and the cells' output conductance, the sense
+resistors and the series resistance of the bank switches make the rest. The gain at f0
 is G3 times the node's whole loss resistance, about 13 dB from the input pins to the
 outputs.
 
