@@ -23,9 +23,7 @@ set deck [list "* napvhf common-mode loop gain" \
     "vsupply vdd 0 {vdd}" "ven den 0 {vdd}" "vsource sourcep 0 0" \
     ".control" "set num_threads=1"]
 foreach code {0 255} {
-    for {set bit 0} {$bit < 8} {incr bit} {
-        lappend deck "alter vb$bit dc = [expr {($code >> $bit) & 1 ? $env(SIGNOFF_VDD) : 0}]"
-    }
+    lappend deck {*}[vhfmeas::code_lines $code $env(SIGNOFF_VDD)]
     lappend deck "op" \
         "let cm_a = (v(xdut.ap) + v(xdut.an)) / 2" \
         "let cm_b = (v(outp) + v(outn)) / 2" \

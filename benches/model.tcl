@@ -31,15 +31,6 @@ write_with_nodes [file join $root spice napvhf.spice] [file join $folder napvhf_
 write_with_nodes [file join $root benches surround.spice] [file join $folder surround_nodes.spice] \
     {^(xdut .*) napvhf$} {\1 ap an napvhf}
 
-proc code_lines {code} {
-    global vdd
-    set lines {}
-    for {set bit 0} {$bit < 8} {incr bit} {
-        lappend lines "alter vb$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
-    }
-    return $lines
-}
-
 proc deck_head {title} {
     global env folder root
     list "* $title" \
@@ -85,7 +76,7 @@ set deck [concat [deck_head "napvhf node admittances for the model"] [list \
     "alter vsource acmag = 0"]]
 foreach code [concat centre $basis] {
     if {$code ne "centre"} {
-        lappend deck {*}[code_lines $code]
+        lappend deck {*}[vhfmeas::code_lines $code $vdd]
     }
     lappend deck "alter iinja acmag = 1" $sweep "wrdata inject_a_$code.txt $nodes" "destroy \$curplot" \
         "alter iinja acmag = 0" "alter iinjb acmag = 1" $sweep "wrdata inject_b_$code.txt $nodes" \
@@ -119,21 +110,21 @@ proc read_complex {name count} {
     return $rows
 }
 
-proc admittances {code} {
-    set result {}
+# Admittance matrices over the sweep, by frequency, for each code the deck injected at
+foreach code [concat centre $basis] {
+    set admittances($code) {}
     foreach a [read_complex inject_a_$code.txt 2] b [read_complex inject_b_$code.txt 2] {
-        lappend result [lindex $a 0] [vhfmeas::admittance [lrange $a 1 2] [lrange $b 1 2]]
+        lappend admittances($code) [lindex $a 0] [vhfmeas::admittance [lrange $a 1 2] [lrange $b 1 2]]
     }
-    return $result
 }
 
 # Capacitance (mean of the sweep) and conductance a + b f^2 of one node
 proc node {code key} {
-    global pi
+    global pi admittances
     set freqs {}
     set conductances {}
     set capacitance 0.0
-    foreach {f y} [admittances $code] {
+    foreach {f y} $admittances($code) {
         lassign [dict get $y $key] re im
         lappend freqs $f
         lappend conductances $re
@@ -144,10 +135,13 @@ proc node {code key} {
 }
 
 # Transconductors at 100 MHz at the centre code, excess phase as a delay
-foreach {f y} [admittances centre] {
+foreach {f y} $admittances(centre) {
     if {abs($f - 100e6) < 1.0} {
         set centre_y $y
     }
+}
+if {![info exists centre_y]} {
+    error "model: the admittance sweep holds no point at 100 MHz"
 }
 set w [expr {2.0 * $pi * 100e6}]
 lassign [dict get $centre_y yab] re im
@@ -187,7 +181,7 @@ set deck [concat [deck_head "napvhf cubic terms for the model"] [list \
     "vsecond tone 0 0 sin(0 0.1 24e6)" \
     "vholda ap an 0" \
     "vholdb outp outn 0" \
-    ".control" "set num_threads=1"] [code_lines $centre] [list \
+    ".control" "set num_threads=1"] [vhfmeas::code_lines $centre $vdd] [list \
     "dc vholdb -0.4 0.4 0.05" \
     "wrdata sweep_b.txt i(vholda) i(vholdb)" \
     "destroy \$curplot" \

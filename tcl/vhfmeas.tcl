@@ -567,6 +567,18 @@ proc vhfmeas::cubic_two_tone {v1 v2 low high} {
     expr {abs($k_low) >= abs($k_high) ? $k_low : $k_high}
 }
 
+# Control lines that set the code drivers vb7 .. vb0 of benches/code_dc.spice
+proc vhfmeas::code_lines {code vdd} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+        error "vhfmeas: code '$code' is not 0 to 255"
+    }
+    set lines {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend lines "alter vb$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+    }
+    return $lines
+}
+
 # SPICE netlist as a list of lines, with continuation lines joined
 proc vhfmeas::read_netlist {path} {
     if {![file readable $path]} {

@@ -487,4 +487,12 @@ test cubic-two-tone-3 {a zero input tone fails} -body {
     vhfmeas::cubic_two_tone {0 0} {1 0} {1e-5 0} {1e-5 0}
 } -returnCodes error -match glob -result {*complex zero*}
 
+test code-lines-1 {code 5 drives bits 0 and 2 high, the rest low} -body {
+    vhfmeas::code_lines 5 1.8
+} -result {{alter vb0 dc = 1.8} {alter vb1 dc = 0} {alter vb2 dc = 1.8} {alter vb3 dc = 0} {alter vb4 dc = 0} {alter vb5 dc = 0} {alter vb6 dc = 0} {alter vb7 dc = 0}}
+
+test code-lines-2 {a code past 255 fails} -body {
+    vhfmeas::code_lines 256 1.8
+} -returnCodes error -match glob -result {*not 0 to 255*}
+
 cleanupTests

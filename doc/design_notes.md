@@ -187,7 +187,7 @@ their Q at the code nearest 100 MHz (hand run of the model bench at tt, extracte
 
 ## Node loss rises with frequency
 
-In the first hand run at tt, node A's conductance at code 53 was 72 uS at 20 MHz and
+In the first hand run at tt, with the core extracted, node A's conductance at code 53 was 72 uS at 20 MHz and
 131 uS at 180 MHz, because each on bit's switch resistance in series with its MIM adds
 w^2 C^2 R_on. One value taken at 100 MHz would have put Q wrong at both ends of the band.
 The bench fits g = a + b f^2 to five frequencies from 20 to 180 MHz for code 0 and for
@@ -195,8 +195,8 @@ each bit, and the model takes the f^2 part at each code's own centre frequency.
 
 ## Excess phase of the transconductors
 
-In the same run Y_AB and Y_BA lead by 0.56 and 0.34 degrees at 100 MHz (-16 ps and
--9 ps as delays), and the lead grows in proportion to frequency. Its source was not
+In the same run Y_AB and Y_BA are ahead in phase by 0.56 and 0.34 degrees at 100 MHz (-16 ps and
+-9 ps as delays), and the advance grows in proportion to frequency. Its source was not
 traced. Without it the biquad of the same parameters gives Q 4.35 at code 53 against
 4.07 with it and 4.06 on the transistors. The model delays each cell's input by its own
 tau, taken to first order from the node slope.
@@ -204,8 +204,9 @@ tau, taken to first order from the node slope.
 ## Model IIP3 reads high
 
 The cubic terms come from DC sweeps of each gyrator cell with both loops closed and from
-two tones at 20 and 24 MHz on the input cell. The model then gives +0.7 dBm at tt and
--1.1 dBm at slow, against -2.8 and -6.1 dBm on the transistors. A hand run with tones at
+two tones at 20 and 24 MHz on the input cell. In the whole sign-off run of 0bb579d the
+model gives +0.7 dBm at tt and -1.1 dBm at slow, against -2.8 and -6.1 dBm on the
+transistors with the core extracted. A hand run (core extracted) with tones at
 10 and 12 MHz gave the input cell IM3 products 11 dB apart on its two sides, which a
 memoryless cubic cannot give, so the transistors hold products that the model leaves
 out, most likely those mixed through the common-mode loops at f2 - f1. The model takes
