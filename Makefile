@@ -9,7 +9,7 @@ LAYOUT   := build/gds/vhf_gyrator.gds
 CONFIG   := signoff/napvhf.toml
 CORE     := signoff/vhf_gyrator.toml
 
-.PHONY: all main netlists layout check signoff crossings spectrum datasheet plot-tools clean
+.PHONY: all main netlists layout check signoff crossings trace spectrum datasheet plot-tools clean
 
 all: main
 
@@ -48,6 +48,10 @@ signoff: netlists layout
 # shortest benches at the two crossings of the specification's ranges, into doc/crossings.md
 crossings: netlists layout
 	tclsh benches/crossings.tcl
+
+# output noise by device group and each cell's third-order current, into build/trace/trace.md
+trace: netlists
+	tclsh benches/trace/trace.tcl
 
 # the model at typical with VHF channels and an FM carrier, into build/spectrum
 spectrum: netlists layout plot-tools

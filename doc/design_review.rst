@@ -128,8 +128,10 @@ again by reading, from the requirements and the change alone; its one finding is
    * - F5
      - Every leaf schematic had a label on each pin and no wires.
      - Readability
-     - vhf_gm, vhf_cmfb and vhf_gyrator are drawn with wires. vhf_bias, vhf_gm_in and
-       vhf_capbank are not redrawn yet.
+     - Every leaf schematic is drawn with wires: vhf_gm, vhf_cmfb and vhf_gyrator first,
+       then vhf_bias, vhf_gm_in and vhf_capbank with netlists unchanged. A few nets stay
+       labels where a wire would cross a bus (vk at the keepers, pg, en and enb in
+       vhf_bias).
      - Reading the schematics.
    * - T1
      - At slow, two -20 dBm tones swing each source node 0.15 V peak, and the tails

@@ -1,6 +1,7 @@
 // Real-number model of napvhf: the differential voltages va and vb of the two gyrator nodes,
-// with the equations and parameter file of contract.md. inp - inn, code and en are sampled at
-// every step boundary and held over the step that follows, so drive them between boundaries.
+// with the node equations of the README, section "The model", and the parameter file that
+// vhfmodel writes. inp - inn, code and en are sampled at every step boundary and held over
+// the step that follows, so drive them between boundaries.
 // The parameter file is parameter_file, or +params=FILE when parameter_file is empty.
 `timescale 1ps / 1fs
 

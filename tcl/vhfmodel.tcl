@@ -76,7 +76,7 @@ proc vhfmodel::read_params {path} {
     return $params
 }
 
-# Writes a parameter file from a dict holding corner and every contract name, and
+# Writes a parameter file from a dict holding corner and every parameter name, and
 # reads it back so that a file the model would refuse is never left behind
 proc vhfmodel::write_params {params path} {
     variable names

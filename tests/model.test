@@ -236,7 +236,7 @@ test params-write-1 {written parameters read back unchanged} -body {
     expr {[vhfmodel::read_params $path] eq $params}
 } -result 1
 
-test params-write-2 {a name outside the contract is not written} -body {
+test params-write-2 {a name outside the parameter list is not written} -body {
     set params [vhfmodel::read_params [case_file known.params]]
     dict set params gc3 1e-4
     vhfmodel::write_params $params [file join $build extra.params]
