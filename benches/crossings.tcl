@@ -43,13 +43,18 @@ set table [list "# Stack headroom" "" \
     "node A, gm2 and gm_in drive node B." "" \
     "| Case | vcm | node A | node B | supply mA | tail mA | gm1 load | gm1 CMFB load | gm2 load | gm_in load | gm1 tail | gm2 tail | gm_in tail | CMFB tail |" \
     "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-foreach corner {tt slow fast cross_cold cross_hot} {
-    set output [exec signoff sim build/crossings.toml headroom --corner $corner --schematic --samples 0 \
-        --out build/crossings/headroom_$corner 2>@1]
-    set log [file join build crossings headroom_$corner spec headroom $corner run.log]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+set bias_names {core_ua core_n1_gm_id vbn_v bias_cp1_v bias_cp2_v bias_cn1_v bias_cn2_v bias_pn_v bias_nref_v bias_np_v bias_pref_v bias_pcm_v bias_rcm_v bias_pcmi_v bias_rcmi_v bias_pft_v bias_ft_v bias_pk_v bias_nk_v}
+set bias_table [list "" "## vhf_bias" "" \
+    "Margins of the bias cell's mirrors and references, in volts, with the core's current in uA and" \
+    "Mcn1's gm/I in 1/V. Switches and the en inverter are left out. Mcp1 and Mcp2 are the core's PMOS" \
+    "mirror and Mcn1 and Mcn2 its NMOS pair. Mpn, Mpcm, Mpcmi, Mpft and Mpk mirror pg. Mnref and" \
+    "Mpref are the vbn and vpb diodes and Mnp feeds Mpref. Mrcm, Mrcmi and Mnk are the vbot, vcmi" \
+    "and vk diodes, and Mft is the vtop follower." "" \
+    "| Case | core uA | Mcn1 gm/I | vbn | Mcp1 | Mcp2 | Mcn1 | Mcn2 | Mpn | Mnref | Mnp | Mpref | Mpcm | Mrcm | Mpcmi | Mrcmi | Mpft | Mft | Mpk | Mnk |" \
+    "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+# one row of a table from a run's log
+proc row {corner log text names} {
     set row "| $corner"
     foreach name $names {
         if {![regexp -line "^$name = (\\S+)" $text -> value] || ![string is double -strict $value]} {
@@ -57,10 +62,21 @@ foreach corner {tt slow fast cross_cold cross_hot} {
         }
         append row [format " | %.3f" $value]
     }
-    lappend table "$row |"
+    return "$row |"
+}
+
+foreach corner {tt slow fast cross_cold cross_hot} {
+    set output [exec signoff sim build/crossings.toml headroom --corner $corner --schematic --samples 0 \
+        --out build/crossings/headroom_$corner 2>@1]
+    set log [file join build crossings headroom_$corner spec headroom $corner run.log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    lappend table [row $corner $log $text $names]
+    lappend bias_table [row $corner $log $text $bias_names]
 }
 set channel [open doc/headroom.md w]
-puts $channel [join $table \n]
+puts $channel [join [concat $table $bias_table] \n]
 close $channel
 puts "crossings: doc/headroom.md written"
 if {$only_headroom} {

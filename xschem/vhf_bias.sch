@@ -39,10 +39,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {en inverter, minimum} 310 288 0 0 0.2 0.2 {}
-T {constant-gm core} 1130 -50 0 0 0.2 0.2 {}
+T {constant-gm core in weak inversion} 1130 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 110 0 0 {name=Mcp1
 L=1
-W=12.5
+W=6.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -52,10 +52,10 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {50 uA, 4 uA/um} 1490 138 0 0 0.2 0.2 {}
+T {10 uA, 1.55 uA/um, so every pg mirror keeps a low vdsat} 1490 138 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 110 0 1 {name=Mcp2
 L=1
-W=12.5
+W=6.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,11 +65,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {50 uA, 4 uA/um} 1220 138 0 1 0.2 0.2 {}
+T {10 uA, 1.55 uA/um} 1220 138 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 260 0 0 {name=Mcn2
-L=0.5
-W=16
-nf=4
+L=1
+W=800
+nf=40
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -78,11 +78,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {K = 4, four fingers of Mcn1} 1490 288 0 0 0.2 0.2 {}
+T {K = 8, 0.013 uA/um, weak inversion} 1490 288 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 260 0 1 {name=Mcn1
-L=0.5
-W=4
-nf=1
+L=1
+W=100
+nf=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -91,15 +91,15 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {50 uA, 12.5 uA/um as the input pair} 1220 288 0 1 0.2 0.2 {}
+T {10 uA, 0.1 uA/um, gm n V_T / I = 0.8 at typical} 1220 288 0 1 0.2 0.2 {}
 T {start-up} 550 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 390 0 1 {name=RB
-W=1
-L=5.86
-model=res_high_po
+C {sky130_fd_pr/res_generic_nd.sym} 1480 390 0 1 {name=RB
+W=2
+L=129
+model=res_generic_nd
 spiceprefix=X
 mult=1}
-T {R_B 2.3 kohm, 12.5 uA/um in Mcn1} 1530 385 0 0 0.2 0.2 {}
+T {R_B 7.7 kohm of n+ diffusion, I = n V_T ln K / R_B. Its +1,420 ppm/K takes back part of V_T's rise, so the hot crossing carries 1.36 times slow} 1530 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 630 110 0 0 {name=Msp
 L=20
 W=0.42
@@ -247,8 +247,8 @@ T {off-state switch} 2990 288 0 0 0.2 0.2 {}
 T {vbn and vpb} 250 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 750 0 0 {name=Mpn
 L=1
-W=12.9
-nf=1
+W=31.5
+nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -257,7 +257,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {51 uA into the vbn diode} 360 778 0 0 0.2 0.2 {}
+T {49 uA into the vbn diode} 360 778 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 370 900 0 1 {name=Mnref
 L=1
 W=6.25
@@ -300,8 +300,8 @@ T {400 uA into Mpref} 600 928 0 0 0.2 0.2 {}
 T {vcm and vcmi replicas} 1100 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 750 0 0 {name=Mpcm
 L=1
-W=25.8
-nf=2
+W=63
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -326,17 +326,17 @@ spiceprefix=X
 T {replica at 12.5 uA/um, denser than the pair, so vcm errs high} 1750 928 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1760 1030 0 1 {name=Rtcm
 W=1
-L=4.5
+L=5.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {tail vdsat replica, 0.16 V at typical} 1750 1075 0 1 0.2 0.2 {}
+T {tail vdsat replica, about 0.18 V at typical. 4.5 um left loop A 44.9 degrees of phase at the hot crossing} 1750 1075 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1030 0 0 {name=Ccm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {0.8 pF, quiet vcm} 2115 1075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 750 0 0 {name=Mpcmi
 L=1
-W=25.8
-nf=2
+W=63
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -371,7 +371,7 @@ T {0.8 pF, quiet vcmi} 1415 1075 0 0 0.2 0.2 {}
 T {vk} 2740 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 750 0 0 {name=Mpk
 L=2
-W=1
+W=2.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -400,8 +400,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 1030 0 0 {name=Ck model=cap_mim_m3_1 W=10
 T {0.2 pF} 3075 1075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 750 0 0 {name=Mpft
 L=1
-W=6.25
-nf=1
+W=15.25
+nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"

@@ -97,6 +97,53 @@ example a lower-noise tail or more of the 12 mA budget in the gyrator cells. No 
 was spent on it while the corners were closed; with the core extracted it reads
 -6.1 dBm at slow and -2.8 dBm at typical in the whole sign-off run.
 
+## Bias current spread over the corners
+
+IIP3 at slow sat 1.1 dB below the limit because the tails carried 0.68 of their typical
+current there. G3 moves IIP3 and NF together, so the difference between them is set by
+the cells' current, and the old constant-gm core set that current as 1/(mu R^2): 1.02 mA
+a side at slow and 1.92 mA at the hot crossing, a ratio of 1.90. The hot crossing bounds
+the current, since its loads keep the least headroom and its Q falls with more current.
+
+The core is now a beta multiplier in weak inversion on an n+ diffusion resistor, so its
+current is n V_T ln K / R_B. The diffusion's +1,420 ppm/K takes back part of V_T's rise
+over temperature and its corner spread is about ±7%. The NMOS pair runs 10 uA with K = 8
+at L = 1 um, Mcn1 at 0.1 uA/um and Mcn2 at 0.013 uA/um. Mcn1's gm/I is 23.7 /V at
+typical against 30 /V deep in weak inversion at that length, so gm n V_T / I is 0.79
+(0.91 for Mcn2). R_B is 7.7 kohm (2 um by 129 um). Every mirror of pg runs at 1.55 uA/um
+against 3.6 uA/um before, which leaves each of them at least
+0.11 V above vdsat at every case. The vbot replica resistor went from 4.5 to 5.2 um,
+because with 4.5 um vcm sat 25 mV lower at the hot crossing and loop A kept 44.9 degrees
+of phase margin there (cmfb bench at fast, 1.62 V).
+
+| Figure | Before | Now | Run |
+|---|---|---|---|
+| tail a side, typical | 1.475 mA | 1.580 mA | headroom, schematic |
+| tail a side, slow | 1.015 mA | 1.272 mA | headroom, schematic |
+| tail a side, fast | 2.187 mA | 1.910 mA | headroom, schematic |
+| tail a side, cold crossing | 1.529 mA | 1.550 mA | headroom, schematic |
+| tail a side, hot crossing | 1.924 mA | 1.727 mA | headroom, schematic |
+| hot crossing over slow | 1.90 | 1.36 | headroom, schematic |
+| supply current, typical | 10.2 mA | 10.84 mA | startup at tt, core extracted |
+| IIP3, slow | -6.10 dBm | -0.79 dBm | linearity at slow, core extracted |
+| NF, typical, slow, fast | 19.2, 18.8, 19.5 dB | 19.27, 19.04, 19.38 dB | noise, core extracted |
+| Q at 45, 100, 180 MHz, hot crossing | 3.08 to 3.22 | 3.46, 3.31, 3.36 | selectivity at fast, 1.62 V, core extracted |
+| loop A phase margin, hot crossing | 46.4 degrees | 50.1 degrees | cmfb at fast, 1.62 V, core extracted |
+| start-up from the ramp, slow and fast | | 0.47, 0.23 us | startup, core extracted |
+| start-up from en, typical | 0.62 us | 0.68 us | enable, core extracted |
+
+The earlier column comes from the same benches on the former core, except supply current,
+NF and start-up from en, which are the whole sign-off run's figures in the README. IIP3,
+NF and the start-up figures were run with the vbot replica resistor still at 4.5 um.
+IIP3 at slow gained 5.3 dB, more than the 1.9 dB that the current alone explains. The
+gain at the code nearest 100 MHz fell from 13.05 to 12.45 dB there, and vcmi rose by
+0.1 V, which gives gm_in's tails 60 mV more room at slow.
+
+The supply now moves the tail current by 11% between the hot crossing and the fast
+corner, half of it in the core (DIBL of Mcn2 and the PMOS mirror's drain voltages) and
+half in the mirrors to the tails. G at slow rises with the current, so the top of the
+range at slow moves up by a few per cent. The bank was not recentred for it.
+
 # Corners, crossings and the drawn core
 
 The notes below come from the work that closed the corners and drew vhf_gyrator. Unless
