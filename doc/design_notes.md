@@ -124,19 +124,19 @@ of phase margin there (cmfb bench at fast, 1.62 V).
 | tail a side, cold crossing | 1.529 mA | 1.550 mA | headroom, schematic |
 | tail a side, hot crossing | 1.924 mA | 1.727 mA | headroom, schematic |
 | hot crossing over slow | 1.90 | 1.36 | headroom, schematic |
-| supply current, typical | 10.2 mA | 10.84 mA | startup at tt, core extracted |
-| IIP3, slow | -6.10 dBm | -0.79 dBm | linearity at slow, core extracted |
+| supply current, typical | 10.2 mA | 10.85 mA | startup at tt, core extracted |
+| IIP3, slow | -6.10 dBm | -1.41 dBm | linearity at slow, core extracted |
 | NF, typical, slow, fast | 19.2, 18.8, 19.5 dB | 19.27, 19.04, 19.38 dB | noise, core extracted |
 | Q at 45, 100, 180 MHz, hot crossing | 3.08 to 3.22 | 3.46, 3.31, 3.36 | selectivity at fast, 1.62 V, core extracted |
 | loop A phase margin, hot crossing | 46.4 degrees | 50.1 degrees | cmfb at fast, 1.62 V, core extracted |
-| start-up from the ramp, slow and fast | | 0.47, 0.23 us | startup, core extracted |
-| start-up from en, typical | 0.62 us | 0.68 us | enable, core extracted |
+| start-up from the ramp, slow and fast | | 0.49, 0.23 us | startup, core extracted |
+| start-up from en, typical | 0.62 us | 0.67 us | enable, core extracted |
 
 The earlier column comes from the same benches on the former core, except supply current,
-NF and start-up from en, which are the whole sign-off run's figures in the README. IIP3,
-NF and the start-up figures were run with the vbot replica resistor still at 4.5 um.
-IIP3 at slow gained 5.3 dB, more than the 1.9 dB that the current alone explains. The
-gain at the code nearest 100 MHz fell from 13.05 to 12.45 dB there, and vcmi rose by
+NF and start-up from en, which are the whole sign-off run's figures in the README. NF was
+run with the vbot replica resistor still at 4.5 um.
+IIP3 at slow gained 4.7 dB (5.3 dB with the replica at 4.5 um), more than the 1.9 dB that the current alone explains. The
+gain at the code nearest 100 MHz fell from 13.05 to 12.42 dB there, and vcmi rose by
 0.1 V, which gives gm_in's tails 60 mV more room at slow.
 
 The supply now moves the tail current by 11% between the hot crossing and the fast
