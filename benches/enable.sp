@@ -1,4 +1,4 @@
-* napvhf enable: supply current with en low, then start-up when en rises with the supply up
+* napvhf enable: supply current with en low, then start-up, off plates and node common modes when en rises
 .include $ROOT/spice/napvhf.spice
 .include $ROOT/benches/surround.spice
 .include $ROOT/benches/code_dc.spice
@@ -10,12 +10,35 @@ vsource sourcep 0 dc 0 ac 0.5
 
 .control
 set num_threads=1
-save outp outn vsupply#branch
+save outp outn xdut.ap xdut.an xdut.vcm vsupply#branch
 let target = 100e6
 .endc
 .include $ROOT/benches/find_code.ctl
 .control
-tran 1n 6u 0 2n
+echo "$&code" > code.txt
+
+* switch-side plates, bits 0 to 7 of lines p and n, bank A then bank B
+let bit = 0
+while bit < 8
+  save xdut.xbanka.plate_p$&bit xdut.xbanka.plate_n$&bit
+  save xdut.xbankb.plate_p$&bit xdut.xbankb.plate_n$&bit
+  let bit = bit + 1
+end
+
+* Start-up ends within 1 us of en at every corner, so 3 us after en leaves the last 1 us
+* for the settled current; 2 ns steps resolve the 0.1 us dips of the nodes and plates.
+tran 1n 5u 0 2n
 wrdata supply.txt -i(vsupply)
+wrdata nodes.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm)
+wrdata plates_a.txt
++ v(xdut.xbanka.plate_p0) v(xdut.xbanka.plate_p1) v(xdut.xbanka.plate_p2) v(xdut.xbanka.plate_p3)
++ v(xdut.xbanka.plate_p4) v(xdut.xbanka.plate_p5) v(xdut.xbanka.plate_p6) v(xdut.xbanka.plate_p7)
++ v(xdut.xbanka.plate_n0) v(xdut.xbanka.plate_n1) v(xdut.xbanka.plate_n2) v(xdut.xbanka.plate_n3)
++ v(xdut.xbanka.plate_n4) v(xdut.xbanka.plate_n5) v(xdut.xbanka.plate_n6) v(xdut.xbanka.plate_n7)
+wrdata plates_b.txt
++ v(xdut.xbankb.plate_p0) v(xdut.xbankb.plate_p1) v(xdut.xbankb.plate_p2) v(xdut.xbankb.plate_p3)
++ v(xdut.xbankb.plate_p4) v(xdut.xbankb.plate_p5) v(xdut.xbankb.plate_p6) v(xdut.xbankb.plate_p7)
++ v(xdut.xbankb.plate_n0) v(xdut.xbankb.plate_n1) v(xdut.xbankb.plate_n2) v(xdut.xbankb.plate_n3)
++ v(xdut.xbankb.plate_n4) v(xdut.xbankb.plate_n5) v(xdut.xbankb.plate_n6) v(xdut.xbankb.plate_n7)
 .endc
 .end

@@ -10,9 +10,10 @@ xinput vdd vss inp inn outp outn vcmi vbn vpb vhf_gm_in
 
 xgyrator vdd vss ap an outp outn vbn vpb vcm vhf_gyrator
 
-* both banks take the same code, so Ca = Cb on every code
-xbanka ap an b7 b6 b5 b4 b3 b2 b1 b0 vk vss vhf_capbank
-xbankb outp outn b7 b6 b5 b4 b3 b2 b1 b0 vk vss vhf_capbank
+* Both banks take the same code, so Ca = Cb on every code. With en low each bank holds
+* its node at vss, so no MIM keeps a charge to push an off plate below ground at enable.
+xbanka ap an b7 b6 b5 b4 b3 b2 b1 b0 vk vss vdd en vhf_capbank
+xbankb outp outn b7 b6 b5 b4 b3 b2 b1 b0 vk vss vdd en vhf_capbank
 
 * node A dummy: the mixer's 0.5 pF plus gm_in's 0.63 pF of drain, so both nodes match
 xdummyp ap vss sky130_fd_pr__cap_mim_m3_1 W=23.6 L=23.6 MF=1 m=1

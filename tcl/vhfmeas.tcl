@@ -783,6 +783,79 @@ proc vhfmeas::code_steps {times records windows tolerance} {
     return [dict create low $lowest settle $slowest]
 }
 
+# Power-down
+
+# Lowest level of the switch-side plates of the bits that code leaves off, at or after
+# t_start. Each line is a list of eight plate records, bit 0 first.
+proc vhfmeas::off_plates_low {code times lines t_start} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 254} {
+        error "vhfmeas: code '$code' is not 0 to 254, so no bit is off"
+    }
+    if {$t_start < [lindex $times 0] || $t_start > [lindex $times end]} {
+        error "vhfmeas: $t_start s lies outside the record"
+    }
+    set first [lsearch -real -sorted -increasing -bisect $times $t_start]
+    if {[lindex $times $first] < $t_start} {
+        incr first
+    }
+    set lowest {}
+    foreach plates $lines {
+        if {[llength $plates] != 8} {
+            error "vhfmeas: a bank line has [llength $plates] plate records, expected 8"
+        }
+        for {set bit 0} {$bit < 8} {incr bit} {
+            set values [lindex $plates $bit]
+            if {[llength $values] != [llength $times]} {
+                error "vhfmeas: plate record of bit $bit does not match the times"
+            }
+            if {($code >> $bit) & 1} continue
+            set low [tcl::mathfunc::min {*}[lrange $values $first end]]
+            set lowest [expr {$lowest eq "" ? $low : min($lowest, $low)}]
+        }
+    }
+    if {$lowest eq ""} {
+        error "vhfmeas: no bank line was given"
+    }
+    return $lowest
+}
+
+# Lowest level of several node records once each has first come up to the reference,
+# at or after t_start. A node has come up at its first sample no more than tolerance
+# below the reference's final value, which is the last sample of the reference.
+proc vhfmeas::node_low_after_reach {times records reference t_start tolerance} {
+    if {[llength $reference] != [llength $times] || [llength $times] < 2} {
+        error "vhfmeas: the reference does not match the times"
+    }
+    set level [expr {[lindex $reference end] - $tolerance}]
+    if {$level <= 0} {
+        error "vhfmeas: the reference ends at [lindex $reference end] V"
+    }
+    set lowest {}
+    foreach values $records {
+        if {[llength $values] != [llength $times]} {
+            error "vhfmeas: a node record does not match the times"
+        }
+        set first {}
+        set index 0
+        foreach t $times v $values {
+            if {$t >= $t_start && $v >= $level} {
+                set first $index
+                break
+            }
+            incr index
+        }
+        if {$first eq ""} {
+            error "vhfmeas: a node never comes up to the reference after $t_start s"
+        }
+        set low [tcl::mathfunc::min {*}[lrange $values $first end]]
+        set lowest [expr {$lowest eq "" ? $low : min($lowest, $low)}]
+    }
+    if {$lowest eq ""} {
+        error "vhfmeas: no node record was given"
+    }
+    return $lowest
+}
+
 # Figures
 
 # Prints name = value pairs for a bench, each checked first, so a bad value prints

@@ -273,6 +273,141 @@ test code-steps-2 {deeper and slower step last, on the second of two records} -b
     list [format %.3f [dict get $result low]] [near [dict get $result settle] [expr {100e-9 * log(40.0)}] 2e-9]
 } -result {0.600 1}
 
+# Power-down
+
+proc plate_line {times lows} {
+    set line {}
+    foreach low $lows {
+        set values {}
+        foreach t $times {
+            lappend values [expr {$t >= 1.0 && $t < 2.0 ? $low : 0.5}]
+        }
+        lappend line $values
+    }
+    return $line
+}
+
+test off-plates-1 {only the off bits count, and only after t_start} -body {
+    set times {0 0.5 1 1.5 2 2.5 3}
+    set line [plate_line $times {-0.9 -0.1 -0.2 -0.8 -0.3 -0.05 -0.05 -0.05}]
+    lset line 6 1 -2.0
+    # bits 0 and 3 on
+    vhfmeas::off_plates_low 9 $times [list $line] 0.8
+} -result -0.3
+
+test off-plates-2 {the lowest plate on the first of two lines} -body {
+    set times {0 1 1.5 2 3}
+    set first [plate_line $times {-0.1 -0.1 -0.1 -0.1 -0.1 -0.1 -0.1 -0.45}]
+    set second [plate_line $times {-0.2 -0.2 -0.2 -0.2 -0.2 -0.2 -0.2 -0.2}]
+    vhfmeas::off_plates_low 0 $times [list $first $second] 0
+} -result -0.45
+
+test off-plates-3 {the lowest plate on the second of two lines} -body {
+    set times {0 1 1.5 2 3}
+    set first [plate_line $times {-0.2 -0.2 -0.2 -0.2 -0.2 -0.2 -0.2 -0.2}]
+    set second [plate_line $times {-0.1 -0.1 -0.1 -0.1 -0.1 -0.1 -0.1 -0.45}]
+    vhfmeas::off_plates_low 0 $times [list $first $second] 0
+} -result -0.45
+
+test off-plates-4 {code 255 leaves no bit off and fails} -body {
+    set times {0 1 2}
+    vhfmeas::off_plates_low 255 $times [list [plate_line $times {0 0 0 0 0 0 0 0}]] 0
+} -returnCodes error -match glob -result {*no bit is off*}
+
+test off-plates-5 {a garbled code fails} -body {
+    set times {0 1 2}
+    vhfmeas::off_plates_low 5x $times [list [plate_line $times {0 0 0 0 0 0 0 0}]] 0
+} -returnCodes error -match glob -result {*not 0 to 254*}
+
+test off-plates-6 {a line short of a plate record fails} -body {
+    set times {0 1 2}
+    vhfmeas::off_plates_low 0 $times [list [plate_line $times {0 0 0 0 0 0 0}]] 0
+} -returnCodes error -match glob -result {*7 plate records*}
+
+test off-plates-7 {a cut plate record fails} -body {
+    set times {0 1 2}
+    set line [plate_line $times {0 0 0 0 0 0 0 0}]
+    lset line 4 {0 0}
+    vhfmeas::off_plates_low 0 $times [list $line] 0
+} -returnCodes error -match glob -result {*bit 4 does not match*}
+
+# a node that starts at start, falls to dip at 2.2 and recovers to 1.0
+proc node_record {times start dip} {
+    set values {}
+    foreach t $times {
+        if {$t < 2.0} {
+            lappend values $start
+        } elseif {$t < 2.2} {
+            lappend values [expr {$start + ($dip - $start) * ($t - 2.0) / 0.2}]
+        } else {
+            lappend values [expr {1.0 + ($dip - 1.0) * exp(-($t - 2.2) / 0.3)}]
+        }
+    }
+    return $values
+}
+
+proc time_steps {stop step} {
+    set times {}
+    for {set i 0} {$i * $step <= $stop + 1e-12} {incr i} {
+        lappend times [expr {$i * $step}]
+    }
+    return $times
+}
+
+test node-low-1 {a node that starts high and dips after the reference is up} -body {
+    set times [time_steps 5.0 0.01]
+    set reference {}
+    foreach t $times {
+        lappend reference [expr {$t < 2.0 ? 0.0 : 0.9 * (1.0 - exp(-($t - 2.0) / 0.05))}]
+    }
+    format %.3f [vhfmeas::node_low_after_reach $times [list [node_record $times 1.8 0.03]] $reference 2.0 0.02]
+} -result 0.030
+
+test node-low-2 {a node rising with the reference counts only once it is up} -body {
+    set times [time_steps 5.0 0.01]
+    set reference {}
+    set node {}
+    foreach t $times {
+        set up [expr {$t < 2.0 ? 0.0 : 1.0 - exp(-($t - 2.0) / 0.2)}]
+        lappend reference [expr {0.9 * $up}]
+        # rises with the reference, then sags by 0.3 V at 3.5
+        lappend node [expr {0.95 * $up - 0.3 * exp(-pow(($t - 3.5) / 0.1, 2))}]
+    }
+    format %.2f [vhfmeas::node_low_after_reach $times [list $node] $reference 2.0 0.02]
+} -result 0.65
+
+test node-low-3 {the deeper dip on the first of two nodes} -body {
+    set times [time_steps 5.0 0.01]
+    set reference [lrepeat [llength $times] 0.9]
+    set records [list [node_record $times 1.8 0.05] [node_record $times 1.8 0.4]]
+    format %.3f [vhfmeas::node_low_after_reach $times $records $reference 2.0 0.02]
+} -result 0.050
+
+test node-low-4 {the deeper dip on the second of two nodes} -body {
+    set times [time_steps 5.0 0.01]
+    set reference [lrepeat [llength $times] 0.9]
+    set records [list [node_record $times 1.8 0.4] [node_record $times 1.8 0.05]]
+    format %.3f [vhfmeas::node_low_after_reach $times $records $reference 2.0 0.02]
+} -result 0.050
+
+test node-low-5 {a node that never comes up fails} -body {
+    set times [time_steps 5.0 0.01]
+    set reference [lrepeat [llength $times] 0.9]
+    vhfmeas::node_low_after_reach $times [list [lrepeat [llength $times] 0.3]] $reference 2.0 0.02
+} -returnCodes error -match glob -result {*never comes up*}
+
+test node-low-6 {a reference that ends at zero fails} -body {
+    set times [time_steps 5.0 0.01]
+    set reference [lrepeat [llength $times] 0.0]
+    vhfmeas::node_low_after_reach $times [list [node_record $times 1.8 0.05]] $reference 2.0 0.02
+} -returnCodes error -match glob -result {*ends at 0*}
+
+test node-low-7 {a cut node record fails} -body {
+    set times [time_steps 5.0 0.01]
+    set reference [lrepeat [llength $times] 0.9]
+    vhfmeas::node_low_after_reach $times [list {1.8 1.8}] $reference 2.0 0.02
+} -returnCodes error -match glob -result {*does not match*}
+
 # Input files
 
 set cases [file join [file dirname [file normalize [info script]]] cases]

@@ -175,6 +175,45 @@ A GDS written by Magic after a DRC or an extraction in the same session carried 
 resistors as generic poly, and LVS found res_generic_po in the layout. The layout script
 now only draws and writes the GDS, and signoff runs the checks on it.
 
+## Off plates driven below ground at enable
+
+With en low nothing held the gyrator nodes, and both sat near the supply (1.79 V at
+typical). Every MIM of an off bit then held the whole node voltage. When en rose, node B
+fell to a few tens of millivolts, and an off plate follows its node almost one to one, so
+the switch junctions of the off bits were forward-biased. In the enable bench with the
+core extracted the lowest off plate reached -0.52 V at typical (code 53) and -0.47 V at
+the hot crossing (code 79), with node B down to 27 and 44 mV. A hand run of the same deck
+at code 0 gave -0.52 V at typical.
+
+Each bank now holds both its lines at vss with en low, through a minimum NMOS per line
+driven by a minimum inverter of en inside the bank. V_K already falls to vss with the
+bias, so no MIM keeps a charge and the plates rise with the nodes. The inverter sits in
+the bank rather than in vhf_bias because the core bench instantiates vhf_bias by its
+pins. Each pull-down adds 0.3 fF to its line (a hand AC run of the device alone at
+1.05 V), and f0 at code 0 at typical moved from 217.36 to 217.34 MHz (hand AC runs
+before and after). The loads now leak through the pull-downs with en low, which raised
+the off current at the hot crossing from 0.10 to 1.9 uA.
+
+The enable bench now prints the lowest off plate of both banks after en rises, and the
+lowest common mode of either node after it first comes within 50 mV of the final vcm.
+These are its figures with the core extracted.
+
+| Corner | Lowest off plate | Lowest node common mode | Off current | Start-up |
+|---|---|---|---|---|
+| tt (code 53) | -0.105 V | 0.034 V | 0.0075 uA | 0.68 us |
+| slow | -0.020 V | 0.013 V | 0.0004 uA | 0.91 us |
+| fast | -0.06 mV | 0.990 V | 1.98 uA | 0.52 us |
+| hot crossing (code 79) | -0.05 mV | 0.963 V | 1.87 uA | 0.57 us |
+
+The nodes still leave vcm during start-up at typical and slow. Node B comes up to vcm,
+then falls to about 30 mV for 0.4 us while node A goes to the supply, because vbn brings
+the tails up before the 330 pF of load gates on vpb come down. A keeper moves its plate
+while the node is away, and the plate lands below ground when the node returns. The
+small bits have the fastest keepers, so code 0 is the worst code: hand runs at code 0
+gave -0.34 V at typical and -0.22 V at the hot crossing, with the node common mode down
+to 30 and 52 mV. The cure is the order of start-up in vhf_bias, and the node row stands
+pending until then.
+
 # The model
 
 The model's parameters come from the whole filter at its operating point, not from
