@@ -8,6 +8,11 @@ vsupply vdd 0 {vdd}
 ven den 0 dc {vdd} pwl(0 0 2u 0 2.001u {vdd})
 vsource sourcep 0 dc 0 ac 0.5
 
+* Gear integration: with trapezoidal steps the supply current rang from step to step by
+* 5% at the cold crossing once the nodes had settled, which the settling test read as a
+* current that never settles.
+.option method=gear
+
 .control
 set num_threads=1
 save outp outn xdut.ap xdut.an xdut.vcm vsupply#branch
@@ -25,8 +30,9 @@ while bit < 8
   let bit = bit + 1
 end
 
-* Start-up ends within 1 us of en at every corner, so 3 us after en leaves the last 1 us
-* for the settled current; 2 ns steps resolve the 0.1 us dips of the nodes and plates.
+* The lines are released about 1 us after en at slow and settle within 0.2 us more, so
+* 3 us after en leaves the last 1 us for the settled current; 2 ns steps resolve the
+* 0.1 us dips of the nodes and plates.
 tran 1n 5u 0 2n
 wrdata supply.txt -i(vsupply)
 wrdata nodes.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm)
@@ -36,6 +42,26 @@ wrdata plates_a.txt
 + v(xdut.xbanka.plate_n0) v(xdut.xbanka.plate_n1) v(xdut.xbanka.plate_n2) v(xdut.xbanka.plate_n3)
 + v(xdut.xbanka.plate_n4) v(xdut.xbanka.plate_n5) v(xdut.xbanka.plate_n6) v(xdut.xbanka.plate_n7)
 wrdata plates_b.txt
++ v(xdut.xbankb.plate_p0) v(xdut.xbankb.plate_p1) v(xdut.xbankb.plate_p2) v(xdut.xbankb.plate_p3)
++ v(xdut.xbankb.plate_p4) v(xdut.xbankb.plate_p5) v(xdut.xbankb.plate_p6) v(xdut.xbankb.plate_p7)
++ v(xdut.xbankb.plate_n0) v(xdut.xbankb.plate_n1) v(xdut.xbankb.plate_n2) v(xdut.xbankb.plate_n3)
++ v(xdut.xbankb.plate_n4) v(xdut.xbankb.plate_n5) v(xdut.xbankb.plate_n6) v(xdut.xbankb.plate_n7)
+destroy $curplot
+
+* code 0 again: every bit off, the least node capacitance and the fastest keepers
+let bit = 0
+while bit < 8
+  alter vb$&bit dc = 0
+  let bit = bit + 1
+end
+tran 1n 5u 0 2n
+wrdata nodes_code0.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm)
+wrdata plates_a_code0.txt
++ v(xdut.xbanka.plate_p0) v(xdut.xbanka.plate_p1) v(xdut.xbanka.plate_p2) v(xdut.xbanka.plate_p3)
++ v(xdut.xbanka.plate_p4) v(xdut.xbanka.plate_p5) v(xdut.xbanka.plate_p6) v(xdut.xbanka.plate_p7)
++ v(xdut.xbanka.plate_n0) v(xdut.xbanka.plate_n1) v(xdut.xbanka.plate_n2) v(xdut.xbanka.plate_n3)
++ v(xdut.xbanka.plate_n4) v(xdut.xbanka.plate_n5) v(xdut.xbanka.plate_n6) v(xdut.xbanka.plate_n7)
+wrdata plates_b_code0.txt
 + v(xdut.xbankb.plate_p0) v(xdut.xbankb.plate_p1) v(xdut.xbankb.plate_p2) v(xdut.xbankb.plate_p3)
 + v(xdut.xbankb.plate_p4) v(xdut.xbankb.plate_p5) v(xdut.xbankb.plate_p6) v(xdut.xbankb.plate_p7)
 + v(xdut.xbankb.plate_n0) v(xdut.xbankb.plate_n1) v(xdut.xbankb.plate_n2) v(xdut.xbankb.plate_n3)

@@ -1,5 +1,5 @@
 # Supply current with en low, start-up time from en rising at 2 us, and the lowest
-# off plate and node common mode after it
+# off plate and node common mode after it, at the bench's code and at code 0
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require vhfmeas
 
@@ -15,26 +15,30 @@ if {$final <= 0} {
 }
 set settle [vhfmeas::settling_time $times $current $rise $final [expr {0.02 * $final}]]
 
-# off plates of both banks
+# off plates and node common modes, at the bench's code and at code 0
 set channel [open [file join $folder code.txt] r]
 set code [string trim [read $channel]]
 close $channel
-set lines {}
-foreach bank {a b} {
-    set columns [vhfmeas::columns [vhfmeas::read_table [file join $folder plates_$bank.txt] 32]]
-    set plate_times [lindex $columns 0]
-    set plates {}
-    foreach {unused values} $columns {
-        lappend plates $values
-    }
-    lappend lines [lrange $plates 0 7] [lrange $plates 8 15]
-}
-set plate_low [vhfmeas::off_plates_low $code $plate_times $lines $rise]
 
-# node common mode against vcm
-lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes.txt] 6]] \
-    node_times node_a unused node_b unused vcm
-set node_low [vhfmeas::node_low_after_reach $node_times [list $node_a $node_b] $vcm $rise 0.05]
+proc lowest {folder suffix code rise} {
+    set lines {}
+    foreach bank {a b} {
+        set columns [vhfmeas::columns [vhfmeas::read_table [file join $folder plates_$bank$suffix.txt] 32]]
+        set plate_times [lindex $columns 0]
+        set plates {}
+        foreach {unused values} $columns {
+            lappend plates $values
+        }
+        lappend lines [lrange $plates 0 7] [lrange $plates 8 15]
+    }
+    lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes$suffix.txt] 6]] \
+        node_times node_a unused node_b unused vcm
+    list [vhfmeas::off_plates_low $code $plate_times $lines $rise] \
+        [vhfmeas::node_low_after_reach $node_times [list $node_a $node_b] $vcm $rise 0.05]
+}
+lassign [lowest $folder "" $code $rise] plate_code node_code
+lassign [lowest $folder _code0 0 $rise] plate_zero node_zero
 
 vhfmeas::figures [list idd_off_ua [expr {$off * 1e6}] en_startup_us [expr {$settle * 1e6}] \
-    plate_low_v $plate_low node_low_v $node_low]
+    plate_low_code0_v $plate_zero node_low_code0_v $node_zero \
+    plate_low_v [expr {min($plate_code, $plate_zero)}] node_low_v [expr {min($node_code, $node_zero)}]]

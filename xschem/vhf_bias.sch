@@ -244,6 +244,81 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {off-state switch} 2990 288 0 0 0.2 0.2 {}
+T {release of the bank lines} 3150 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 150 0 1 {name=Rdel
+W=0.35
+L=600
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {about 0.65 Mohm with Cdel, 1 us} 3000 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 290 0 0 {name=Cdel model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {1.6 pF} 3110 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 290 0 0 {name=Mdrst
+L=0.15
+W=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {empties Cdel at once with en low} 3250 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3420 150 0 0 {name=Mhp
+L=0.35
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 290 0 0 {name=Mhn
+L=0.15
+W=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {hold falls about 0.7 us after en, once vpb and vbn have settled} 3460 130 0 0 0.2 0.2 {}
+C {devices/opin.sym} 3560 220 0 0 {name=p9 lab=hold}
+C {devices/lab_pin.sym} 3150 90 0 0 {name=l42 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 3240 150 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3260 290 0 0 {name=l44 sig_type=std_logic lab=enb}
+N 3150 90 3200 90 {lab=en}
+N 3200 90 3200 120 {lab=en}
+N 3220 150 3240 150 {lab=vss}
+N 3200 180 3200 230 {lab=endly}
+N 3200 230 3200 260 {lab=endly}
+N 3200 230 3300 230 {lab=endly}
+N 3300 230 3300 260 {lab=endly}
+N 3300 230 3400 230 {lab=endly}
+C {devices/lab_wire.sym} 3250 230 0 0 {name=l45 sig_type=std_logic lab=endly}
+N 3400 150 3400 230 {lab=endly}
+N 3400 230 3400 290 {lab=endly}
+N 3200 320 3200 480 {lab=vss}
+N 3300 290 3300 320 {lab=vss}
+N 3300 320 3300 480 {lab=vss}
+N 3440 120 3440 0 {lab=vdd}
+N 3440 150 3440 120 {lab=vdd}
+N 3440 180 3440 220 {lab=hold}
+N 3440 220 3440 260 {lab=hold}
+N 3440 220 3560 220 {lab=hold}
+N 3440 290 3440 320 {lab=vss}
+N 3440 320 3440 480 {lab=vss}
+N 2060 0 3440 0 {lab=vdd}
+N 3310 480 3440 480 {lab=vss}
 T {vbn and vpb} 250 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 750 0 0 {name=Mpn
 L=1

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -120 100 -120 {}
-L 4 100 -120 100 120 {}
-L 4 100 120 -100 120 {}
-L 4 -100 120 -100 -120 {}
+L 4 100 -120 100 160 {}
+L 4 100 160 -100 160 {}
+L 4 -100 160 -100 -120 {}
 L 4 -120 -80 -100 -80 {}
 L 4 -120 -40 -100 -40 {}
 L 4 -120 0 -100 0 {}
@@ -27,8 +27,9 @@ B 5 117.5 -42.5 122.5 -37.5 {name=vpb dir=out}
 B 5 117.5 -2.5 122.5 2.5 {name=vcm dir=out}
 B 5 117.5 37.5 122.5 42.5 {name=vcmi dir=out}
 B 5 117.5 77.5 122.5 82.5 {name=vk dir=out}
+B 5 117.5 117.5 122.5 122.5 {name=hold dir=out}
 T {@symname} 0 -150 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 130 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 170 0 0 0.3 0.3 {hcenter=true}
 T {vdd} -95 -88 0 0 0.2 0.2 {}
 T {vss} -95 -48 0 0 0.2 0.2 {}
 T {en} -95 -8 0 0 0.2 0.2 {}
@@ -37,3 +38,5 @@ T {vpb} 95 -48 0 1 0.2 0.2 {}
 T {vcm} 95 -8 0 1 0.2 0.2 {}
 T {vcmi} 95 32 0 1 0.2 0.2 {}
 T {vk} 95 72 0 1 0.2 0.2 {}
+L 4 100 120 120 120 {}
+T {hold} 95 112 0 1 0.2 0.2 {}

@@ -18,8 +18,7 @@ C {devices/ipin.sym} -300 500 0 0 {name=p8 lab=b2}
 C {devices/ipin.sym} -300 560 0 0 {name=p9 lab=b1}
 C {devices/ipin.sym} -300 620 0 0 {name=p10 lab=b0}
 C {devices/ipin.sym} -300 680 0 0 {name=p11 lab=vk}
-C {devices/ipin.sym} -300 740 0 0 {name=p13 lab=en}
-C {devices/iopin.sym} -300 800 0 1 {name=p14 lab=vdd}
+C {devices/ipin.sym} -300 740 0 0 {name=p13 lab=hold}
 C {devices/iopin.sym} -300 2250 0 1 {name=p12 lab=vss}
 C {devices/capa.sym} 0 2150 0 0 {name=Cpwire
 m=1
@@ -874,7 +873,6 @@ N 1680 1790 1680 2040 {lab=vss}
 N 1680 2040 1680 2250 {lab=vss}
 N -300 -120 0 -120 {lab=p}
 N 850 -120 1000 -120 {lab=n}
-N -400 2250 -300 2250 {lab=vss}
 N -300 2250 -140 2250 {lab=vss}
 N -140 2250 0 2250 {lab=vss}
 N 0 2250 680 2250 {lab=vss}
@@ -883,8 +881,8 @@ N 860 2250 1000 2250 {lab=vss}
 N 1000 2250 1680 2250 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -160 2090 0 0 {name=Mpoff
 L=0.15
-W=0.42
-nf=1
+W=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -895,11 +893,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds the line at vss with en low; minimum, 0.3 fF on the line} -120 2140 0 1 0.15 0.15 {}
+T {holds the line at vss until the bias is up; sinks the loads' 3 mA at 0.1 V} -120 2140 0 1 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2090 0 0 {name=Mnoff
 L=0.15
-W=0.42
-nf=1
+W=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -910,58 +908,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds the line at vss with en low; minimum, 0.3 fF on the line} 880 2140 0 1 0.15 0.15 {}
+T {holds the line at vss until the bias is up; sinks the loads' 3 mA at 0.1 V} 880 2140 0 1 0.15 0.15 {}
 N -140 2060 0 2060 {lab=p}
 N -140 2090 -140 2120 {lab=vss}
 N -140 2120 -140 2250 {lab=vss}
-N -220 2090 -180 2090 {lab=enb}
-C {devices/lab_pin.sym} -220 2090 0 0 {name=l65 sig_type=std_logic lab=enb}
+N -220 2090 -180 2090 {lab=hold}
+C {devices/lab_pin.sym} -220 2090 0 0 {name=l65 sig_type=std_logic lab=hold}
 N 860 2060 1000 2060 {lab=n}
 N 860 2090 860 2120 {lab=vss}
 N 860 2120 860 2250 {lab=vss}
-N 780 2090 820 2090 {lab=enb}
-C {devices/lab_pin.sym} 780 2090 0 0 {name=l66 sig_type=std_logic lab=enb}
-T {en inverter, minimum} -600 1880 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 1960 0 0 {name=Minvp
-L=0.35
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -420 2110 0 0 {name=Minvn
-L=0.15
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N -400 1900 -400 1930 {lab=vdd}
-N -400 1930 -400 1960 {lab=vdd}
-C {devices/lab_pin.sym} -400 1900 0 1 {name=l67 sig_type=std_logic lab=vdd}
-N -460 1960 -440 1960 {lab=en}
-N -460 1960 -460 2035 {lab=en}
-N -460 2035 -460 2110 {lab=en}
-N -460 2110 -440 2110 {lab=en}
-N -500 2035 -460 2035 {lab=en}
-C {devices/lab_pin.sym} -500 2035 0 0 {name=l68 sig_type=std_logic lab=en}
-N -400 1990 -400 2035 {lab=enb}
-N -400 2035 -400 2080 {lab=enb}
-N -400 2035 -320 2035 {lab=enb}
-C {devices/lab_pin.sym} -320 2035 0 1 {name=l69 sig_type=std_logic lab=enb}
-N -400 2110 -400 2140 {lab=vss}
-N -400 2140 -400 2250 {lab=vss}
+N 780 2090 820 2090 {lab=hold}
+C {devices/lab_pin.sym} 780 2090 0 0 {name=l66 sig_type=std_logic lab=hold}
