@@ -22,10 +22,10 @@ C {devices/ipin.sym} -300 740 0 0 {name=p13 lab=hold}
 C {devices/iopin.sym} -300 2250 0 1 {name=p12 lab=vss}
 C {devices/capa.sym} 0 2150 0 0 {name=Cpwire
 m=1
-value=25f
+value=180f
 footprint=1206
 device="wire load estimate"}
-T {estimate, line wiring} 40 2190 0 0 0.15 0.15 {}
+T {estimate to substrate: wiring 25 fF; bottom plates 8,590 um2 x 12.37 aF/um2 = 106 fF and 919 um of edge x 40.99 aF/um = 38 fF; keeper wells 8 x 10 um2 x 120 aF/um2 = 10 fF (Magic sky130A)} 40 2190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 200 1 0 {name=Cp0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
 T {1 x 66.9 fF} 165 178 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 1 {name=Mps0
@@ -293,10 +293,10 @@ T {nwell on the line raises |Vth|} 465 1893 0 0 0.15 0.15 {}
 T {line n} 1020 -100 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1000 2150 0 0 {name=Cnwire
 m=1
-value=25f
+value=180f
 footprint=1206
 device="wire load estimate"}
-T {estimate, line wiring} 1040 2190 0 0 0.15 0.15 {}
+T {estimate to substrate: wiring 25 fF; bottom plates 8,590 um2 x 12.37 aF/um2 = 106 fF and 919 um of edge x 40.99 aF/um = 38 fF; keeper wells 8 x 10 um2 x 120 aF/um2 = 10 fF (Magic sky130A)} 1040 2190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 200 1 0 {name=Cn0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
 T {1 x 66.9 fF} 1165 178 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 260 0 1 {name=Mns0
