@@ -1,5 +1,5 @@
 # Rejection of the tone at 3 f0 against the tone at f0, each referred to its own
-# level at the pins, over whole periods from 2.5 us
+# level at the pins, over 20 periods of f0 from 2 us
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require vhfmeas
 
@@ -10,8 +10,8 @@ if {$f0 < 20e6 || $f0 > 500e6} {
 }
 lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder tones.txt] 4]] \
     times output times_in input
-set start 2.5e-6
-set stop [expr {$start + round(0.5e-6 * $f0) / $f0}]
+set start 2e-6
+set stop [expr {$start + 20 / $f0}]
 
 set f3 [expr {3.0 * $f0}]
 set gain_f0 [expr {[vhfmeas::tone $times $output $f0 $start $stop] / [vhfmeas::tone $times $input $f0 $start $stop]}]

@@ -19,7 +19,10 @@ let target = 100e6
 .include $ROOT/benches/find_code.ctl
 .control
 echo "$&code" > code.txt
-tran 25p 2u 0 25p
+* The tones and their third-order products repeat every 1 us, and at slow IIP3 is
+* settled to 0.01 dB by 0.2 us, so the post takes the period from 0.3 us. A 100 ps
+* step (97 points a period at 103 MHz) moves IIP3 by less than 0.01 dB from a 25 ps step.
+tran 100p 1.3u 0 100p
 wrdata tones.txt v(outp) - v(outn) v(inp) - v(inn)
 .endc
 .end

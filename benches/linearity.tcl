@@ -1,12 +1,13 @@
-# In-band IIP3 from the two-tone record, over the second microsecond
+# In-band IIP3 from the two-tone record, over one common period of the tones and
+# their third-order products (1 us) from 0.3 us
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require vhfmeas
 
 set folder [vhfmeas::run_folder $argv]
 lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder tones.txt] 4]] \
     times output times_in input
-set start 1e-6
-set stop 2e-6
+set start 0.3e-6
+set stop 1.3e-6
 
 foreach f {97e6 99e6 101e6 103e6} {
     set out($f) [vhfmeas::tone $times $output $f $start $stop]

@@ -2,6 +2,7 @@
 .include $ROOT/spice/napvhf.spice
 .include $ROOT/benches/surround.spice
 .include $ROOT/benches/code_dc.spice
+.include $ROOT/benches/nodeset.spice
 .csparam vdd = {vdd}
 
 vsupply vdd 0 {vdd}

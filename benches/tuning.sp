@@ -2,6 +2,7 @@
 .include $ROOT/spice/napvhf.spice
 .include $ROOT/benches/surround.spice
 .include $ROOT/benches/code_dc.spice
+.include $ROOT/benches/nodeset.spice
 .csparam vdd = {vdd}
 
 vsupply vdd 0 {vdd}
@@ -11,6 +12,9 @@ vsource sourcep 0 dc 0 ac 0.5
 .control
 set num_threads=1
 set appendwrite
+* At the default reltol a code's f0 moves by up to 0.01% with the path the operating
+* point took, which shows in the largest step.
+option reltol=1e-4
 save outp outn
 let code = 0
 let bit = 0

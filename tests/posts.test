@@ -68,6 +68,75 @@ test linearity-1 {a garbled tone record fails and prints no figure} -body {
     list $code [printed_figures $output] [string match {*line 3*} $output]
 } -result {1 0 1}
 
+# Two-tone record of the function bench: output gains g1 at f0 and g3 at 3 f0, a
+# start-up burst that ends before the window, sampled every 50 ps up to stop
+proc function_case {folder f0 g1 g3 stop} {
+    set channel [open [file join $folder tone_f0.txt] w]
+    puts $channel $f0
+    close $channel
+    set w [expr {2.0 * acos(-1.0) * $f0}]
+    set channel [open [file join $folder tones.txt] w]
+    for {set i 0} {$i * 50e-12 <= $stop + 1e-15} {incr i} {
+        set t [expr {$i * 50e-12}]
+        set in [expr {0.01 * sin($w * $t) + 0.01 * sin(3.0 * $w * $t)}]
+        set out [expr {0.01 * $g1 * sin($w * $t + 0.3) + 0.01 * $g3 * sin(3.0 * $w * $t - 1.1)}]
+        if {$t < 1.9e-6} {
+            set out [expr {$out + 0.2 * exp(-$t / 0.3e-6)}]
+        }
+        puts $channel "$t $out $t $in"
+    }
+    close $channel
+}
+
+test function-2 {a known record gives its rejection over the window after start-up} -setup {
+    set folder [makeDirectory function_known]
+    function_case $folder 99.47e6 4.0 0.4 2.22e-6
+} -body {
+    lassign [post function $folder] code output
+    list $code [regexp -line {^rejection_3f0_db = (\S+)} $output -> value] [expr {abs($value - 20.0) < 0.005}]
+} -cleanup {
+    removeDirectory function_known
+} -result {0 1 1}
+
+test function-3 {a record that ends inside the window fails and prints no figure} -setup {
+    set folder [makeDirectory function_short]
+    function_case $folder 99.47e6 4.0 0.4 2.1e-6
+} -body {
+    lassign [post function $folder] code output
+    list $code [printed_figures $output] [string match {*outside the record*} $output]
+} -cleanup {
+    removeDirectory function_short
+} -result {1 0 1}
+
+test linearity-2 {a known two-tone record gives its IIP3 over the window after start-up} -setup {
+    set folder [makeDirectory linearity_known]
+    set pi [expr {acos(-1.0)}]
+    set channel [open [file join $folder tones.txt] w]
+    for {set i 0} {$i <= 13000} {incr i} {
+        set t [expr {$i * 100e-12}]
+        set in 0.0
+        set out 0.0
+        # -20 dBm tones at the pins, 14 dB of gain, products 30 dBc at the output
+        foreach f {99e6 101e6} {
+            set in [expr {$in + 0.04472 * sin(2.0 * $pi * $f * $t)}]
+            set out [expr {$out + 0.2236 * sin(2.0 * $pi * $f * $t + 0.4)}]
+        }
+        foreach f {97e6 103e6} {
+            set out [expr {$out + 0.2236 * pow(10.0, -1.5) * cos(2.0 * $pi * $f * $t)}]
+        }
+        if {$t < 0.25e-6} {
+            set out [expr {$out + 0.1 * exp(-$t / 50e-9)}]
+        }
+        puts $channel "$t $out $t $in"
+    }
+    close $channel
+} -body {
+    lassign [post linearity $folder] code output
+    list $code [regexp -line {^iip3_dbm = (\S+)} $output -> value] [expr {abs($value + 5.0) < 0.01}]
+} -cleanup {
+    removeDirectory linearity_known
+} -result {0 1 1}
+
 test function-1 {a failed code search (f0 left at -1) fails and prints no figure} -body {
     lassign [post function [file join $cases function_failed_meas]] code output
     list $code [printed_figures $output] [string match {*failed search*} $output]

@@ -175,6 +175,36 @@ A GDS written by Magic after a DRC or an extraction in the same session carried 
 resistors as generic poly, and LVS found res_generic_po in the layout. The layout script
 now only draws and writes the GDS, and signoff runs the checks on it.
 
+## Sign-off run longer than CI allows
+
+CI took 43 to 51 minutes against the 30 it aims at, and the function bench alone was
+half of the run's CPU time. Each transient is now as long as its figure needs. At slow
+the function bench's output settles 1.6 us after the supply ramp starts, so its window
+is 20 periods of f0 from 2 us, and a 50 ps step in place of 20 ps moves the rejection by
+less than 0.01 dB. The two tones of the linearity bench and their third-order products
+repeat every 1 us, so its window is that one period, from 0.3 us where IIP3 has settled
+to 0.01 dB, at a 100 ps step in place of 25 ps.
+
+The tuning bench took 17 minutes at slow in CI because no code's operating point
+converged directly. Each went through gmin stepping and a quarter of them on to source
+stepping, 800 to 3,300 iterations a code. Nodesets on the bias lines, the common modes
+and the node lines (benches/nodeset.spice) bring that to about 15, and the selectivity
+bench uses them too. At the default reltol the path that the operating point took moved
+a code's f0 by up to 0.01%, and the largest step by 0.12% of itself, so the tuning bench
+converges to a reltol of 1e-4. Its figures then agree with a run at a reltol of 1e-6.
+
+Single runs at slow with the core extracted, at most two at a time on a shared machine:
+
+| Bench | Before (min) | After (min) | Figure before | Figure after |
+|---|---|---|---|---|
+| function | 9.8 | 3.0 | rejection 20.391 dB | 20.396 dB |
+| linearity | 7.0 | 1.5 | IIP3 -6.103 dBm | -6.096 dBm |
+| tuning | 6.3 | 0.8 | top 181.06 MHz, bottom 26.107 MHz, step 2.490% | 181.05 MHz, 26.107 MHz, 2.487% |
+| selectivity | 0.7 | 0.3 | Q 4.26, 3.954, 3.955, rejection 20.47 dB | the same |
+
+The model bench takes 2.5 minutes at slow, and cmfb, noise, startup and code_step
+under 35 seconds each, so they are left as they were.
+
 # The model
 
 The model's parameters come from the whole filter at its operating point, not from
