@@ -2,6 +2,7 @@
 .include $ROOT/spice/napvhf.spice
 .include $ROOT/benches/surround.spice
 .include $ROOT/benches/code_dc.spice
+.include $ROOT/benches/nodeset.spice
 .csparam vdd = {vdd}
 
 vsupply vdd 0 {vdd}
@@ -11,6 +12,9 @@ vsource sourcep 0 dc 0 ac 0.5
 .control
 set num_threads=1
 set appendwrite
+* At the default reltol a code's f0 moves by up to 0.01% with the path the operating
+* point took, which shows in the largest step.
+option reltol=1e-4
 save outp outn
 let code = 0
 let bit = 0
@@ -22,6 +26,8 @@ while code < 256
     alter vb$&bit dc = $&level
     let bit = bit + 1
   end
+  * 50 points a decade fit f0 within 0.05% on a biquad of Q 4, and the sweep holds
+  * both -3 dB edges over the range at every corner (26 to 263 MHz)
   ac dec 50 1e7 1.5e9
   wrdata ac_codes.txt v(outp) - v(outn)
   destroy $curplot
