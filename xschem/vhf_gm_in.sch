@@ -131,7 +131,7 @@ spiceprefix=X
 T {matched to M5} 320 -392 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -670 -420 0 0 {name=M7
 L=4
-W=800
+W=792
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,10 +143,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {other half, the model bins stop at W = 1010 um} -640 -392 0 0 0.15 0.15 {}
+T {other half, 1% short so node B sits within 38 mV of vcm at every corner} -640 -392 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 670 -420 0 1 {name=M8
 L=4
-W=800
+W=792
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
