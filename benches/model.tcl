@@ -175,7 +175,10 @@ foreach side {a b} {
 }
 
 # Cubic terms: both nodes held at zero differential by sources, each gyrator cell
-# swept at DC, and the input cell by two tones at 20 and 24 MHz
+# swept at DC, and the input cell by two tones at 20 and 24 MHz. The tones start at
+# zero, and the input coupling (5 pF into 38 kohm, 0.19 us) settles for about 1 us; a
+# window from 50 ns put the products 1.9 dB apart on their two sides at slow, and one
+# from 1.05 us puts them within 0.1 dB.
 set deck [concat [deck_head "napvhf cubic terms for the model"] [list \
     "vsource sourcep tone 0 sin(0 0.1 20e6)" \
     "vsecond tone 0 0 sin(0 0.1 24e6)" \
@@ -188,7 +191,7 @@ set deck [concat [deck_head "napvhf cubic terms for the model"] [list \
     "dc vholda -0.4 0.4 0.05" \
     "wrdata sweep_a.txt i(vholda) i(vholdb)" \
     "destroy \$curplot" \
-    "tran 0.5n 300n 0 0.5n" \
+    "tran 0.5n 1.3u 0 0.5n" \
     "wrdata tones.txt v(inp) - v(inn) i(vholdb)" \
     ".endc" ".end"]]
 write_deck cubic.sp $deck
@@ -203,8 +206,8 @@ dict set params k2 [expr {-[lindex [vhfmeas::odd_fit $va $into_b 0.4] 1]}]
 dict set params ga3 [expr {-[lindex [vhfmeas::odd_fit $va $into_a 0.4] 1]}]
 
 lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder tones.txt] 4]] times vin times_again into_b
-set start 50e-9
-set stop 300e-9
+set start 1.05e-6
+set stop 1.3e-6
 set v1 [vhfmeas::phasor $times $vin 20e6 $start $stop]
 set v2 [vhfmeas::phasor $times $vin 24e6 $start $stop]
 dict set params k3 [vhfmeas::cubic_two_tone $v1 $v2 \
