@@ -48,13 +48,16 @@ wrdata plates_b.txt
 + v(xdut.xbankb.plate_n4) v(xdut.xbankb.plate_n5) v(xdut.xbankb.plate_n6) v(xdut.xbankb.plate_n7)
 destroy $curplot
 
-* code 0 again: every bit off, the least node capacitance and the fastest keepers
+* code 0 again: every bit off, the least node capacitance and the fastest keepers. en
+* also falls at 4 us and rises again at 6 us, so power-down from a running filter and a
+* second start after it are held to the same figures.
 let bit = 0
 while bit < 8
   alter vb$&bit dc = 0
   let bit = bit + 1
 end
-tran 1n 5u 0 2n
+alter @ven[pwl] = [ 0 0 2e-6 0 2.001e-6 $&vdd 4e-6 $&vdd 4.001e-6 0 6e-6 0 6.001e-6 $&vdd ]
+tran 1n 8u 0 2n
 wrdata nodes_code0.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm)
 wrdata plates_a_code0.txt
 + v(xdut.xbanka.plate_p0) v(xdut.xbanka.plate_p1) v(xdut.xbanka.plate_p2) v(xdut.xbanka.plate_p3)

@@ -20,7 +20,26 @@ set channel [open [file join $folder code.txt] r]
 set code [string trim [read $channel]]
 close $channel
 
-proc lowest {folder suffix code rise} {
+# records cut to [t0, t1)
+proc window {times records t0 t1} {
+    set first [lsearch -real -sorted -increasing -bisect $times $t0]
+    if {$first < 0 || [lindex $times $first] < $t0} {
+        incr first
+    }
+    set last [expr {[lsearch -real -sorted -increasing -bisect $times $t1] - 1}]
+    if {$last <= $first} {
+        error "enable: no samples between $t0 and $t1 s"
+    }
+    set cut [list [lrange $times $first $last]]
+    foreach values $records {
+        lappend cut [lrange $values $first $last]
+    }
+    return $cut
+}
+
+# lowest off plate from the first rise to the end, and lowest node common mode after
+# each rise of en until it falls again
+proc lowest {folder suffix code rises end} {
     set lines {}
     foreach bank {a b} {
         set columns [vhfmeas::columns [vhfmeas::read_table [file join $folder plates_$bank$suffix.txt] 32]]
@@ -31,13 +50,20 @@ proc lowest {folder suffix code rise} {
         }
         lappend lines [lrange $plates 0 7] [lrange $plates 8 15]
     }
+    set plate_low [vhfmeas::off_plates_low $code $plate_times $lines [lindex $rises 0 0]]
     lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes$suffix.txt] 6]] \
         node_times node_a unused node_b unused vcm
-    list [vhfmeas::off_plates_low $code $plate_times $lines $rise] \
-        [vhfmeas::node_low_after_reach $node_times [list $node_a $node_b] $vcm $rise 0.05]
+    set node_low {}
+    foreach rise $rises {
+        lassign $rise t0 t1
+        lassign [window $node_times [list $node_a $node_b $vcm] $t0 [expr {min($t1, $end)}]] times a b reference
+        set low [vhfmeas::node_low_after_reach $times [list $a $b] $reference $t0 0.05]
+        set node_low [expr {$node_low eq "" ? $low : min($node_low, $low)}]
+    }
+    list $plate_low $node_low
 }
-lassign [lowest $folder "" $code $rise] plate_code node_code
-lassign [lowest $folder _code0 0 $rise] plate_zero node_zero
+lassign [lowest $folder "" $code [list [list $rise 5e-6]] 5e-6] plate_code node_code
+lassign [lowest $folder _code0 0 {{2e-6 4e-6} {6e-6 8e-6}} 8e-6] plate_zero node_zero
 
 vhfmeas::figures [list idd_off_ua [expr {$off * 1e6}] en_startup_us [expr {$settle * 1e6}] \
     plate_low_code0_v $plate_zero node_low_code0_v $node_zero \

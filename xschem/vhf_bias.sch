@@ -247,13 +247,13 @@ T {off-state switch} 2990 288 0 0 0.2 0.2 {}
 T {release of the bank lines} 3150 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3200 150 0 1 {name=Rdel
 W=0.35
-L=600
+L=350
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {about 0.65 Mohm with Cdel, 1 us} 3000 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 290 0 0 {name=Cdel model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
-T {1.6 pF} 3110 300 0 0 0.2 0.2 {}
+T {about 0.37 Mohm with Cdel, 1.2 us} 3000 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 290 0 0 {name=Cdel model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {3.2 pF} 3110 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3280 290 0 0 {name=Mdrst
 L=0.15
 W=0.5
@@ -291,8 +291,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {hold falls about 0.7 us after en, once vpb and vbn have settled} 3460 130 0 0 0.2 0.2 {}
-C {devices/opin.sym} 3560 220 0 0 {name=p9 lab=hold}
+T {hold falls about 0.8 us after en, once vpb and vbn have settled} 3460 100 0 0 0.2 0.2 {}
+C {devices/opin.sym} 3880 220 0 0 {name=p9 lab=hold}
+C {devices/opin.sym} 3880 380 0 0 {name=p10 lab=enb}
+C {devices/lab_pin.sym} 3840 380 0 0 {name=l46 sig_type=std_logic lab=enb}
+N 3840 380 3880 380 {lab=enb}
 C {devices/lab_pin.sym} 3150 90 0 0 {name=l42 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 3240 150 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3260 290 0 0 {name=l44 sig_type=std_logic lab=enb}
@@ -312,13 +315,84 @@ N 3300 290 3300 320 {lab=vss}
 N 3300 320 3300 480 {lab=vss}
 N 3440 120 3440 0 {lab=vdd}
 N 3440 150 3440 120 {lab=vdd}
-N 3440 180 3440 220 {lab=hold}
-N 3440 220 3440 260 {lab=hold}
-N 3440 220 3560 220 {lab=hold}
+N 3440 180 3440 220 {lab=e1}
+N 3440 220 3440 260 {lab=e1}
+N 3440 220 3560 220 {lab=e1}
 N 3440 290 3440 320 {lab=vss}
 N 3440 320 3440 480 {lab=vss}
 N 2060 0 3440 0 {lab=vdd}
 N 3310 480 3440 480 {lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 150 0 0 {name=Mr2p
+L=0.35
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 290 0 0 {name=Mr2n
+L=0.15
+W=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3740 150 0 0 {name=Mr3p
+L=20
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3740 290 0 0 {name=Mr3n
+L=0.15
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {1 uA pull-up: when en falls the lines come down over about 50 ns, slow enough for the plate pull-downs} 3700 -30 0 0 0.2 0.2 {}
+N 3560 150 3560 220 {lab=e1}
+N 3560 220 3560 290 {lab=e1}
+N 3600 120 3600 0 {lab=vdd}
+N 3600 150 3600 120 {lab=vdd}
+N 3600 180 3600 220 {lab=e2}
+N 3600 220 3600 260 {lab=e2}
+N 3600 290 3600 320 {lab=vss}
+N 3600 320 3600 480 {lab=vss}
+N 3600 220 3720 220 {lab=e2}
+C {devices/lab_wire.sym} 3500 220 0 0 {name=l47 sig_type=std_logic lab=e1}
+C {devices/lab_wire.sym} 3660 220 0 0 {name=l48 sig_type=std_logic lab=e2}
+N 3720 150 3720 220 {lab=e2}
+N 3720 220 3720 290 {lab=e2}
+N 3760 120 3760 0 {lab=vdd}
+N 3760 150 3760 120 {lab=vdd}
+N 3760 180 3760 220 {lab=hold}
+N 3760 220 3760 260 {lab=hold}
+N 3760 220 3880 220 {lab=hold}
+N 3760 290 3760 320 {lab=vss}
+N 3760 320 3760 480 {lab=vss}
+N 3440 0 3760 0 {lab=vdd}
+N 3440 480 3760 480 {lab=vss}
 T {vbn and vpb} 250 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 750 0 0 {name=Mpn
 L=1

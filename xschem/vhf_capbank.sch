@@ -19,6 +19,7 @@ C {devices/ipin.sym} -300 560 0 0 {name=p9 lab=b1}
 C {devices/ipin.sym} -300 620 0 0 {name=p10 lab=b0}
 C {devices/ipin.sym} -300 680 0 0 {name=p11 lab=vk}
 C {devices/ipin.sym} -300 740 0 0 {name=p13 lab=hold}
+C {devices/ipin.sym} -300 800 0 0 {name=p14 lab=enb}
 C {devices/iopin.sym} -300 2250 0 1 {name=p12 lab=vss}
 C {devices/capa.sym} 0 2150 0 0 {name=Cpwire
 m=1
@@ -919,3 +920,293 @@ N 860 2090 860 2120 {lab=vss}
 N 860 2120 860 2250 {lab=vss}
 N 780 2090 820 2090 {lab=hold}
 C {devices/lab_pin.sym} 780 2090 0 0 {name=l66 sig_type=std_logic lab=hold}
+C {sky130_fd_pr/nfet_01v8.sym} 240 260 0 0 {name=Mph0
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 200 260 230 {lab=plate_p0}
+N 260 260 260 290 {lab=vss}
+N 260 290 380 290 {lab=vss}
+C {devices/lab_pin.sym} 220 260 0 0 {name=lhp0 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 240 510 0 0 {name=Mph1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 450 260 480 {lab=plate_p1}
+N 260 510 260 540 {lab=vss}
+N 260 540 380 540 {lab=vss}
+C {devices/lab_pin.sym} 220 510 0 0 {name=lhp1 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 240 760 0 0 {name=Mph2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 700 260 730 {lab=plate_p2}
+N 260 760 260 790 {lab=vss}
+N 260 790 380 790 {lab=vss}
+C {devices/lab_pin.sym} 220 760 0 0 {name=lhp2 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1010 0 0 {name=Mph3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 950 260 980 {lab=plate_p3}
+N 260 1010 260 1040 {lab=vss}
+N 260 1040 380 1040 {lab=vss}
+C {devices/lab_pin.sym} 220 1010 0 0 {name=lhp3 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1260 0 0 {name=Mph4
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 1200 260 1230 {lab=plate_p4}
+N 260 1260 260 1290 {lab=vss}
+N 260 1290 380 1290 {lab=vss}
+C {devices/lab_pin.sym} 220 1260 0 0 {name=lhp4 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1510 0 0 {name=Mph5
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 1450 260 1480 {lab=plate_p5}
+N 260 1510 260 1540 {lab=vss}
+N 260 1540 380 1540 {lab=vss}
+C {devices/lab_pin.sym} 220 1510 0 0 {name=lhp5 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1760 0 0 {name=Mph6
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 1700 260 1730 {lab=plate_p6}
+N 260 1760 260 1790 {lab=vss}
+N 260 1790 380 1790 {lab=vss}
+C {devices/lab_pin.sym} 220 1760 0 0 {name=lhp6 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2010 0 0 {name=Mph7
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 1950 260 1980 {lab=plate_p7}
+N 260 2010 260 2040 {lab=vss}
+N 260 2040 380 2040 {lab=vss}
+C {devices/lab_pin.sym} 220 2010 0 0 {name=lhp7 sig_type=std_logic lab=enb}
+T {plate to vss with en low, so no MIM keeps a charge in power-down; wider from bit 4 up, to hold the plate while its line comes down} 150 2110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 260 0 0 {name=Mnh0
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 200 1260 230 {lab=plate_n0}
+N 1260 260 1260 290 {lab=vss}
+N 1260 290 1380 290 {lab=vss}
+C {devices/lab_pin.sym} 1220 260 0 0 {name=lhn0 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 510 0 0 {name=Mnh1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 450 1260 480 {lab=plate_n1}
+N 1260 510 1260 540 {lab=vss}
+N 1260 540 1380 540 {lab=vss}
+C {devices/lab_pin.sym} 1220 510 0 0 {name=lhn1 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 760 0 0 {name=Mnh2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 700 1260 730 {lab=plate_n2}
+N 1260 760 1260 790 {lab=vss}
+N 1260 790 1380 790 {lab=vss}
+C {devices/lab_pin.sym} 1220 760 0 0 {name=lhn2 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1010 0 0 {name=Mnh3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 950 1260 980 {lab=plate_n3}
+N 1260 1010 1260 1040 {lab=vss}
+N 1260 1040 1380 1040 {lab=vss}
+C {devices/lab_pin.sym} 1220 1010 0 0 {name=lhn3 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1260 0 0 {name=Mnh4
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 1200 1260 1230 {lab=plate_n4}
+N 1260 1260 1260 1290 {lab=vss}
+N 1260 1290 1380 1290 {lab=vss}
+C {devices/lab_pin.sym} 1220 1260 0 0 {name=lhn4 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1510 0 0 {name=Mnh5
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 1450 1260 1480 {lab=plate_n5}
+N 1260 1510 1260 1540 {lab=vss}
+N 1260 1540 1380 1540 {lab=vss}
+C {devices/lab_pin.sym} 1220 1510 0 0 {name=lhn5 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1760 0 0 {name=Mnh6
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 1700 1260 1730 {lab=plate_n6}
+N 1260 1760 1260 1790 {lab=vss}
+N 1260 1790 1380 1790 {lab=vss}
+C {devices/lab_pin.sym} 1220 1760 0 0 {name=lhn6 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2010 0 0 {name=Mnh7
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 1950 1260 1980 {lab=plate_n7}
+N 1260 2010 1260 2040 {lab=vss}
+N 1260 2040 1380 2040 {lab=vss}
+C {devices/lab_pin.sym} 1220 2010 0 0 {name=lhn7 sig_type=std_logic lab=enb}
+T {plate to vss with en low, so no MIM keeps a charge in power-down; wider from bit 4 up, to hold the plate while its line comes down} 1150 2110 0 0 0.15 0.15 {}
