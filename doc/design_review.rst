@@ -141,3 +141,91 @@ again by reading, from the requirements and the change alone; its one finding is
      - None: a higher tap gives the tails 35 mV more at slow but takes 20 mV from the
        loads at the hot crossing, where Q is 3.08 against 3. Recorded with iip3.
      - iip3 at slow (pending).
+
+The drawn core was reviewed next, from a whole sign-off run on a fresh clone and from
+short runs on the schematic (D0 to D5), and the plan's revision that answers it was
+reviewed again by reading (V1 to V4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D0
+     - The constant-gm current at slow was 0.68 of typical (1.02 against 1.48 mA a
+       side), and IIP3 less NF goes with the cells' current, so IIP3 at slow read
+       -6.1 dBm.
+     - Blocked iip3 at slow
+     - A beta multiplier in weak inversion on an n+ diffusion resistor: 1.27 mA a side
+       at slow and 1.73 mA at the hot crossing (ratio 1.36), supply under 11.5 mA at
+       typical.
+     - iip3 at tt and slow, nf at every corner, supply_current; the tail currents in
+       doc/headroom.md.
+   * - D1
+     - The bank's metal3 bottom plates (about 8,600 um^2 a line) and the keepers'
+       n-wells add about 0.15 pF a line that no model counted; tuning_top at slow would
+       have read about 173 MHz.
+     - Blocked tuning_top at slow
+     - Counted in the bank's wire estimate (180 fF a line, the arithmetic beside it),
+       and R_deg shortened from 1.8 to 1.6 um a bar so that G rises by about 5%.
+     - tuning_top and tuning_bottom at every corner.
+   * - D2
+     - With en low nothing held the nodes, and at enable node B fell to ground and
+       the off plates to -0.5 V, forward-biasing the switches.
+     - Unchecked mode change
+     - The lines are held at vss while hold is high: with en low, and until about
+       0.7 us after en rises, once the bias has settled (see C1 to Cn below for the
+       reviewed change).
+     - enable_plate_low and enable_node_low at every corner and at fast with vdd
+       1.62 V, at the code nearest 100 MHz and at code 0; disabled_current.
+   * - D3
+     - XMpcmi was 16 mV into triode and XMpft had 8 mV left at the hot crossing.
+     - Margin
+     - The new core runs every pg mirror at 1.55 uA/um; the smallest bias margin at
+       any case is now above 0.1 V.
+     - The vhf_bias table of doc/headroom.md (make crossings).
+   * - D4
+     - Q was 3.08 and loop A's phase margin 46.4 degrees at the hot crossing, and Q
+       fell to 2.66 over mismatch samples there.
+     - Margin
+     - Less current at the hot crossing (1.73 against 1.92 mA a side) gives the loads
+       more room, and G rises with the shorter R_deg.
+     - Targets recorded by make crossings in doc/crossings.md (Q at least 3 over 16
+       fixed-seed samples, loop A at least 50 degrees); the rows at fast with vdd
+       1.62 V.
+   * - D5
+     - The model cited a file the project does not hold, and F5 called three redrawn
+       schematics undrawn.
+     - Readability
+     - The model's header cites the README's section on the model; F5 made true.
+     - Reading.
+   * - V1
+     - Bringing the loads up before the tails does not keep the plates above ground,
+       because an off plate follows its node.
+     - Blocked the plate row
+     - Lines at vss in power-down with V_K at vss; no ordering of loads and tails is
+       relied on, since the lines are released only after the bias has settled.
+     - enable_plate_low.
+   * - V2
+     - No constant-gm core gives 0.85 of typical at slow; the budget must be set on
+       the spread from slow to the hot crossing.
+     - Blocked iip3 at slow
+     - Budget at least 1.22 mA at slow and at most 1.94 mA at the hot crossing; the
+       core on n+ diffusion gives 1.27 and 1.73 mA.
+     - iip3 at slow; doc/headroom.md.
+   * - V3
+     - G follows g_m with a weight of only 0.28, so the flatter current alone does not
+       pay for the plates.
+     - Blocked tuning_top at slow
+     - The range centred about 5% higher with R_deg, not with current.
+     - tuning_top at slow, tuning_bottom at fast.
+   * - V4
+     - The hot crossing, not the fast corner, bounds the current, because its Q falls
+       with more current.
+     - Blocked the Q rows at the hot crossing
+     - Current there held below its former 1.92 mA.
+     - q_45, q_100 and q_180 at fast with vdd 1.62 V.

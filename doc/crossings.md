@@ -13,21 +13,33 @@ no miss of the specification. The rows named _fast_1v62 are printed at the cross
 
 | Bench | Figures | Rows |
 |---|---|---|
-| startup | peak=7.4412e+07..1.1644e+08, startup_us=0.539, idd_ma=10.62 | startup: met on the schematic: 0.539 us (at most 2) at cross_cold; supply_current: met on the schematic: 10.62 mA (at most 12) at cross_cold |
-| cmfb | dc_gain_a_0_db=42.82, crossover_a_0_mhz=54.16, cm_a_0_v=1.027, dc_gain_a_255_db=42.82, crossover_a_255_mhz=10.89, cm_a_255_v=1.027, dc_gain_b_0_db=26.9, crossover_b_0_mhz=49.67, cm_b_0_v=1.014, dc_gain_b_255_db=26.9, crossover_b_255_mhz=9.062, cm_b_255_v=1.014, vcm_v=1.031, cm_offset_mv=16.9, phase_margin_a_deg=52.1, gain_margin_a_db=33.24, phase_margin_b_deg=72.12, gain_margin_b_db=36.15 | cmfb_a_phase_margin: met on the schematic: 52.1 deg (at least 45) at cross_cold; cmfb_a_gain_margin: met on the schematic: 33.24 dB (at least 10) at cross_cold; cmfb_b_phase_margin: met on the schematic: 72.12 deg (at least 45) at cross_cold; cmfb_b_gain_margin: met on the schematic: 36.15 dB (at least 10) at cross_cold; cmfb_a_phase_margin_fast_1v62: met on the schematic: 52.1 deg (at least 45) at cross_cold vdd=1.62; cmfb_a_gain_margin_fast_1v62: met on the schematic: 33.24 dB (at least 10) at cross_cold vdd=1.62; cmfb_b_phase_margin_fast_1v62: met on the schematic: 72.12 deg (at least 45) at cross_cold vdd=1.62; cmfb_b_gain_margin_fast_1v62: met on the schematic: 36.15 dB (at least 10) at cross_cold vdd=1.62; node_offset: met on the schematic: 16.9 mV (at most 50) at cross_cold; node_offset_fast_1v62: met on the schematic: 16.9 mV (at most 50) at cross_cold vdd=1.62 |
-| selectivity | peak=4.4396e+07..2.0117e+08, f0_45_mhz=44.92, gain_45_db=13.13, f0_100_mhz=100.1, gain_100_db=12.47, f0_180_mhz=179.2, gain_180_db=12.27, q_45=4.139, q_100=3.854, q_180=3.785, reject_3f0_db=20.26 | q_45: met on the schematic: 4.139 (at least 3, at most 5.5) at cross_cold; q_100: met on the schematic: 3.854 (at least 3, at most 5.5) at cross_cold; q_180: met on the schematic: 3.785 (at least 3, at most 5.5) at cross_cold; reject_3f0: met on the schematic: 20.26 dB (at least 17) at cross_cold; q_45_fast_1v62: met on the schematic: 4.139 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_100_fast_1v62: met on the schematic: 3.854 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_180_fast_1v62: met on the schematic: 3.785 (at least 3, at most 5.5) at cross_cold vdd=1.62; reject_3f0_fast_1v62: met on the schematic: 20.26 dB (at least 17) at cross_cold vdd=1.62 |
-| code_step | cm_low_v=0.6653, settle_us=0.05178 | code_step_low_cm: met on the schematic: 0.6653 V (at least 0.5) at cross_cold; code_step_settling: met on the schematic: 0.05178 us (at most 1) at cross_cold |
-| enable | peak=7.4412e+07..1.1644e+08, idd_off_ua=0.0002523, en_startup_us=0.6996 | enable_startup: met on the schematic: 0.6996 us (at most 2) at cross_cold; disabled_current: met on the schematic: 0.0002523 uA (at most 10) at cross_cold |
-| noise | peak=7.4412e+07..1.1644e+08, nf_db=17.61 | nf: met on the schematic: 17.61 dB (at most 20) at cross_cold; nf_stretch: missed on the schematic: 17.61 dB (at most 16) at cross_cold |
-| linearity | peak=7.4412e+07..1.1644e+08, pin_dbm=-20.02, gain_db=12.3, iip3_dbm=-2.189 | iip3: met on the schematic: -2.189 dBm (at least -5) at cross_cold; iip3_stretch: missed on the schematic: -2.189 dBm (at least 0) at cross_cold |
+| startup | peak=7.6839e+07..1.1878e+08, startup_us=0.5257, idd_ma=10.68 | startup: met on the schematic: 0.5257 us (at most 2) at cross_cold; supply_current: met on the schematic: 10.68 mA (at most 12) at cross_cold |
+| cmfb | dc_gain_a_0_db=34.38, crossover_a_0_mhz=51.74, cm_a_0_v=1.042, dc_gain_a_255_db=34.39, crossover_a_255_mhz=10.88, cm_a_255_v=1.042, dc_gain_b_0_db=24.74, crossover_b_0_mhz=46.61, cm_b_0_v=1.022, dc_gain_b_255_db=24.74, crossover_b_255_mhz=9.015, cm_b_255_v=1.022, vcm_v=1.048, cm_offset_mv=26.16, phase_margin_a_deg=55.55, gain_margin_a_db=33.74, phase_margin_b_deg=76.78, gain_margin_b_db=36.75 | cmfb_a_phase_margin: met on the schematic: 55.55 deg (at least 45) at cross_cold; cmfb_a_gain_margin: met on the schematic: 33.74 dB (at least 10) at cross_cold; cmfb_b_phase_margin: met on the schematic: 76.78 deg (at least 45) at cross_cold; cmfb_b_gain_margin: met on the schematic: 36.75 dB (at least 10) at cross_cold; cmfb_a_phase_margin_fast_1v62: met on the schematic: 55.55 deg (at least 45) at cross_cold vdd=1.62; cmfb_a_gain_margin_fast_1v62: met on the schematic: 33.74 dB (at least 10) at cross_cold vdd=1.62; cmfb_b_phase_margin_fast_1v62: met on the schematic: 76.78 deg (at least 45) at cross_cold vdd=1.62; cmfb_b_gain_margin_fast_1v62: met on the schematic: 36.75 dB (at least 10) at cross_cold vdd=1.62; node_offset: met on the schematic: 26.16 mV (at most 50) at cross_cold; node_offset_fast_1v62: met on the schematic: 26.16 mV (at most 50) at cross_cold vdd=1.62 |
+| selectivity | peak=4.4977e+07..2.0141e+08, f0_45_mhz=44.84, gain_45_db=13.05, f0_100_mhz=99.68, gain_100_db=12.45, f0_180_mhz=180.3, gain_180_db=12.33, q_45=4.285, q_100=4.02, q_180=3.984, reject_3f0_db=20.63 | q_45: met on the schematic: 4.285 (at least 3, at most 5.5) at cross_cold; q_100: met on the schematic: 4.02 (at least 3, at most 5.5) at cross_cold; q_180: met on the schematic: 3.984 (at least 3, at most 5.5) at cross_cold; reject_3f0: met on the schematic: 20.63 dB (at least 17) at cross_cold; q_45_fast_1v62: met on the schematic: 4.285 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_100_fast_1v62: met on the schematic: 4.02 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_180_fast_1v62: met on the schematic: 3.984 (at least 3, at most 5.5) at cross_cold vdd=1.62; reject_3f0_fast_1v62: met on the schematic: 20.63 dB (at least 17) at cross_cold vdd=1.62 |
+| code_step | cm_low_v=0.6743, settle_us=0.05076 | code_step_low_cm: met on the schematic: 0.6743 V (at least 0.5) at cross_cold; code_step_settling: met on the schematic: 0.05076 us (at most 1) at cross_cold |
+| enable | peak=7.6839e+07..1.1878e+08, idd_off_ua=0.0003844, en_startup_us=0.7952, plate_low_code0_v=-0.08209, node_low_code0_v=0.8093, plate_low_v=-0.08209, node_low_v=0.8093 | enable_startup: met on the schematic: 0.7952 us (at most 2) at cross_cold; disabled_current: met on the schematic: 0.0003844 uA (at most 10) at cross_cold; enable_plate_low: met on the schematic: -0.08209 V (at least -0.2) at cross_cold; enable_node_low: met on the schematic: 0.8093 V (at least 0.5) at cross_cold; enable_startup_fast_1v62: met on the schematic: 0.7952 us (at most 2) at cross_cold vdd=1.62; disabled_current_fast_1v62: met on the schematic: 0.0003844 uA (at most 10) at cross_cold vdd=1.62; enable_plate_low_fast_1v62: met on the schematic: -0.08209 V (at least -0.2) at cross_cold vdd=1.62; enable_node_low_fast_1v62: met on the schematic: 0.8093 V (at least 0.5) at cross_cold vdd=1.62 |
+| noise | peak=7.6839e+07..1.1878e+08, nf_db=17.61 | nf: met on the schematic: 17.61 dB (at most 20) at cross_cold; nf_stretch: missed on the schematic: 17.61 dB (at most 16) at cross_cold |
+| linearity | peak=7.6839e+07..1.1878e+08, pin_dbm=-20.02, gain_db=12.26, iip3_dbm=-3.47 | iip3: met on the schematic: -3.47 dBm (at least -5) at cross_cold; iip3_stretch: missed on the schematic: -3.47 dBm (at least 0) at cross_cold |
 
 ## cross_hot (ff, 85 C, 1.62 V, R and C low)
 
 | Bench | Figures | Rows |
 |---|---|---|
-| startup | peak=7.3407e+07..1.1494e+08, startup_us=0.263, idd_ma=13.41 | startup: met on the schematic: 0.263 us (at most 2) at cross_hot; supply_current: missed on the schematic: 13.41 mA (at most 12) at cross_hot |
-| cmfb | dc_gain_a_0_db=31.86, crossover_a_0_mhz=49.16, cm_a_0_v=1.03, dc_gain_a_255_db=31.87, crossover_a_255_mhz=10.23, cm_a_255_v=1.03, dc_gain_b_0_db=19.01, crossover_b_0_mhz=45.57, cm_b_0_v=1.012, dc_gain_b_255_db=19.01, crossover_b_255_mhz=8.427, cm_b_255_v=1.012, vcm_v=1.01, cm_offset_mv=19.87, phase_margin_a_deg=46.42, gain_margin_a_db=33.08, phase_margin_b_deg=66.97, gain_margin_b_db=36.43 | cmfb_a_phase_margin: met on the schematic: 46.42 deg (at least 45) at cross_hot; cmfb_a_gain_margin: met on the schematic: 33.08 dB (at least 10) at cross_hot; cmfb_b_phase_margin: met on the schematic: 66.97 deg (at least 45) at cross_hot; cmfb_b_gain_margin: met on the schematic: 36.43 dB (at least 10) at cross_hot; cmfb_a_phase_margin_fast_1v62: met on the schematic: 46.42 deg (at least 45) at cross_hot vdd=1.62; cmfb_a_gain_margin_fast_1v62: met on the schematic: 33.08 dB (at least 10) at cross_hot vdd=1.62; cmfb_b_phase_margin_fast_1v62: met on the schematic: 66.97 deg (at least 45) at cross_hot vdd=1.62; cmfb_b_gain_margin_fast_1v62: met on the schematic: 36.43 dB (at least 10) at cross_hot vdd=1.62; node_offset: met on the schematic: 19.87 mV (at most 50) at cross_hot; node_offset_fast_1v62: met on the schematic: 19.87 mV (at most 50) at cross_hot vdd=1.62 |
-| selectivity | peak=4.4945e+07..1.9837e+08, f0_45_mhz=44.82, gain_45_db=10.58, f0_100_mhz=100.1, gain_100_db=10.13, f0_180_mhz=179.1, gain_180_db=10.11, q_45=3.223, q_100=3.078, q_180=3.091, reject_3f0_db=18.34 | q_45: met on the schematic: 3.223 (at least 3, at most 5.5) at cross_hot; q_100: met on the schematic: 3.078 (at least 3, at most 5.5) at cross_hot; q_180: met on the schematic: 3.091 (at least 3, at most 5.5) at cross_hot; reject_3f0: met on the schematic: 18.34 dB (at least 17) at cross_hot; q_45_fast_1v62: met on the schematic: 3.223 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_100_fast_1v62: met on the schematic: 3.078 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_180_fast_1v62: met on the schematic: 3.091 (at least 3, at most 5.5) at cross_hot vdd=1.62; reject_3f0_fast_1v62: met on the schematic: 18.34 dB (at least 17) at cross_hot vdd=1.62 |
-| code_step | cm_low_v=0.7401, settle_us=0.04229 | code_step_low_cm: met on the schematic: 0.7401 V (at least 0.5) at cross_hot; code_step_settling: met on the schematic: 0.04229 us (at most 1) at cross_hot |
-| enable | peak=7.3407e+07..1.1494e+08, idd_off_ua=0.09781, en_startup_us=0.5785 | enable_startup: met on the schematic: 0.5785 us (at most 2) at cross_hot; disabled_current: met on the schematic: 0.09781 uA (at most 10) at cross_hot |
-| noise | peak=7.3407e+07..1.1494e+08, nf_db=19.24 | nf: met on the schematic: 19.24 dB (at most 20) at cross_hot; nf_stretch: missed on the schematic: 19.24 dB (at most 16) at cross_hot |
+| startup | peak=7.3319e+07..1.1385e+08, startup_us=0.5061, idd_ma=11.9 | startup: met on the schematic: 0.5061 us (at most 2) at cross_hot; supply_current: met on the schematic: 11.9 mA (at most 12) at cross_hot |
+| cmfb | dc_gain_a_0_db=28.2, crossover_a_0_mhz=46.27, cm_a_0_v=1.021, dc_gain_a_255_db=28.2, crossover_a_255_mhz=10.02, cm_a_255_v=1.021, dc_gain_b_0_db=18.98, crossover_b_0_mhz=42.49, cm_b_0_v=1.008, dc_gain_b_255_db=18.98, crossover_b_255_mhz=8.371, cm_b_255_v=1.008, vcm_v=1.004, cm_offset_mv=17.53, phase_margin_a_deg=50.86, gain_margin_a_db=32.82, phase_margin_b_deg=71.82, gain_margin_b_db=35.68 | cmfb_a_phase_margin: met on the schematic: 50.86 deg (at least 45) at cross_hot; cmfb_a_gain_margin: met on the schematic: 32.82 dB (at least 10) at cross_hot; cmfb_b_phase_margin: met on the schematic: 71.82 deg (at least 45) at cross_hot; cmfb_b_gain_margin: met on the schematic: 35.68 dB (at least 10) at cross_hot; cmfb_a_phase_margin_fast_1v62: met on the schematic: 50.86 deg (at least 45) at cross_hot vdd=1.62; cmfb_a_gain_margin_fast_1v62: met on the schematic: 32.82 dB (at least 10) at cross_hot vdd=1.62; cmfb_b_phase_margin_fast_1v62: met on the schematic: 71.82 deg (at least 45) at cross_hot vdd=1.62; cmfb_b_gain_margin_fast_1v62: met on the schematic: 35.68 dB (at least 10) at cross_hot vdd=1.62; node_offset: met on the schematic: 17.53 mV (at most 50) at cross_hot; node_offset_fast_1v62: met on the schematic: 17.53 mV (at most 50) at cross_hot vdd=1.62 |
+| selectivity | peak=4.3948e+07..1.9342e+08, f0_45_mhz=44.87, gain_45_db=11.35, f0_100_mhz=99.44, gain_100_db=10.97, f0_180_mhz=179.7, gain_180_db=11.11, q_45=3.637, q_100=3.498, q_180=3.573, reject_3f0_db=19.44 | q_45: met on the schematic: 3.637 (at least 3, at most 5.5) at cross_hot; q_100: met on the schematic: 3.498 (at least 3, at most 5.5) at cross_hot; q_180: met on the schematic: 3.573 (at least 3, at most 5.5) at cross_hot; reject_3f0: met on the schematic: 19.44 dB (at least 17) at cross_hot; q_45_fast_1v62: met on the schematic: 3.637 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_100_fast_1v62: met on the schematic: 3.498 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_180_fast_1v62: met on the schematic: 3.573 (at least 3, at most 5.5) at cross_hot vdd=1.62; reject_3f0_fast_1v62: met on the schematic: 19.44 dB (at least 17) at cross_hot vdd=1.62 |
+| code_step | cm_low_v=0.7373, settle_us=0.04246 | code_step_low_cm: met on the schematic: 0.7373 V (at least 0.5) at cross_hot; code_step_settling: met on the schematic: 0.04246 us (at most 1) at cross_hot |
+| enable | peak=7.3319e+07..1.1385e+08, idd_off_ua=2.345, en_startup_us=0.8545, plate_low_code0_v=-0.07314, node_low_code0_v=0.7496, plate_low_v=-0.07314, node_low_v=0.7496 | enable_startup: met on the schematic: 0.8545 us (at most 2) at cross_hot; disabled_current: met on the schematic: 2.345 uA (at most 10) at cross_hot; enable_plate_low: met on the schematic: -0.07314 V (at least -0.2) at cross_hot; enable_node_low: met on the schematic: 0.7496 V (at least 0.5) at cross_hot; enable_startup_fast_1v62: met on the schematic: 0.8545 us (at most 2) at cross_hot vdd=1.62; disabled_current_fast_1v62: met on the schematic: 2.345 uA (at most 10) at cross_hot vdd=1.62; enable_plate_low_fast_1v62: met on the schematic: -0.07314 V (at least -0.2) at cross_hot vdd=1.62; enable_node_low_fast_1v62: met on the schematic: 0.7496 V (at least 0.5) at cross_hot vdd=1.62 |
+| noise | peak=7.3319e+07..1.1385e+08, nf_db=19.16 | nf: met on the schematic: 19.16 dB (at most 20) at cross_hot; nf_stretch: missed on the schematic: 19.16 dB (at most 16) at cross_hot |
+
+## Targets at the hot crossing
+
+These are targets of the design, not rows of the specification, which holds mismatch at
+typical only. The samples are signoff's fixed seeds at cross_hot, core extracted.
+
+| Target | Bar | Figure | Verdict |
+|---|---|---|---|
+| Q at the code nearest 45 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.489 to 3.816 | met |
+| Q at the code nearest 100 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.356 to 3.665 | met |
+| Q at the code nearest 180 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.425 to 3.766 | met |
+| loop A's phase margin | at least 50 deg | 50.86 deg | met |

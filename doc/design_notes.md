@@ -89,60 +89,12 @@ change from the design of the time:
 | vcm 60 mV higher (replica resistor L 15 um), linearity bench at slow | -6.0 dBm | less load headroom at slow |
 | input pairs 260 um with R_deg for the same G, and vcm 60 mV higher, whole sign-off run | -5.4 dBm | Q 2.75 and function 17.4 dB at fast, NF 19.7 dB at fast |
 
-None meets both rows, because the split tails set the noise (2 gamma g_mt R_deg^2 a
+None met both rows, because the split tails set the noise (2 gamma g_mt R_deg^2 a
 cell) while the pair's Vov at slow sets the linearity, and both move with R_deg and G3
-in opposite directions. The row stays open with the figure of the design that keeps
-every other row met. The next step is a cell with more dynamic range per milliamp, for
-example a lower-noise tail or more of the 12 mA budget in the gyrator cells. No attempt
-was spent on it while the corners were closed; with the core extracted it reads
--6.1 dBm at slow and -2.8 dBm at typical in the whole sign-off run.
-
-## Bias current spread over the corners
-
-IIP3 at slow sat 1.1 dB below the limit because the tails carried 0.68 of their typical
-current there. G3 moves IIP3 and NF together, so the difference between them is set by
-the cells' current, and the old constant-gm core set that current as 1/(mu R^2): 1.02 mA
-a side at slow and 1.92 mA at the hot crossing, a ratio of 1.90. The hot crossing bounds
-the current, since its loads keep the least headroom and its Q falls with more current.
-
-The core is now a beta multiplier in weak inversion on an n+ diffusion resistor, so its
-current is n V_T ln K / R_B. The diffusion's +1,420 ppm/K takes back part of V_T's rise
-over temperature and its corner spread is about ±7%. The NMOS pair runs 10 uA with K = 8
-at L = 1 um, Mcn1 at 0.1 uA/um and Mcn2 at 0.013 uA/um. Mcn1's gm/I is 23.7 /V at
-typical against 30 /V deep in weak inversion at that length, so gm n V_T / I is 0.79
-(0.91 for Mcn2). R_B is 7.7 kohm (2 um by 129 um). Every mirror of pg runs at 1.55 uA/um
-against 3.6 uA/um before, which leaves each of them at least
-0.11 V above vdsat at every case. The vbot replica resistor went from 4.5 to 5.2 um,
-because with 4.5 um vcm sat 25 mV lower at the hot crossing and loop A kept 44.9 degrees
-of phase margin there (cmfb bench at fast, 1.62 V).
-
-| Figure | Before | Now | Run |
-|---|---|---|---|
-| tail a side, typical | 1.475 mA | 1.580 mA | headroom, schematic |
-| tail a side, slow | 1.015 mA | 1.272 mA | headroom, schematic |
-| tail a side, fast | 2.187 mA | 1.910 mA | headroom, schematic |
-| tail a side, cold crossing | 1.529 mA | 1.550 mA | headroom, schematic |
-| tail a side, hot crossing | 1.924 mA | 1.727 mA | headroom, schematic |
-| hot crossing over slow | 1.90 | 1.36 | headroom, schematic |
-| supply current, typical | 10.2 mA | 10.85 mA | startup at tt, core extracted |
-| IIP3, slow | -6.10 dBm | -1.41 dBm | linearity at slow, core extracted |
-| NF, typical, slow, fast | 19.2, 18.8, 19.5 dB | 19.27, 19.04, 19.38 dB | noise, core extracted |
-| Q at 45, 100, 180 MHz, hot crossing | 3.08 to 3.22 | 3.46, 3.31, 3.36 | selectivity at fast, 1.62 V, core extracted |
-| loop A phase margin, hot crossing | 46.4 degrees | 50.1 degrees | cmfb at fast, 1.62 V, core extracted |
-| start-up from the ramp, slow and fast | | 0.49, 0.23 us | startup, core extracted |
-| start-up from en, typical | 0.62 us | 0.67 us | enable, core extracted |
-
-The earlier column comes from the same benches on the former core, except supply current,
-NF and start-up from en, which are the whole sign-off run's figures in the README. NF was
-run with the vbot replica resistor still at 4.5 um.
-IIP3 at slow gained 4.7 dB (5.3 dB with the replica at 4.5 um), more than the 1.9 dB that the current alone explains. The
-gain at the code nearest 100 MHz fell from 13.05 to 12.42 dB there, and vcmi rose by
-0.1 V, which gives gm_in's tails 60 mV more room at slow.
-
-The supply now moves the tail current by 11% between the hot crossing and the fast
-corner, half of it in the core (DIBL of Mcn2 and the PMOS mirror's drain voltages) and
-half in the mirrors to the tails. G at slow rises with the current, so the top of the
-range at slow moves up by a few per cent. The bank was not recentred for it.
+in opposite directions. With the core extracted the row read -6.1 dBm at slow and
+-2.8 dBm at typical in the whole sign-off run of 0bb579d. It was met later by the
+cells' current at slow, not by R_deg or G3 (see "Bias current spread over the corners"
+below).
 
 # Corners, crossings and the drawn core
 
@@ -222,75 +174,6 @@ A GDS written by Magic after a DRC or an extraction in the same session carried 
 resistors as generic poly, and LVS found res_generic_po in the layout. The layout script
 now only draws and writes the GDS, and signoff runs the checks on it.
 
-## Off plates driven below ground at enable
-
-With en low nothing held the gyrator nodes, and both sat near the supply (1.79 V at
-typical). Every MIM of an off bit then held the whole node voltage. When en rose, node B
-fell to a few tens of millivolts, and an off plate follows its node almost one to one, so
-the switch junctions of the off bits were forward-biased. In the enable bench with the
-core extracted the lowest off plate reached -0.52 V at typical (code 53) and -0.47 V at
-the hot crossing (code 79), with node B down to 27 and 44 mV. A hand run of the same deck
-at code 0 gave -0.52 V at typical.
-
-Each bank now holds both its lines at vss with en low, through a minimum NMOS per line
-driven by a minimum inverter of en inside the bank. V_K already falls to vss with the
-bias, so no MIM keeps a charge and the plates rise with the nodes. The inverter sits in
-the bank rather than in vhf_bias because the core bench instantiates vhf_bias by its
-pins. Each pull-down adds 0.3 fF to its line (a hand AC run of the device alone at
-1.05 V), and f0 at code 0 at typical moved from 217.36 to 217.34 MHz (hand AC runs
-before and after). The loads now leak through the pull-downs with en low, which raised
-the off current at the hot crossing from 0.10 to 1.9 uA.
-
-The enable bench now prints the lowest off plate of both banks after en rises, and the
-lowest common mode of either node after it first comes within 50 mV of the final vcm.
-These are its figures with the core extracted.
-
-| Corner | Lowest off plate | Lowest node common mode | Off current | Start-up |
-|---|---|---|---|---|
-| tt (code 53) | -0.105 V | 0.034 V | 0.0075 uA | 0.68 us |
-| slow | -0.020 V | 0.013 V | 0.0004 uA | 0.91 us |
-| fast | -0.06 mV | 0.990 V | 1.98 uA | 0.52 us |
-| hot crossing (code 79) | -0.05 mV | 0.963 V | 1.87 uA | 0.57 us |
-
-The nodes still leave vcm during start-up at typical and slow. Node B comes up to vcm,
-then falls to about 30 mV for 0.4 us while node A goes to the supply, because vbn brings
-the tails up before the 330 pF of load gates on vpb come down. A keeper moves its plate
-while the node is away, and the plate lands below ground when the node returns. The
-small bits have the fastest keepers, so code 0 is the worst code: hand runs at code 0
-gave -0.34 V at typical and -0.22 V at the hot crossing, with the node common mode down
-to 30 and 52 mV. The cure is the order of start-up in vhf_bias, and the node row stands
-pending until then.
-
-## Sign-off run longer than CI allows
-
-CI took 43 to 51 minutes against the 30 it aims at, and the function bench alone was
-half of the run's CPU time. Each transient is now as long as its figure needs. At slow
-the function bench's output settles 1.6 us after the supply ramp starts, so its window
-is 20 periods of f0 from 2 us, and a 50 ps step in place of 20 ps moves the rejection by
-less than 0.01 dB. The two tones of the linearity bench and their third-order products
-repeat every 1 us, so its window is that one period, from 0.3 us where IIP3 has settled
-to 0.01 dB, at a 100 ps step in place of 25 ps.
-
-The tuning bench took 17 minutes at slow in CI because no code's operating point
-converged directly. Each went through gmin stepping and a quarter of them on to source
-stepping, 800 to 3,300 iterations a code. Nodesets on the bias lines, the common modes
-and the node lines (benches/nodeset.spice) bring that to about 15, and the selectivity
-bench uses them too. At the default reltol the path that the operating point took moved
-a code's f0 by up to 0.01%, and the largest step by 0.12% of itself, so the tuning bench
-converges to a reltol of 1e-4. Its figures then agree with a run at a reltol of 1e-6.
-
-Single runs at slow with the core extracted, at most two at a time on a shared machine:
-
-| Bench | Before (min) | After (min) | Figure before | Figure after |
-|---|---|---|---|---|
-| function | 9.8 | 3.0 | rejection 20.391 dB | 20.396 dB |
-| linearity | 7.0 | 1.5 | IIP3 -6.103 dBm | -6.096 dBm |
-| tuning | 6.3 | 0.8 | top 181.06 MHz, bottom 26.107 MHz, step 2.490% | 181.05 MHz, 26.107 MHz, 2.487% |
-| selectivity | 0.7 | 0.3 | Q 4.26, 3.954, 3.955, rejection 20.47 dB | the same |
-
-The model bench takes 2.5 minutes at slow, and cmfb, noise, startup and code_step
-under 35 seconds each, so they are left as they were.
-
 # The model
 
 The model's parameters come from the whole filter at its operating point, not from
@@ -324,10 +207,16 @@ two tones at 20 and 24 MHz on the input cell. In the whole sign-off run of 0bb57
 model gives +0.7 dBm at tt and -1.1 dBm at slow, against -2.8 and -6.1 dBm on the
 transistors with the core extracted. A hand run (core extracted) with tones at
 10 and 12 MHz gave the input cell IM3 products 11 dB apart on its two sides, which a
-memoryless cubic cannot give, so the transistors hold products that the model leaves
-out, most likely those mixed through the common-mode loops at f2 - f1. The model takes
-the worse side, so its IIP3 is an upper bound, and the linearity rows stay on the
-transistors.
+memoryless cubic cannot give. That split turned out to be the bench's own: the tones
+start at zero and the input coupling (5 pF into 38 kohm, 0.19 us) was still settling in
+the window from 50 ns, and its decay leaked into the lower product. A run of the same
+two tones at slow (schematic, a hand run) put the products 1.9 dB apart in the window
+from 50 ns, 0.6 dB apart from 0.3 us and 0.0 dB apart from 1.05 us, with the fitted
+cubic 7% smaller there. The model bench now takes its window from 1.05 us. The model's
+IIP3 still reads about 3 dB above the transistors' (model bench at tt, -0.05 dBm against
+-2.95 dBm on the linearity bench, both on the change described in the last part), so
+the model leaves out products that the transistors make, and the linearity rows stay on
+the transistors.
 
 ## A test file that stopped on an error still passed
 
@@ -341,3 +230,208 @@ fails when one does not.
 The first multi-channel spectrum took 16384 samples for its FFT from a record of 11253,
 so every bin was placed 1.46 times too low. The bench now takes 8192 samples and fails
 when the record is shorter than that.
+
+# Dynamic range, the bank's plates and power-down
+
+These notes come from the work that flattened the bias current, counted the bank's
+plates and defined power-down. Figures name their runs. Hand runs are `signoff sim` runs
+of one bench at one corner; the final figures are those of the README, from the whole
+sign-off run with the core extracted.
+
+## Where the noise and the third-order products come from
+
+Before choosing a lever we split the output noise at 100 MHz by device group (.noise
+contributions squared and summed, which equals the whole output noise to 1%) and took
+each transconductor's third-order current at slow from the two-tone record. A cell's
+third-order current is its output current at 2 f1 - f2 (or 2 f2 - f1) less G times its
+own input voltage there; the degenerated pair's output conductance, under 2% of G, is
+left out. `make trace` writes both tables into build/trace/trace.md. On the landed
+design (hand runs of the two trace benches on the schematic, commit bb27f70), in % of
+the output noise power at tt, slow and fast, and in uA at slow:
+
+| Group | tt | slow | fast |
+|---|---|---|---|
+| gyrator cells' tails | 37.7 | 37.1 | 37.0 |
+| gm_in's tails | 15.1 | 15.1 | 14.5 |
+| PMOS loads | 25.3 | 26.0 | 25.9 |
+| degeneration resistors | 12.4 | 12.6 | 12.5 |
+| input pairs | 7.6 | 7.4 | 8.1 |
+| 100 ohm source | 1.3 | 1.2 | 1.4 |
+| R_Q | 0.5 | 0.5 | 0.5 |
+| everything else | 0.2 | 0.2 | 0.2 |
+
+| Cell | input at 99 MHz | at 97 MHz | at 103 MHz |
+|---|---|---|---|
+| gm_in | 40.7 mV | 0.35 uA | 0.27 uA |
+| gm1 | 208.6 mV | 2.02 uA | 2.01 uA |
+| gm2 | 205.9 mV | 1.87 uA | 1.81 uA |
+
+The gyrator cells see five times gm_in's swing and make 15 dB more third-order current
+each, so they set IIP3, and only their linear range, which goes with their current,
+moves it without moving NF. gm_in's own products are 2 dB apart in the filter. The
+11 dB split seen on the model bench was that bench's window (see "Model IIP3 reads
+high").
+
+After the change (`make trace` on e8e2f09, schematic) the noise splits the same way
+(tails 52.7, 54.3 and 49.5%, loads 25.3 to 25.6%, degeneration 12.0 to 13.3% at tt,
+slow and fast), and at slow gm1 and gm2 make 0.64 and 0.84 uA at 97 MHz and gm_in
+0.17 uA, 7 to 10 dB less than before for 7% less swing.
+
+## Bias current spread over the corners
+
+IIP3 at slow sat 1.1 dB below the limit because the tails carried 0.68 of their typical
+current there. G3 moves IIP3 and NF together, so the difference between them is set by
+the cells' current, and the old constant-gm core set that current as 1/(mu R^2): 1.02 mA
+a side at slow and 1.92 mA at the hot crossing, a ratio of 1.90. The hot crossing bounds
+the current, since its loads keep the least headroom and its Q falls with more current.
+
+The core is now a beta multiplier in weak inversion on an n+ diffusion resistor, so its
+current is n V_T ln K / R_B. The diffusion's +1,420 ppm/K takes back part of V_T's rise
+over temperature and its corner spread is about ±7%. The NMOS pair runs 10 uA with K = 8
+at L = 1 um, Mcn1 at 0.1 uA/um and Mcn2 at 0.013 uA/um. Mcn1's gm/I is 23.7 /V at
+typical against 30 /V deep in weak inversion at that length, so gm n V_T / I is 0.79
+(0.91 for Mcn2). R_B is 7.7 kohm (2 um by 129 um). Every mirror of pg runs at 1.55 uA/um
+against 3.6 uA/um before, which leaves each of them at least
+0.11 V above vdsat at every case. The vbot replica resistor went from 4.5 to 5.2 um,
+because with 4.5 um vcm sat 25 mV lower at the hot crossing and loop A kept 44.9 degrees
+of phase margin there (cmfb bench at fast, 1.62 V).
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| tail a side, typical | 1.475 mA | 1.580 mA | headroom, schematic |
+| tail a side, slow | 1.015 mA | 1.272 mA | headroom, schematic |
+| tail a side, fast | 2.187 mA | 1.910 mA | headroom, schematic |
+| tail a side, cold crossing | 1.529 mA | 1.550 mA | headroom, schematic |
+| tail a side, hot crossing | 1.924 mA | 1.727 mA | headroom, schematic |
+| hot crossing over slow | 1.90 | 1.36 | headroom, schematic |
+| supply current, typical | 10.2 mA | 10.85 mA | startup at tt, core extracted |
+| IIP3, slow | -6.10 dBm | -1.41 dBm | linearity at slow, core extracted |
+| NF, typical, slow, fast | 19.2, 18.8, 19.5 dB | 19.27, 19.04, 19.38 dB | noise, core extracted |
+| Q at 45, 100, 180 MHz, hot crossing | 3.08 to 3.22 | 3.46, 3.31, 3.36 | selectivity at fast, 1.62 V, core extracted |
+| loop A phase margin, hot crossing | 46.4 degrees | 50.1 degrees | cmfb at fast, 1.62 V, core extracted |
+| start-up from the ramp, slow and fast | | 0.49, 0.23 us | startup, core extracted |
+| start-up from en, typical | 0.62 us | 0.67 us | enable, core extracted |
+
+The After column comes from hand runs on the bias change alone (commit 01e3285), before
+R_deg was shortened and power-down was defined; the final figures are the README's. The
+Before column comes from the same benches on the former core, except supply current, NF
+and start-up from en, which are the whole sign-off run's figures of 0bb579d. NF was run
+with the vbot replica resistor still at 4.5 um.
+IIP3 at slow gained 4.7 dB (5.3 dB with the replica at 4.5 um), more than the 1.9 dB that the current alone explains. The
+gain at the code nearest 100 MHz fell from 13.05 to 12.42 dB there, and vcmi rose by
+0.1 V, which gives gm_in's tails 60 mV more room at slow.
+
+The supply now moves the tail current by 11% between the hot crossing and the fast
+corner, half of it in the core (DIBL of Mcn2 and the PMOS mirror's drain voltages) and
+half in the mirrors to the tails. G at slow rises with the current, so the top of the
+range at slow moves up by a few per cent (see the next note).
+
+Node B then sat 50 mV above vcm at fast and 15 mV below it at slow (headroom bench,
+schematic), because gm_in's tails and loads track less well over the new current's
+spread, and the larger node offset read 43.8 mV at fast (cmfb bench, core extracted,
+limit 50 mV). gm_in's outer load pair is now 1% narrower (792 um), which gives 37.6,
+28.3, 7.3, 17.5 and 26.2 mV at fast, slow, tt and the two crossings (hand runs of the
+cmfb bench, core extracted) and costs loop A 0.7 degrees at the hot crossing.
+
+## Top of the range lost to the bank's plates
+
+The kit's MIM model has nothing from a plate to the substrate, and each bank line carries
+the bottom plates of its eight MIMs. With the 0.14 um of metal3 beyond each MIM they
+cover 8,590 um^2 with 919 um of edge, and the keepers' n-wells on the line add about
+80 um^2. At Magic's sky130A figures that is 154 fF a line, so the line's estimate went
+from 25 fF to 180 fF. With the flatter bias, the plates and the power-down devices the
+top of the range read 178.9 MHz at slow and the bottom 40.6 MHz at fast (hand AC runs at
+codes 0 and 255, core extracted), against 183.6 MHz wanted at slow for 2% of margin.
+
+The fixed capacitance at code 0 is mostly the mixer's load, gm_in's drains and their
+dummy on node A, and the off switches, and none of them can shrink without costing Q or
+the match of the two nodes, so G went up instead. R_deg is now two bars of 1.6 um in
+place of 1.8 um in the schematic and in the layout script, which raises G by about 5%:
+187.9 MHz at slow and 42.7 MHz at fast in the same hand runs. Q rises with G, and IIP3
+at slow pays for the lighter degeneration (-1.4 dBm on the bias change alone, commit
+01e3285, and -2.8 dBm after, a hand run at 929ec02, linearity bench, core extracted).
+The drawn core passes DRC, LVS and its row with the shorter bars.
+
+## Off plates driven below ground at enable and power-down
+
+With en low nothing held the gyrator nodes, and both sat near the supply (1.79 V at
+typical). Every MIM of an off bit then held the whole node voltage, and when en rose the
+plates followed their nodes down. In the enable bench with the core extracted the lowest
+off plate reached -0.52 V at typical (code 53) and -0.47 V at the hot crossing
+(code 79), with node B down to 27 and 44 mV, so the switch junctions conducted.
+
+A minimum NMOS on each line, on the inverted en, held the lines at vss in power-down.
+The plates then rose with the nodes, but the nodes fell back to 13 to 34 mV at tt and
+slow (enable bench, core extracted), because vbn brought the tails up 0.5 us before
+the 330 pF of load gates on vpb came down. With both nodes low each cell's pair is off,
+so the node that rises first turns on the other cell's pair and holds the other node
+down. The cross-coupled cells latch in common mode until the loads are fully on.
+
+Taking the tails' reference from a mirror of the loads (vbn fed from vpb, with 10% from
+the core) brought the loads up first. That held the nodes above 0.6 V, but at code 0 both
+nodes rose to the supply before the tails caught up, the keepers pulled the smallest
+plates down to about 0.45 V meanwhile, and the plates fell to -0.24 V at typical and
+-0.35 V at fast when the nodes came back (hand runs of the enable bench at code 0,
+schematic). No order of loads and tails was found that avoids both cases.
+
+The lines are therefore held until the bias has settled. vhf_bias makes hold from en
+through an RC of about 1.2 us and three inverters, the first at half the supply so that
+the delay spreads only with R and C, and each line has an NMOS of 12 um to vss on hold,
+which sinks the loads' 3 mA at 0.1 V. The release comes 0.6 to 1.1 us after en, when
+vpb, vbn and vcm have settled. A review of that change showed that when en fell the
+lines dropped from vcm in a few nanoseconds, the plates went to -0.5 V and, with the
+keepers off in power-down, stayed below ground, so a restart 2 us later read -0.27 V at
+typical and -0.34 V at slow (hand runs, schematic). Each plate now has its own NMOS to
+vss on enb, wider from bit 4 up, and the last inverter pulls hold up through 1 uA, so the
+lines come down over about 50 ns and the plates are held as they go. The enable bench
+runs the code nearest 100 MHz and code 0, and at code 0 it also takes en low at 4 us and
+high again at 6 us.
+
+The release itself still latches for a moment: at slow node A reaches the supply for
+about 50 ns before both nodes settle (hand run, schematic), and the worst plate is the
+smallest bit's at code 0. These are the enable bench's figures on e8e2f09 with the core
+extracted (hand runs):
+
+| Case | Lowest off plate | Lowest node common mode | Off current | Start-up from en |
+|---|---|---|---|---|
+| tt | -0.103 V | 0.788 V | 0.012 uA | 0.98 us |
+| slow | -0.096 V | 0.841 V | 0.0004 uA | 1.23 us |
+| fast | -0.128 V | 0.774 V | 2.5 uA | 0.77 us |
+| hot crossing | -0.073 V | 0.750 V | 2.3 uA | 0.85 us |
+| cold crossing | -0.082 V | 0.809 V | 0.0004 uA | 0.80 us |
+
+The loads now stand across the whole supply with en low and leak through the
+pull-downs, which takes the off current at fast from 0.1 to 2.5 uA. The line pull-downs
+and the plates' NMOS add an estimated 15 fF a line at code 0 (junction and overlap
+capacitance of 12 um on the line and 15 um on the plates of bits 4 to 7).
+
+## Sign-off run longer than CI allows
+
+CI took 43 to 51 minutes against the 30 it aims at, and the function bench alone was
+half of the run's CPU time. Each transient is now as long as its figure needs. At slow
+the function bench's output settles 1.6 us after the supply ramp starts, so its window
+is 20 periods of f0 from 2 us, and a 50 ps step in place of 20 ps moves the rejection by
+less than 0.01 dB. The two tones of the linearity bench and their third-order products
+repeat every 1 us, so its window is that one period, from 0.3 us where IIP3 has settled
+to 0.01 dB, at a 100 ps step in place of 25 ps.
+
+The tuning bench took 17 minutes at slow in CI because no code's operating point
+converged directly. Each went through gmin stepping and a quarter of them on to source
+stepping, 800 to 3,300 iterations a code. Nodesets on the bias lines, the common modes
+and the node lines (benches/nodeset.spice) bring that to about 15, and the selectivity
+bench uses them too. At the default reltol the path that the operating point took moved
+a code's f0 by up to 0.01%, and the largest step by 0.12% of itself, so the tuning bench
+converges to a reltol of 1e-4. Its figures then agree with a run at a reltol of 1e-6.
+
+Single runs at slow with the core extracted, at most two at a time on a shared machine:
+
+| Bench | Before (min) | After (min) | Figure before | Figure after |
+|---|---|---|---|---|
+| function | 9.8 | 3.0 | rejection 20.391 dB | 20.396 dB |
+| linearity | 7.0 | 1.5 | IIP3 -6.103 dBm | -6.096 dBm |
+| tuning | 6.3 | 0.8 | top 181.06 MHz, bottom 26.107 MHz, step 2.490% | 181.05 MHz, 26.107 MHz, 2.487% |
+| selectivity | 0.7 | 0.3 | Q 4.26, 3.954, 3.955, rejection 20.47 dB | the same |
+
+The model bench takes 2.5 minutes at slow, and cmfb, noise, startup and code_step
+under 35 seconds each, so they are left as they were.
+
