@@ -178,8 +178,8 @@ reviewed again by reading (V1 to V4).
        the off plates to -0.5 V, forward-biasing the switches.
      - Unchecked mode change
      - The lines are held at vss while hold is high: with en low, and until about
-       0.7 us after en rises, once the bias has settled (see C1 to Cn below for the
-       reviewed change).
+       0.8 us after en rises, once the bias has settled, and each plate at vss with en
+       low (C1).
      - enable_plate_low and enable_node_low at every corner and at fast with vdd
        1.62 V, at the code nearest 100 MHz and at code 0; disabled_current.
    * - D3
@@ -229,3 +229,34 @@ reviewed again by reading (V1 to V4).
      - Blocked the Q rows at the hot crossing
      - Current there held below its former 1.92 mA.
      - q_45, q_100 and q_180 at fast with vdd 1.62 V.
+
+The change that answers D0 to D5 was then read by one more reviewer, from the
+requirements, the plan's revision and the change alone, who hunted failing cases at slow,
+fast and both crossings and ran short benches on the schematic to show them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - When en fell with the filter running the lines dropped from vcm in a few
+       nanoseconds, the off plates went to -0.5 V, and with the keepers off in
+       power-down they stayed below ground, so a restart 2 us later read -0.27 V at tt
+       and -0.34 V at slow.
+     - Blocked the plate row after a short power-down
+     - Each plate has an NMOS to vss on enb, wider from bit 4 up, and hold rises through
+       a 1 uA pull-up so that the lines come down over about 50 ns while the plates are
+       held.
+     - enable_plate_low and enable_node_low: the enable bench takes en low at 4 us and
+       high again at 6 us at code 0.
+   * - C2
+     - signoff/pending still listed iip3 and enable_node_low, which the change meets.
+     - Bookkeeping
+     - Both rows removed.
+     - CI prints signoff/pending, which lists no row now.
+

@@ -159,7 +159,7 @@ locked limits in `signoff/napvhf.limits.toml`, and checks the drawn core through
 | inp, inn | input | RF input from the LNA, AC-coupled inside |
 | outp, outn | output | node B, drives the mixer input (0.5 pF a side) |
 | b7 .. b0 | input | bank code, CMOS levels; code 0 gives the highest f0 |
-| en | input | 1 runs the filter, 0 turns every current off |
+| en | input | 1 runs the filter, 0 turns every current off and holds outp, outn and both gyrator nodes at vss; the outputs are released about 0.8 us after en rises |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## References
