@@ -358,12 +358,12 @@ plot 3 with lines dt 2 lc rgb 'black' notitle, 5.5 with lines dt 2 lc rgb 'black
 unset multiplot
 "
 
-# Two-tone output spectrum at slow over the second microsecond, 1 MHz bins
+# Two-tone output spectrum at slow over the linearity bench's window, 0.3 to 1.3 us, 1 MHz bins
 lassign [vhfmeas::columns [vhfmeas::read_table [file join $spec linearity slow tones.txt] 4]] times output
 set data [file join $work twotone.txt]
 set channel [open $data w]
 for {set mhz 90} {$mhz <= 110} {incr mhz} {
-    set amplitude [vhfmeas::tone $times $output [expr {$mhz * 1e6}] 1e-6 2e-6]
+    set amplitude [vhfmeas::tone $times $output [expr {$mhz * 1e6}] 0.3e-6 1.3e-6]
     puts $channel "$mhz [expr {20.0 * log10(max($amplitude, 1e-9))}]"
 }
 close $channel

@@ -20,10 +20,11 @@ each gyrator node, so Ca equals Cb on every code and Q stays constant while f0 m
 ## Results
 
 Every figure below comes from one whole `signoff run` of each configuration, made as CI
-makes it (a fresh clone, an empty HOME, `bash .ci/run`) on commit 0bb579d on 2026-12-21,
-and is taken from its `spec/values.csv`. doc/datasheet.md holds the same run's figures
-with plots, made by `make datasheet`. In the filter's rows vhf_gyrator is its
-extracted layout (capacitance only), and vhf_bias, vhf_gm_in and vhf_capbank are
+makes it (a fresh clone with shared/ beside it, an empty HOME, `bash .ci/run`) on commit
+9b6c986 on 2026-12-21, and is taken from its `spec/values.csv`. Both configurations
+end in SIGNOFF PASS, and signoff/pending lists no row. doc/datasheet.md holds the same
+run's figures with plots, made by `make datasheet`. In the filter's rows vhf_gyrator is
+its extracted layout (capacitance only), and vhf_bias, vhf_gm_in and vhf_capbank are
 schematics with junction areas and wire estimates; signoff marks such a mix "on the
 schematic". The corners are tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, high R and C) and
 fast (ff, 85 C, 1.98 V, low R and C). A blank cell is a corner the row is not held at.
@@ -31,60 +32,69 @@ Mismatch rows take 16 fixed-seed samples at typical.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| tuning_top | at least 180 MHz | 217.3 | 181.1 | 263.3 | met |
-| tuning_bottom | at most 45 MHz | 32.8 | 26.1 | 42.0 | met |
-| tuning_step | at most 6 % | 2.24 | 2.49 | 2.08 | met |
-| q_45 | 3 to 5.5 | 4.29 | 4.26 | 4.05 | met |
-| q_100 | 3 to 5.5 | 4.06 | 3.95 | 3.86 | met |
-| q_180 | 3 to 5.5 | 4.02 | 3.96 | 3.88 | met |
-| reject_3f0 | at least 17 dB | 20.7 | 20.5 | 20.3 | met |
-| iip3 | at least -5 dBm | -2.83 | -6.10 |  | open at slow |
-| nf | at most 20 dB | 19.2 | 18.8 | 19.5 | met |
-| cmfb_a_phase_margin | at least 45 deg | 58.2 | 64.0 | 52.9 | met |
-| cmfb_a_gain_margin | at least 10 dB | 32.4 | 34.2 | 31.7 | met |
-| cmfb_b_phase_margin | at least 45 deg | 74.8 | 82.5 | 69.3 | met |
-| cmfb_b_gain_margin | at least 10 dB | 33.7 | 35.5 | 33.4 | met |
-| startup | at most 2 us | 0.313 | 0.603 | 0.145 | met |
-| supply_current | at most 12 mA, tt only | 10.2 |  |  | met |
-| function_typical | at least 17 dB, tt only | 20.6 |  |  | met |
-| function | at least 17 dB | 20.6 | 20.4 | 20.2 | met |
-| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.14 to 4.36, 3.91 to 4.15, 3.83 to 4.14 | | | met |
-| model_f0 (model) | at most 3 % | 0.23 | 0.29 | 0.26 | met |
+| tuning_top | at least 180 MHz | 217.4 | 187.2 | 254.6 | met |
+| tuning_bottom | at most 45 MHz | 34.55 | 28.33 | 42.64 | met |
+| tuning_step | at most 6 % | 2.12 | 2.30 | 2.07 | met |
+| q_45 | 3 to 5.5 | 4.40 | 4.25 | 4.44 | met |
+| q_100 | 3 to 5.5 | 4.19 | 3.93 | 4.26 | met |
+| q_180 | 3 to 5.5 | 4.17 | 3.89 | 4.37 | met |
+| reject_3f0 | at least 17 dB | 20.98 | 20.43 | 21.12 | met |
+| iip3 | at least -5 dBm | -2.91 | -2.74 |  | met |
+| nf | at most 20 dB | 19.24 | 19.03 | 19.36 | met |
+| cmfb_a_phase_margin | at least 45 deg | 60.8 | 66.1 | 54.3 | met |
+| cmfb_a_gain_margin | at least 10 dB | 33.0 | 35.0 | 31.5 | met |
+| cmfb_b_phase_margin | at least 45 deg | 78.4 | 87.7 | 70.0 | met |
+| cmfb_b_gain_margin | at least 10 dB | 34.6 | 37.3 | 32.9 | met |
+| startup | at most 2 us | 0.614 | 0.864 | 0.407 | met |
+| supply_current | at most 12 mA, tt only | 10.85 |  |  | met |
+| function_typical | at least 17 dB, tt only | 20.89 |  |  | met |
+| function | at least 17 dB | 20.89 | 20.34 | 21.03 | met |
+| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.32 to 4.48, 4.10 to 4.27, 4.07 to 4.27 | | | met |
+| model_f0 (model) | at most 3 % | 0.22 | 0.29 | 0.23 | met |
 
 Project rows (signoff/napvhf.toml). The hot crossing of the specification's ranges is
-the fast corner at 1.62 V (ff, 85 C, low R and C), so these rows are held there.
+the fast corner at 1.62 V (ff, 85 C, low R and C), so these rows are held there too.
 
 | Row | Limit | tt | slow | fast | fast at 1.62 V | Status |
 |---|---|---|---|---|---|---|
-| q_45, q_100, q_180 | 3 to 5.5 | | | | 3.22, 3.08, 3.09 | met |
-| reject_3f0 | at least 17 dB | | | | 18.3 | met |
-| function | at least 17 dB | | | | 18.3 | met |
-| cmfb_a phase and gain margin | 45 deg, 10 dB | | | | 46.4, 33.1 | met |
-| cmfb_b phase and gain margin | 45 deg, 10 dB | | | | 67.0, 36.4 | met |
-| node_offset | at most 50 mV | 19.1 | 3.3 | 33.1 | 19.9 | met |
-| node_offset with mismatch | at most 50 mV | 7.6 to 31.2 | | | | met |
-| code_step_low_cm | at least 0.5 V | 0.737 | 0.619 | 0.907 | | met |
-| code_step_settling | at most 1 us | 0.053 | 0.077 | 0.031 | | met |
-| enable_startup | at most 2 us | 0.684 | 0.912 | 0.526 | | met |
-| disabled_current | at most 10 uA | 0.0011 | 0.00025 | 0.107 | | met |
-| model_q_lowest (model, 256 codes) | at least 3 | 3.93 | 3.93 | 3.74 | | met |
-| model_q_highest (model, 256 codes) | at most 5.5 | 4.40 | 4.47 | 4.08 | | met |
-| model_step (model, 256 codes) | at most 6 % | 2.31 | 2.53 | 2.05 | | met |
+| q_45, q_100, q_180 | 3 to 5.5 | | | | 3.64, 3.50, 3.57 | met |
+| reject_3f0 | at least 17 dB | | | | 19.44 | met |
+| function | at least 17 dB | | | | 19.37 | met |
+| cmfb_a phase and gain margin | 45 deg, 10 dB | | | | 50.9, 32.8 | met |
+| cmfb_b phase and gain margin | 45 deg, 10 dB | | | | 71.8, 35.7 | met |
+| node_offset | at most 50 mV | 7.3 | 28.3 | 37.6 | 17.5 | met |
+| node_offset with mismatch | at most 50 mV | 5.5 to 19.0 | | | | met |
+| code_step_low_cm | at least 0.5 V | 0.766 | 0.650 | 0.899 | | met |
+| code_step_settling | at most 1 us | 0.051 | 0.070 | 0.032 | | met |
+| enable_startup | at most 2 us | 0.979 | 1.232 | 0.767 | 0.855 | met |
+| disabled_current | at most 10 uA | 0.012 | 0.0004 | 2.53 | 2.35 | met |
+| enable_plate_low | at least -0.2 V | -0.103 | -0.096 | -0.128 | -0.073 | met |
+| enable_node_low | at least 0.5 V | 0.788 | 0.841 | 0.774 | 0.750 | met |
+| model_q_lowest (model, 256 codes) | at least 3 | 4.05 | 3.87 | 4.18 | | met |
+| model_q_highest (model, 256 codes) | at most 5.5 | 4.48 | 4.42 | 4.48 | | met |
+| model_step (model, 256 codes) | at most 6 % | 2.16 | 2.36 | 1.92 | | met |
 
 The drawn core's own row (signoff/vhf_gyrator.toml, extracted layout), with DRC and LVS
 clean and the layout fault caught by LVS:
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| core_cmfb_phase_margin | at least 45 deg | 60.1 | 67.2 | 53.4 | met |
+| core_cmfb_phase_margin | at least 45 deg | 61.9 | 69.3 | 53.8 | met |
 
 The stretch rows gate nothing: IIP3 of 0 dBm is missed at tt and slow and NF of 16 dB at
 every corner. The model rows hold the real-number model with its parameters from the
 transistors at each corner (see below). Both planted circuit faults are caught: the
-reversed bank bus by q_180, which falls to 2.43 at fast, and bank A's MSB tied to b6 by
-model_step, which rises to 150 to 162% over the three corners. The
-crossing runs are in doc/crossings.md and the stack's headroom in doc/headroom.md. Open
-items are listed in `signoff/pending`, which CI prints.
+reversed bank bus by q_180, which falls to 2.72 at fast, and bank A's MSB tied to b6 by
+model_step, which rises to 144 to 156% over the three corners. The enable rows take en
+high at the code nearest 100 MHz and at code 0, where en also falls with the filter
+running and rises again 2 us later. The crossing runs are in doc/crossings.md, from
+`make crossings` on the netlists of this run (commit e8e2f09), with the hot crossing's Q
+over 16 mismatch samples (3.36 to 3.82, a target of at least 3) and loop A's margin
+there (50.9 degrees, a target of at least 50). The bias currents and the stack's
+headroom are in doc/headroom.md from the same run: the gyrator tail current a side is
+1.27 mA at slow, 1.58 mA at tt and 1.72 mA at the hot crossing (headroom bench,
+schematic), and every mirror and reference of vhf_bias keeps at least 0.118 V above
+vdsat at the corners and both crossings.
 
 ## Getting started
 
@@ -103,13 +113,18 @@ Other targets:
 |---|---|
 | `make layout` | draws vhf_gyrator with Magic into build/gds/vhf_gyrator.gds (never committed) |
 | `make signoff` | both sign-off runs, the drawn core's and the whole filter's |
-| `make crossings` | the shortest benches at the two crossings and the headroom table, into doc/crossings.md and doc/headroom.md |
+| `make crossings` | the shortest benches at the two crossings, the hot crossing's Q over 16 mismatch samples, and the headroom tables, into doc/crossings.md and doc/headroom.md |
+| `make trace` | the output noise at 100 MHz by device group at tt, slow and fast, and each transconductor's third-order current at slow, into build/trace/trace.md |
 | `make spectrum` | the model bench at typical, then the model with VHF channels and an FM carrier, into build/spectrum |
 | `make datasheet RUN=DIR` | doc/datasheet.md and doc/plots from the whole sign-off run in the clone DIR and the spectrum; installs gnuplot and ImageMagick if they are missing |
 
-With the core extracted, CI takes about 44 minutes on 8 cores (43 to 51 in earlier runs),
-most of it in the filter's sign-off, in the transient benches and the 256 AC runs of the
-tuning bench. The model bench takes about 3 minutes a corner.
+With the core extracted, the whole .ci/run took 8 minutes 11 seconds of wall time
+(36 CPU-minutes) on 8 cores on a fresh clone, for commit 9b6c986. signoff reports 76 s
+for the drawn core's checks, 328 s for the filter's rows and 102 s for the reruns under
+its two planted faults, and the tcltest cases take 23 s. Each transient is
+sized to its figure's window (see doc/design_notes.md, "Sign-off run longer than CI
+allows"). On 2 cores the same run should take about three times as long; that was not
+measured.
 
 ## The drawn core
 
@@ -159,7 +174,7 @@ locked limits in `signoff/napvhf.limits.toml`, and checks the drawn core through
 | inp, inn | input | RF input from the LNA, AC-coupled inside |
 | outp, outn | output | node B, drives the mixer input (0.5 pF a side) |
 | b7 .. b0 | input | bank code, CMOS levels; code 0 gives the highest f0 |
-| en | input | 1 runs the filter, 0 turns every current off and holds outp, outn and both gyrator nodes at vss; the outputs are released about 0.8 us after en rises |
+| en | input | 1 runs the filter, 0 turns every current off and holds outp, outn, both gyrator nodes and the bank plates at vss; the nodes are released 0.6 to 1.1 us after en rises, once the bias has settled |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## References
@@ -184,8 +199,9 @@ excess phase, and Ca, Cb, Ga and Gb summed from code 0 and the bits that are set
 part of Ga and Gb that rises as f^2 (each on switch in series with its MIM) is taken at
 the code's own centre frequency. Integration is classic fourth-order Runge-Kutta at a
 fixed 50 ps step. On the test parameters of tests/model.test its f0 at 180.7 MHz lies
-0.007% from the analytic biquad, and the test holds it within 0.3%. With en low the outputs sit at their disabled common mode and carry
-nothing.
+0.007% from the analytic biquad, and the test holds it within 0.3%. With en low the outputs sit at their disabled common mode (vss on the
+transistors, read by the model bench) and carry nothing. The model leaves out the 0.6 to
+1.1 us for which the transistors hold the outputs at vss after en rises.
 
 The parameters come from the `model` bench (benches/model.tcl), which signoff runs at
 each corner on the same netlists as every other row, with the core extracted. It finds

@@ -11,7 +11,9 @@ gyrator node, so Ca equals Cb on every code and Q stays constant while f0 moves.
 
 The tuner's controller picks the code nearest the wanted channel. f0 falls as the code
 rises, in steps of about 2.5% or less. The code may change at any time, and the node
-common modes settle within 0.1 us after the largest step. Pulling en low turns the filter off.
+common modes settle within 0.1 us after the largest step. Pulling en low turns the filter off
+and holds the outputs at vss. When en rises the outputs stay at vss until the bias has
+settled, 0.6 to 1.1 us, and the filter is running about 0.2 us later.
 
 ## Block diagram
 
@@ -39,7 +41,7 @@ outputs.
 | inp, inn | input | RF input from the LNA, 100 ohm differential; coupled on chip by 5 pF MIMs and biased internally |
 | outp, outn | output | node B, to the mixer (0.5 pF a side); common mode about 1.07 V |
 | b7 .. b0 | input | tuning code, CMOS levels; f0 falls as the code rises |
-| en | input | high to run; low turns every current off and pulls the outputs to vdd |
+| en | input | high to run; low turns every current off and holds outp, outn and the bank plates at vss |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
@@ -55,7 +57,7 @@ outputs.
 
 ## Performance
 
-Every figure in these tables comes from the whole sign-off run of commit 0bb579d (CI's own run on a fresh clone) and says
+Every figure in these tables comes from the whole sign-off run of commit 9b6c986 (CI's own run on a fresh clone) and says
 whether it was simulated on the transistors or on the model. On the transistors
 vhf_gyrator is its extracted layout (capacitance only), and vhf_bias, vhf_gm_in and the
 banks are schematics with junction areas and wire estimates. The sign-off tool marks
@@ -64,34 +66,36 @@ that is not met and stands in the project's pending list.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|---|
-| tuning_top | at least 180 | MHz | 217.3 | 181.1 | 263.3 | transistors, core extracted | met |
-| tuning_bottom | at most 45 | MHz | 32.79 | 26.11 | 42 | transistors, core extracted | met |
-| tuning_step | at most 6 | % | 2.241 | 2.49 | 2.077 | transistors, core extracted | met |
-| q_45 | at least 3, at most 5.5 |  | 4.292 | 4.26 | 4.05 | transistors, core extracted | met |
-| q_100 | at least 3, at most 5.5 |  | 4.062 | 3.954 | 3.855 | transistors, core extracted | met |
-| q_180 | at least 3, at most 5.5 |  | 4.021 | 3.955 | 3.879 | transistors, core extracted | met |
-| reject_3f0 | at least 17 | dB | 20.71 | 20.47 | 20.27 | transistors, core extracted | met |
-| iip3 | at least -5 | dBm | -2.831 | -6.103 | not held | transistors, core extracted | missed at slow, pending |
-| iip3_stretch | at least 0 | dBm | -2.831 | -6.103 | not held | transistors, core extracted | stretch, missed at tt, slow |
-| nf | at most 20 | dB | 19.19 | 18.78 | 19.52 | transistors, core extracted | met |
-| nf_stretch | at most 16 | dB | 19.19 | 18.78 | 19.52 | transistors, core extracted | stretch, missed at tt, slow, fast |
-| cmfb_a_phase_margin | at least 45 | deg | 58.21 | 64.01 | 52.86 | transistors, core extracted | met |
-| cmfb_a_gain_margin | at least 10 | dB | 32.36 | 34.18 | 31.65 | transistors, core extracted | met |
-| cmfb_b_phase_margin | at least 45 | deg | 74.78 | 82.54 | 69.33 | transistors, core extracted | met |
-| cmfb_b_gain_margin | at least 10 | dB | 33.74 | 35.54 | 33.37 | transistors, core extracted | met |
-| startup | at most 2 | us | 0.313 | 0.603 | 0.145 | transistors, core extracted | met |
-| supply_current | at most 12 | mA | 10.2 | not held | not held | transistors, core extracted | met |
-| function_typical | at least 17 | dB | 20.64 | not held | not held | transistors, core extracted | met |
-| function | at least 17 | dB | 20.64 | 20.39 | 20.21 | transistors, core extracted | met |
-| model_f0 | at most 3 | % | 0.2267 | 0.2885 | 0.2577 | model | met |
-| code_step_low_cm | at least 0.5 | V | 0.7366 | 0.6189 | 0.9066 | transistors, core extracted | met |
-| code_step_settling | at most 1 | us | 0.05284 | 0.07676 | 0.03135 | transistors, core extracted | met |
-| enable_startup | at most 2 | us | 0.6842 | 0.9122 | 0.5262 | transistors, core extracted | met |
-| disabled_current | at most 10 | uA | 0.001054 | 0.0002523 | 0.1074 | transistors, core extracted | met |
-| node_offset | at most 50 | mV | 19.07 | 3.275 | 33.09 | transistors, core extracted | met |
-| model_q_lowest | at least 3 |  | 3.931 | 3.934 | 3.736 | model | met |
-| model_q_highest | at most 5.5 |  | 4.396 | 4.468 | 4.079 | model | met |
-| model_step | at most 6 | % | 2.307 | 2.53 | 2.045 | model | met |
+| tuning_top | at least 180 | MHz | 217.4 | 187.2 | 254.6 | transistors, core extracted | met |
+| tuning_bottom | at most 45 | MHz | 34.55 | 28.33 | 42.64 | transistors, core extracted | met |
+| tuning_step | at most 6 | % | 2.119 | 2.296 | 2.07 | transistors, core extracted | met |
+| q_45 | at least 3, at most 5.5 |  | 4.402 | 4.248 | 4.435 | transistors, core extracted | met |
+| q_100 | at least 3, at most 5.5 |  | 4.189 | 3.931 | 4.258 | transistors, core extracted | met |
+| q_180 | at least 3, at most 5.5 |  | 4.169 | 3.893 | 4.372 | transistors, core extracted | met |
+| reject_3f0 | at least 17 | dB | 20.98 | 20.43 | 21.12 | transistors, core extracted | met |
+| iip3 | at least -5 | dBm | -2.907 | -2.744 | not held | transistors, core extracted | met |
+| iip3_stretch | at least 0 | dBm | -2.907 | -2.744 | not held | transistors, core extracted | stretch, missed at tt, slow |
+| nf | at most 20 | dB | 19.24 | 19.03 | 19.36 | transistors, core extracted | met |
+| nf_stretch | at most 16 | dB | 19.24 | 19.03 | 19.36 | transistors, core extracted | stretch, missed at tt, slow, fast |
+| cmfb_a_phase_margin | at least 45 | deg | 60.84 | 66.08 | 54.28 | transistors, core extracted | met |
+| cmfb_a_gain_margin | at least 10 | dB | 33.01 | 35.01 | 31.53 | transistors, core extracted | met |
+| cmfb_b_phase_margin | at least 45 | deg | 78.38 | 87.67 | 69.95 | transistors, core extracted | met |
+| cmfb_b_gain_margin | at least 10 | dB | 34.63 | 37.25 | 32.93 | transistors, core extracted | met |
+| startup | at most 2 | us | 0.614 | 0.8642 | 0.4066 | transistors, core extracted | met |
+| supply_current | at most 12 | mA | 10.85 | not held | not held | transistors, core extracted | met |
+| function_typical | at least 17 | dB | 20.89 | not held | not held | transistors, core extracted | met |
+| function | at least 17 | dB | 20.89 | 20.34 | 21.03 | transistors, core extracted | met |
+| model_f0 | at most 3 | % | 0.2171 | 0.2881 | 0.2274 | model | met |
+| code_step_low_cm | at least 0.5 | V | 0.7658 | 0.6496 | 0.8989 | transistors, core extracted | met |
+| code_step_settling | at most 1 | us | 0.0509 | 0.06971 | 0.03155 | transistors, core extracted | met |
+| enable_startup | at most 2 | us | 0.9793 | 1.232 | 0.7671 | transistors, core extracted | met |
+| disabled_current | at most 10 | uA | 0.01183 | 0.0003844 | 2.526 | transistors, core extracted | met |
+| enable_plate_low | at least -0.2 | V | -0.1027 | -0.09585 | -0.1283 | transistors, core extracted | met |
+| enable_node_low | at least 0.5 | V | 0.7876 | 0.8408 | 0.7737 | transistors, core extracted | met |
+| node_offset | at most 50 | mV | 7.28 | 28.27 | 37.62 | transistors, core extracted | met |
+| model_q_lowest | at least 3 |  | 4.048 | 3.872 | 4.178 | model | met |
+| model_q_highest | at most 5.5 |  | 4.483 | 4.416 | 4.475 | model | met |
+| model_step | at most 6 | % | 2.156 | 2.364 | 1.922 | model | met |
 
 The hot crossing of the specification's ranges is the fast corner at the lowest supply
 (ff, 85 C, 1.62 V, low R and C). These rows were run on the transistors with the core
@@ -99,68 +103,74 @@ extracted, in the same run:
 
 | Row | Limit | Unit | Value | Status |
 |---|---|---|---|---|
-| q_45_fast_1v62 | at least 3, at most 5.5 |  | 3.223 | met |
-| q_100_fast_1v62 | at least 3, at most 5.5 |  | 3.078 | met |
-| q_180_fast_1v62 | at least 3, at most 5.5 |  | 3.091 | met |
-| reject_3f0_fast_1v62 | at least 17 | dB | 18.34 | met |
-| function_fast_1v62 | at least 17 | dB | 18.29 | met |
-| cmfb_a_phase_margin_fast_1v62 | at least 45 | deg | 46.42 | met |
-| cmfb_a_gain_margin_fast_1v62 | at least 10 | dB | 33.08 | met |
-| cmfb_b_phase_margin_fast_1v62 | at least 45 | deg | 66.97 | met |
-| cmfb_b_gain_margin_fast_1v62 | at least 10 | dB | 36.43 | met |
-| node_offset_fast_1v62 | at most 50 | mV | 19.87 | met |
+| q_45_fast_1v62 | at least 3, at most 5.5 |  | 3.637 | met |
+| q_100_fast_1v62 | at least 3, at most 5.5 |  | 3.498 | met |
+| q_180_fast_1v62 | at least 3, at most 5.5 |  | 3.573 | met |
+| reject_3f0_fast_1v62 | at least 17 | dB | 19.44 | met |
+| function_fast_1v62 | at least 17 | dB | 19.37 | met |
+| cmfb_a_phase_margin_fast_1v62 | at least 45 | deg | 50.86 | met |
+| cmfb_a_gain_margin_fast_1v62 | at least 10 | dB | 32.82 | met |
+| cmfb_b_phase_margin_fast_1v62 | at least 45 | deg | 71.82 | met |
+| cmfb_b_gain_margin_fast_1v62 | at least 10 | dB | 35.68 | met |
+| enable_startup_fast_1v62 | at most 2 | us | 0.8545 | met |
+| disabled_current_fast_1v62 | at most 10 | uA | 2.345 | met |
+| enable_plate_low_fast_1v62 | at least -0.2 | V | -0.07314 | met |
+| enable_node_low_fast_1v62 | at least 0.5 | V | 0.7496 | met |
+| node_offset_fast_1v62 | at most 50 | mV | 17.53 | met |
 
 Fixed-seed mismatch, 16 samples at typical, on the transistors with the core extracted:
 
 | Row | Limit | Unit | Samples | Lowest | Highest | Status |
 |---|---|---|---|---|---|---|
-| q_45_mismatch | at least 3, at most 5.5 |  | 16 | 4.138 | 4.364 | met |
-| q_100_mismatch | at least 3, at most 5.5 |  | 16 | 3.905 | 4.15 | met |
-| q_180_mismatch | at least 3, at most 5.5 |  | 16 | 3.827 | 4.138 | met |
-| node_offset_mismatch | at most 50 | mV | 16 | 7.56 | 31.21 | met |
+| q_45_mismatch | at least 3, at most 5.5 |  | 16 | 4.319 | 4.478 | met |
+| q_100_mismatch | at least 3, at most 5.5 |  | 16 | 4.104 | 4.265 | met |
+| q_180_mismatch | at least 3, at most 5.5 |  | 16 | 4.069 | 4.266 | met |
+| node_offset_mismatch | at most 50 | mV | 16 | 5.49 | 19.02 | met |
 
 The drawn core on its own, with DRC and LVS clean:
 
 | Row | Limit | Unit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|---|
-| core_cmfb_phase_margin | at least 45 | deg | 60.05 | 67.22 | 53.37 | transistors, core extracted | met |
+| core_cmfb_phase_margin | at least 45 | deg | 61.87 | 69.25 | 53.78 | transistors, core extracted | met |
 
 Supply current at every corner, from the start-up and enable benches:
 
 | Corner | Supply current, en high (mA) | Supply current, en low (uA) |
 |---|---|---|
-| tt | 10.2 | 0.001054 |
-| slow | 7.018 | 0.0002523 |
-| fast | 15.13 | 0.1074 |
+| tt | 10.85 | 0.01183 |
+| slow | 8.761 | 0.0003844 |
+| fast | 13.08 | 2.526 |
 
 The cold crossing (ss, -20 C, 1.62 V, low R and C) cannot be set by a row, so the
 shortest benches were run there and at the hot crossing by `make crossings`, on the
 transistors with the core extracted. The table below is taken from its report,
-doc/crossings.md, as committed with e031ae4. The circuit's netlists have not changed
+doc/crossings.md, as committed with d8a91f2. The circuit's netlists have not changed
 since. At a crossing signoff prints every row of a bench, so supply_current, which the
 specification holds at typical only, and the stretch rows appear too.
 
 | Row | Unit | Cold crossing | Hot crossing |
 |---|---|---|---|
-| q_45 |  | 4.139 | 3.223 |
-| q_100 |  | 3.854 | 3.078 |
-| q_180 |  | 3.785 | 3.091 |
-| reject_3f0 | dB | 20.26 | 18.34 |
-| iip3 | dBm | -2.189 | not run |
-| iip3_stretch | dBm | -2.189, missed | not run |
-| nf | dB | 17.61 | 19.24 |
-| nf_stretch | dB | 17.61, missed | 19.24, missed |
-| cmfb_a_phase_margin | deg | 52.1 | 46.42 |
-| cmfb_a_gain_margin | dB | 33.24 | 33.08 |
-| cmfb_b_phase_margin | deg | 72.12 | 66.97 |
-| cmfb_b_gain_margin | dB | 36.15 | 36.43 |
-| startup | us | 0.539 | 0.263 |
-| supply_current | mA | 10.62 | 13.41, missed |
-| code_step_low_cm | V | 0.6653 | 0.7401 |
-| code_step_settling | us | 0.05178 | 0.04229 |
-| enable_startup | us | 0.6996 | 0.5785 |
-| disabled_current | uA | 0.0002523 | 0.09781 |
-| node_offset | mV | 16.9 | 19.87 |
+| q_45 |  | 4.285 | 3.637 |
+| q_100 |  | 4.02 | 3.498 |
+| q_180 |  | 3.984 | 3.573 |
+| reject_3f0 | dB | 20.63 | 19.44 |
+| iip3 | dBm | -3.47 | not run |
+| iip3_stretch | dBm | -3.47, missed | not run |
+| nf | dB | 17.61 | 19.16 |
+| nf_stretch | dB | 17.61, missed | 19.16, missed |
+| cmfb_a_phase_margin | deg | 55.55 | 50.86 |
+| cmfb_a_gain_margin | dB | 33.74 | 32.82 |
+| cmfb_b_phase_margin | deg | 76.78 | 71.82 |
+| cmfb_b_gain_margin | dB | 36.75 | 35.68 |
+| startup | us | 0.5257 | 0.5061 |
+| supply_current | mA | 10.68 | 11.9 |
+| code_step_low_cm | V | 0.6743 | 0.7373 |
+| code_step_settling | us | 0.05076 | 0.04246 |
+| enable_startup | us | 0.7952 | 0.8545 |
+| disabled_current | uA | 0.0003844 | 2.345 |
+| enable_plate_low | V | -0.08209 | -0.07314 |
+| enable_node_low | V | 0.8093 | 0.7496 |
+| node_offset | mV | 26.16 | 17.53 |
 
 ## The model
 
@@ -176,16 +186,15 @@ it with the transistors at the code nearest 100 MHz.
 
 | Corner | Code | f0, transistors (MHz) | f0, model (MHz) | f0 error (%) | Q, transistors | Q, model | Q over all codes | Largest step (%) | IIP3, transistors (dBm) | IIP3, model (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 53 | 100.1 | 100.3 | 0.2267 | 4.062 | 4.068 | 3.931 to 4.396 | 2.307 | -2.831 | 0.7377 |
-| slow | 35 | 99.3 | 99.58 | 0.2885 | 3.954 | 3.962 | 3.934 to 4.468 | 2.53 | -6.103 | -1.077 |
-| fast | 79 | 99.98 | 100.2 | 0.2577 | 3.855 | 3.86 | 3.736 to 4.079 | 2.045 | not held | 2.384 |
+| tt | 57 | 99.61 | 99.82 | 0.2171 | 4.189 | 4.194 | 4.048 to 4.483 | 2.156 | -2.907 | -0.05146 |
+| slow | 40 | 99.41 | 99.7 | 0.2881 | 3.931 | 3.938 | 3.872 to 4.416 | 2.364 | -2.744 | 2.165 |
+| fast | 80 | 99.52 | 99.75 | 0.2274 | 4.257 | 4.263 | 4.178 to 4.475 | 1.922 | not held | -0.4863 |
 
-The model's IIP3 comes from a cubic fit of each cell around its bias, so it is an upper
-bound. The transistors also hold products that a memoryless cubic cannot give, most
-likely mixed through the common-mode loops, so the model reads high by the margin in the
-table. The linearity rows stay on the transistors.
+The model's IIP3 comes from a cubic fit of each cell around its bias. The transistors
+make third-order products that such a fit leaves out, so the model reads high by the
+margin in the table, and the linearity rows stay on the transistors.
 
-A multi-channel spectrum is `make spectrum`: the model at typical, from a model run of commit 0bb579d,
+A multi-channel spectrum is `make spectrum`: the model at typical, from a model run of commit 9b6c986,
 is tuned to the VHF-high channel at 177 MHz with a tone in each 6 MHz channel of VHF
 and an FM carrier at 98 MHz. With Q near 4 the passband at 177 MHz is about 45 MHz
 wide, so the channels next to the wanted one are hardly rejected, while the lower VHF
@@ -193,21 +202,21 @@ channels and the FM band are.
 
 | Tone | Frequency (MHz) | Input (dBm) | Output (dBV) | Rejection (dB) |
 |---|---|---|---|---|
-| channel 2 | 55.25 | -20 | -35.0 | 20.8 |
-| channel 3 | 61.25 | -20 | -34.0 | 19.7 |
-| channel 4 | 67.25 | -20 | -33.0 | 18.7 |
-| channel 5 | 77.25 | -20 | -31.3 | 17.1 |
-| channel 6 | 83.25 | -20 | -30.4 | 16.2 |
-| channel 7, wanted | 177.00 | -30 | -24.3 |  |
-| channel 8 | 181.25 | -20 | -14.6 | 0.4 |
-| channel 9 | 187.25 | -20 | -15.4 | 1.1 |
-| channel 10 | 193.25 | -20 | -16.4 | 2.1 |
-| channel 11 | 199.25 | -20 | -17.4 | 3.1 |
-| channel 12 | 205.25 | -20 | -18.4 | 4.1 |
-| channel 13 | 211.25 | -20 | -19.2 | 4.9 |
-| FM carrier | 98.00 | -10 | -18.1 | 13.8 |
+| channel 2 | 55.25 | -20 | -35.3 | 20.9 |
+| channel 3 | 61.25 | -20 | -34.2 | 19.8 |
+| channel 4 | 67.25 | -20 | -33.3 | 18.9 |
+| channel 5 | 77.25 | -20 | -31.6 | 17.2 |
+| channel 6 | 83.25 | -20 | -30.7 | 16.3 |
+| channel 7, wanted | 177.00 | -30 | -24.4 |  |
+| channel 8 | 181.25 | -20 | -14.9 | 0.5 |
+| channel 9 | 187.25 | -20 | -15.8 | 1.4 |
+| channel 10 | 193.25 | -20 | -16.8 | 2.4 |
+| channel 11 | 199.25 | -20 | -17.9 | 3.5 |
+| channel 12 | 205.25 | -20 | -18.9 | 4.5 |
+| channel 13 | 211.25 | -20 | -19.7 | 5.3 |
+| FM carrier | 98.00 | -10 | -18.4 | 14.0 |
 
-The model runs at code 10 (f0 177.99 MHz). The strongest third-order product inside the wanted channel lies at 175.25 MHz, 15.3 dB below the wanted tone at the output.
+The model runs at code 11 (f0 176.89 MHz). The strongest third-order product inside the wanted channel lies at 175.25 MHz, 14.6 dB below the wanted tone at the output.
 
 ## Plots
 

@@ -213,10 +213,10 @@ the window from 50 ns, and its decay leaked into the lower product. A run of the
 two tones at slow (schematic, a hand run) put the products 1.9 dB apart in the window
 from 50 ns, 0.6 dB apart from 0.3 us and 0.0 dB apart from 1.05 us, with the fitted
 cubic 7% smaller there. The model bench now takes its window from 1.05 us. The model's
-IIP3 still reads about 3 dB above the transistors' (model bench at tt, -0.05 dBm against
--2.95 dBm on the linearity bench, both on the change described in the last part), so
-the model leaves out products that the transistors make, and the linearity rows stay on
-the transistors.
+IIP3 still reads 3 to 5 dB above the transistors' (-0.05 and +2.2 dBm against -2.9 and
+-2.7 dBm at tt and slow, model and linearity benches in the whole sign-off run of
+9b6c986), so the model leaves out products that the transistors make, and the linearity
+rows stay on the transistors.
 
 ## A test file that stopped on an error still passed
 
@@ -433,5 +433,7 @@ Single runs at slow with the core extracted, at most two at a time on a shared m
 | selectivity | 0.7 | 0.3 | Q 4.26, 3.954, 3.955, rejection 20.47 dB | the same |
 
 The model bench takes 2.5 minutes at slow, and cmfb, noise, startup and code_step
-under 35 seconds each, so they are left as they were.
+under 35 seconds each, so they are left as they were. With the bias, plate and
+power-down changes in, the whole .ci/run on a fresh clone took 8 minutes 11 seconds on
+8 cores (commit 9b6c986).
 
