@@ -117,7 +117,7 @@ again by reading, from the requirements and the change alone; its one finding is
    * - F3
      - The current sources make 76% of the output noise.
      - Limits IIP3 at slow and the stretch rows
-     - None here. iip3 at slow stays pending (-6.1 dBm).
+     - None here. iip3 at slow stayed at -6.1 dBm until the bias was flattened (D0).
      - nf at every corner; nf_stretch and iip3_stretch, printed.
    * - F4
      - The constant-gm current spans 1.02 to 2.21 mA a side.
@@ -139,8 +139,9 @@ again by reading, from the requirements and the change alone; its one finding is
        peak.
      - Worsens iip3 at slow, already open
      - None: a higher tap gives the tails 35 mV more at slow but takes 20 mV from the
-       loads at the hot crossing, where Q is 3.08 against 3. Recorded with iip3.
-     - iip3 at slow (pending).
+       loads at the hot crossing, where Q was 3.08 against 3. iip3 at slow is met since
+       D0 with the tails 0.137 V above vdsat there.
+     - iip3 at slow; doc/headroom.md.
 
 The drawn core was reviewed next, from a whole sign-off run on a fresh clone and from
 short runs on the schematic (D0 to D5), and the plan's revision that answers it was

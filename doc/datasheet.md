@@ -39,7 +39,7 @@ outputs.
 | Pin | Direction | Description |
 |---|---|---|
 | inp, inn | input | RF input from the LNA, 100 ohm differential; coupled on chip by 5 pF MIMs and biased internally |
-| outp, outn | output | node B, to the mixer (0.5 pF a side); common mode about 1.07 V |
+| outp, outn | output | node B, to the mixer (0.5 pF a side); common mode about 1.1 V at typical |
 | b7 .. b0 | input | tuning code, CMOS levels; f0 falls as the code rises |
 | en | input | high to run; low turns every current off and holds outp, outn and the bank plates at vss |
 | vdd | supply | 1.62 to 1.98 V |
