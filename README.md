@@ -121,7 +121,9 @@ Other targets:
 With the core extracted, the whole .ci/run took 8 minutes 11 seconds of wall time
 (36 CPU-minutes) on 8 cores on a fresh clone, for commit 9b6c986. signoff reports 76 s
 for the drawn core's checks, 328 s for the filter's rows and 102 s for the reruns under
-its two planted faults, and the tcltest cases take 23 s. Each transient is
+its two planted faults, and the tcltest cases take 23 s. A second fresh-clone run on
+9bc3d9d, which changes only documents and comments, gave the same figures to the last
+digit in 7 minutes 31 seconds. Each transient is
 sized to its figure's window (see doc/design_notes.md, "Sign-off run longer than CI
 allows"). On 2 cores the same run should take about three times as long; that was not
 measured.
