@@ -20,23 +20,6 @@ set channel [open [file join $folder code.txt] r]
 set code [string trim [read $channel]]
 close $channel
 
-# records cut to [t0, t1)
-proc window {times records t0 t1} {
-    set first [lsearch -real -sorted -increasing -bisect $times $t0]
-    if {$first < 0 || [lindex $times $first] < $t0} {
-        incr first
-    }
-    set last [expr {[lsearch -real -sorted -increasing -bisect $times $t1] - 1}]
-    if {$last <= $first} {
-        error "enable: no samples between $t0 and $t1 s"
-    }
-    set cut [list [lrange $times $first $last]]
-    foreach values $records {
-        lappend cut [lrange $values $first $last]
-    }
-    return $cut
-}
-
 # lowest off plate from the first rise to the end, and lowest node common mode after
 # each rise of en until it falls again
 proc lowest {folder suffix code rises end} {
@@ -56,7 +39,7 @@ proc lowest {folder suffix code rises end} {
     set node_low {}
     foreach rise $rises {
         lassign $rise t0 t1
-        lassign [window $node_times [list $node_a $node_b $vcm] $t0 [expr {min($t1, $end)}]] times a b reference
+        lassign [vhfmeas::window $node_times [list $node_a $node_b $vcm] $t0 [expr {min($t1, $end)}]] times a b reference
         set low [vhfmeas::node_low_after_reach $times [list $a $b] $reference $t0 0.05]
         set node_low [expr {$node_low eq "" ? $low : min($node_low, $low)}]
     }

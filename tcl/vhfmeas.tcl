@@ -856,6 +856,33 @@ proc vhfmeas::node_low_after_reach {times records reference t_start tolerance} {
     return $lowest
 }
 
+# The samples of times and of each record from t0 up to but not including t1, as a
+# list of the cut times followed by the cut records
+proc vhfmeas::window {times records t0 t1} {
+    if {$t1 <= $t0} {
+        error "vhfmeas: the window $t0 to $t1 s is empty"
+    }
+    set first [lsearch -real -sorted -increasing -bisect $times $t0]
+    if {$first < 0 || [lindex $times $first] < $t0} {
+        incr first
+    }
+    set last [lsearch -real -sorted -increasing -bisect $times $t1]
+    if {$last >= 0 && [lindex $times $last] == $t1} {
+        incr last -1
+    }
+    if {$last <= $first} {
+        error "vhfmeas: fewer than two samples between $t0 and $t1 s"
+    }
+    set cut [list [lrange $times $first $last]]
+    foreach values $records {
+        if {[llength $values] != [llength $times]} {
+            error "vhfmeas: a record does not match the times"
+        }
+        lappend cut [lrange $values $first $last]
+    }
+    return $cut
+}
+
 # Figures
 
 # Prints name = value pairs for a bench, each checked first, so a bad value prints

@@ -630,4 +630,24 @@ test code-lines-2 {a code past 255 fails} -body {
     vhfmeas::code_lines 256 1.8
 } -returnCodes error -match glob -result {*not 0 to 255*}
 
+test window-1 {the samples from t0 up to but not including t1} -body {
+    vhfmeas::window {0 1 2 3 4 5} {{10 11 12 13 14 15} {20 21 22 23 24 25}} 1 4
+} -result {{1 2 3} {11 12 13} {21 22 23}}
+
+test window-2 {edges between samples keep the samples inside} -body {
+    vhfmeas::window {0 1 2 3 4 5} {{10 11 12 13 14 15}} 0.5 4.5
+} -result {{1 2 3 4} {11 12 13 14}}
+
+test window-3 {a window with t1 before t0 fails} -body {
+    vhfmeas::window {0 1 2 3} {{0 1 2 3}} 3 1
+} -returnCodes error -match glob -result {*is empty*}
+
+test window-4 {a window past the record fails} -body {
+    vhfmeas::window {0 1 2 3} {{0 1 2 3}} 5 6
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+test window-5 {a record shorter than the times fails} -body {
+    vhfmeas::window {0 1 2 3} {{0 1 2}} 0 3
+} -returnCodes error -match glob -result {*does not match*}
+
 cleanupTests

@@ -16,9 +16,8 @@ let target = 100e6
 .endc
 .include $ROOT/benches/find_code.ctl
 .control
-save outp outn inp inn xdut.ap xdut.an xdut.xinput.gatep xdut.xinput.gaten
+save outp outn xdut.ap xdut.an xdut.xinput.gatep xdut.xinput.gaten
 save xdut.xinput.srcp xdut.xinput.srcn xdut.xgyrator.x1.srcp xdut.xgyrator.x1.srcn
-save xdut.xgyrator.x2.srcp xdut.xgyrator.x2.srcn
 save @m.xdut.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xinput.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xgyrator.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xgyrator.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xgyrator.x2.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xgyrator.x2.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -26,12 +25,11 @@ tran 25p 2u 0 25p
 let out_b = v(outp) - v(outn)
 let out_a = v(xdut.ap) - v(xdut.an)
 let gate_in = v(xdut.xinput.gatep) - v(xdut.xinput.gaten)
-let pins = v(inp) - v(inn)
 let current_in = @m.xdut.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xinput.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 let current_gm1 = @m.xdut.xgyrator.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xgyrator.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 let current_gm2 = @m.xdut.xgyrator.x2.xm1.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xgyrator.x2.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 let source_in = (v(xdut.xinput.srcp) + v(xdut.xinput.srcn)) / 2
 let source_gm1 = (v(xdut.xgyrator.x1.srcp) + v(xdut.xgyrator.x1.srcn)) / 2
-wrdata cells.txt out_b out_a gate_in pins current_in current_gm1 current_gm2 source_in source_gm1
+wrdata cells.txt out_b out_a gate_in current_in current_gm1 current_gm2 source_in source_gm1
 .endc
 .end

@@ -6,8 +6,8 @@ lappend auto_path [file join [file dirname [file dirname [file dirname [file nor
 package require vhfmeas
 
 set folder [vhfmeas::run_folder $argv]
-lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder cells.txt] 18]] \
-    times node_b - node_a - gate_in - pins - current_in - current_gm1 - current_gm2 - source_in - source_gm1
+lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder cells.txt] 16]] \
+    times node_b - node_a - gate_in - current_in - current_gm1 - current_gm2 - source_in - source_gm1
 set start 1e-6
 set stop 2e-6
 

@@ -53,7 +53,6 @@ dict for {name power} $devices {
     }
     if {!$placed} {
         set rest [expr {$rest + $power}]
-        if {[info exists ::env(TRACE_VERBOSE)]} { puts "unplaced $name $power" }
     }
 }
 set figures {}

@@ -405,6 +405,19 @@ pull-downs, which takes the off current at fast from 0.1 to 2.5 uA. The line pul
 and the plates' NMOS add an estimated 15 fF a line at code 0 (junction and overlap
 capacitance of 12 um on the line and 15 um on the plates of bits 4 to 7).
 
+## Supply current that rang from step to step
+
+In a hand run of the enable bench at the cold crossing at code 0 (schematic, a
+prototype with the strong line pull-downs and no plate pull-downs), the supply current
+alternated by 0.5 mA between consecutive time steps for the whole settled part, while
+the node voltages moved by microvolts. It was trapezoidal ringing in the branch current
+of the supply source, and the settling test failed on it. The enable bench now
+integrates with Gear's method, which damps it.
+
+The AC benches' operating point hints (benches/nodeset.spice) were first taken from the
+former bias core, whose pg and ng sat at 0.72 V. They still converged on the new core,
+but the hints are now its own operating point at slow (pg 0.80 V, ng 0.48 V).
+
 ## Sign-off run longer than CI allows
 
 CI took 43 to 51 minutes against the 30 it aims at, and the function bench alone was
