@@ -123,7 +123,9 @@ With the core extracted, the whole .ci/run took 8 minutes 11 seconds of wall tim
 for the drawn core's checks, 328 s for the filter's rows and 102 s for the reruns under
 its two planted faults, and the tcltest cases take 23 s. A second fresh-clone run on
 9bc3d9d, which changes only documents and comments, gave the same figures to the last
-digit in 7 minutes 31 seconds. Each transient is
+digit in 7 minutes 31 seconds. A third, on f98b941, after the AC benches' operating point
+hints were renewed, passed in 10 minutes 38 seconds; twelve Q values of the selectivity
+bench moved by 0.001 and every other figure was the same. Each transient is
 sized to its figure's window (see doc/design_notes.md, "Sign-off run longer than CI
 allows"). On 2 cores the same run should take about three times as long; that was not
 measured.
