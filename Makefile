@@ -5,7 +5,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := vhf_bias vhf_gm_in vhf_gyrator vhf_capbank
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-LAYOUT   := build/gds/vhf_gyrator.gds
+# every layout/vhf_*.tcl draws the leaf of its name; the others are its blocks and helpers
+DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/vhf_*.tcl))
+LAYOUT   := $(DRAWN:%=build/gds/%.gds)
+LEF      := $(DRAWN:%=build/lef/%.lef)
 CONFIG   := signoff/napvhf.toml
 CORE     := signoff/vhf_gyrator.toml
 
@@ -27,14 +30,20 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(@D) $< || { rm -f $@; exit 1; }
 
-# Magic reports a script error without failing, so a missing GDS is the test.
-layout: $(LAYOUT)
+# Magic reports a script error without failing, so a missing GDS or LEF is the test.
+layout: $(LAYOUT) $(LEF)
 
-$(LAYOUT): $(wildcard layout/*.tcl)
+build/gds/%.gds: layout/%.tcl $(filter-out layout/vhf_%.tcl,$(wildcard layout/*.tcl))
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vhf_gyrator.tcl </dev/null >build/gds/magic.log 2>&1
-	@test -s $@ || { echo "layout: no $@ was written; see build/gds/magic.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1
+	@test -s $@ || { echo "layout: no $@ was written; see build/gds/$*.log"; exit 1; }
+
+build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) scripts/lef.tcl </dev/null >build/lef/$*.log 2>&1
+	@test -s $@ || { echo "layout: no $@ was written; see build/lef/$*.log"; exit 1; }
 
 check: netlists
 	tclsh tests/all.tcl
