@@ -57,7 +57,7 @@ foreach code {0 255} {
         ".include [file join $folder cells_probe.spice]" \
         ".include [file join $folder bias.spice]" \
         "vsupply vdd 0 {vdd}" \
-        "xbias vdd 0 vdd vbn vpb vcm vcmi vk hold enb vhf_bias" \
+        "xbias vdd 0 vdd vbn vpb vcm vcmi vk hold seatb vhf_bias" \
         "xgyrator vdd 0 ap an bp bn vbn vpb vcm vhf_gyrator"]
     set index 0
     foreach line {ap an bp bn} {

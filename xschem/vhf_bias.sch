@@ -13,32 +13,6 @@ C {devices/opin.sym} 690 825 0 0 {name=p5 lab=vpb}
 C {devices/opin.sym} 2090 785 0 0 {name=p6 lab=vcm}
 C {devices/opin.sym} 1500 825 0 0 {name=p7 lab=vcmi}
 C {devices/opin.sym} 3160 825 0 0 {name=p8 lab=vk}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 110 0 0 {name=Minvp
-L=0.35
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {en inverter, minimum} 310 138 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 260 0 0 {name=Minvn
-L=0.15
-W=0.5
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-T {en inverter, minimum} 310 288 0 0 0.2 0.2 {}
 T {constant-gm core in weak inversion} 1130 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 110 0 0 {name=Mcp1
 L=1
@@ -139,7 +113,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {kicks ng off zero current} 920 138 0 0 0.2 0.2 {}
-T {off state, en low} 1730 -50 0 0 0.2 0.2 {}
+T {off state, once the power-down has stood for 0.2 us} 1730 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1810 110 0 0 {name=Moffpg
 L=0.35
 W=1
@@ -155,8 +129,8 @@ spiceprefix=X
 T {off-state switch} 1840 138 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 110 0 0 {name=Moffvpb
 L=0.35
-W=2
-nf=1
+W=20
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -165,7 +139,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {off-state switch} 2070 138 0 0 0.2 0.2 {}
+T {slews the load gates off in a few ns} 2070 138 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1810 260 0 0 {name=Moffng
 L=0.15
 W=1
@@ -233,8 +207,8 @@ spiceprefix=X
 T {off-state switch} 2760 288 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 260 0 0 {name=Moffvk
 L=0.15
-W=0.5
-nf=1
+W=50
+nf=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -243,156 +217,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {off-state switch} 2990 288 0 0 0.2 0.2 {}
-T {release of the bank lines} 3150 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3200 150 0 1 {name=Rdel
-W=0.35
-L=350
-model=res_high_po
-spiceprefix=X
-mult=1}
-T {about 0.37 Mohm with Cdel, 1.2 us} 3000 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 290 0 0 {name=Cdel model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-T {3.2 pF} 3110 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3280 290 0 0 {name=Mdrst
-L=0.15
-W=0.5
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-T {empties Cdel at once with en low} 3250 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3420 150 0 0 {name=Mhp
-L=0.35
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 290 0 0 {name=Mhn
-L=0.15
-W=0.5
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-T {hold falls about 0.8 us after en, once vpb and vbn have settled} 3460 100 0 0 0.2 0.2 {}
-C {devices/opin.sym} 3880 220 0 0 {name=p9 lab=hold}
-C {devices/opin.sym} 3880 380 0 0 {name=p10 lab=enb}
-C {devices/lab_pin.sym} 3840 380 0 0 {name=l46 sig_type=std_logic lab=enb}
-N 3840 380 3880 380 {lab=enb}
-C {devices/lab_pin.sym} 3150 90 0 0 {name=l42 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 3240 150 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3260 290 0 0 {name=l44 sig_type=std_logic lab=enb}
-N 3150 90 3200 90 {lab=en}
-N 3200 90 3200 120 {lab=en}
-N 3220 150 3240 150 {lab=vss}
-N 3200 180 3200 230 {lab=endly}
-N 3200 230 3200 260 {lab=endly}
-N 3200 230 3300 230 {lab=endly}
-N 3300 230 3300 260 {lab=endly}
-N 3300 230 3400 230 {lab=endly}
-C {devices/lab_wire.sym} 3250 230 0 0 {name=l45 sig_type=std_logic lab=endly}
-N 3400 150 3400 230 {lab=endly}
-N 3400 230 3400 290 {lab=endly}
-N 3200 320 3200 480 {lab=vss}
-N 3300 290 3300 320 {lab=vss}
-N 3300 320 3300 480 {lab=vss}
-N 3440 120 3440 0 {lab=vdd}
-N 3440 150 3440 120 {lab=vdd}
-N 3440 180 3440 220 {lab=e1}
-N 3440 220 3440 260 {lab=e1}
-N 3440 220 3560 220 {lab=e1}
-N 3440 290 3440 320 {lab=vss}
-N 3440 320 3440 480 {lab=vss}
-N 2060 0 3440 0 {lab=vdd}
-N 3310 480 3440 480 {lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 150 0 0 {name=Mr2p
-L=0.35
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 290 0 0 {name=Mr2n
-L=0.15
-W=0.5
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3740 150 0 0 {name=Mr3p
-L=20
-W=0.42
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 3740 290 0 0 {name=Mr3n
-L=0.15
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-T {1 uA pull-up: when en falls the lines come down over about 50 ns, slow enough for the plate pull-downs} 3700 -30 0 0 0.2 0.2 {}
-N 3560 150 3560 220 {lab=e1}
-N 3560 220 3560 290 {lab=e1}
-N 3600 120 3600 0 {lab=vdd}
-N 3600 150 3600 120 {lab=vdd}
-N 3600 180 3600 220 {lab=e2}
-N 3600 220 3600 260 {lab=e2}
-N 3600 290 3600 320 {lab=vss}
-N 3600 320 3600 480 {lab=vss}
-N 3600 220 3720 220 {lab=e2}
-C {devices/lab_wire.sym} 3500 220 0 0 {name=l47 sig_type=std_logic lab=e1}
-C {devices/lab_wire.sym} 3660 220 0 0 {name=l48 sig_type=std_logic lab=e2}
-N 3720 150 3720 220 {lab=e2}
-N 3720 220 3720 290 {lab=e2}
-N 3760 120 3760 0 {lab=vdd}
-N 3760 150 3760 120 {lab=vdd}
-N 3760 180 3760 220 {lab=hold}
-N 3760 220 3760 260 {lab=hold}
-N 3760 220 3880 220 {lab=hold}
-N 3760 290 3760 320 {lab=vss}
-N 3760 320 3760 480 {lab=vss}
-N 3440 0 3760 0 {lab=vdd}
-N 3440 480 3760 480 {lab=vss}
+T {V_K to vss while the lines are held} 2990 288 0 0 0.2 0.2 {}
+N 2060 0 3400 0 {lab=vdd}
 T {vbn and vpb} 250 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 750 0 0 {name=Mpn
 L=1
@@ -520,7 +346,7 @@ T {0.8 pF, quiet vcmi} 1415 1075 0 0 0.2 0.2 {}
 T {vk} 2740 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 750 0 0 {name=Mpk
 L=2
-W=2.5
+W=12.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -530,10 +356,10 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {about 2 uA, weak inversion below} 2850 778 0 0 0.2 0.2 {}
+T {about 10 uA, so V_K is back within 0.1 V before the plates are let go} 2850 778 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 900 0 0 {name=Mnk
 L=1
-W=8.0
+W=40
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -543,7 +369,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {about 0.5 V with 1 uA of keepers} 2850 928 0 0 0.2 0.2 {}
+T {about 0.5 V} 2850 928 0 0 0.2 0.2 {}
 T {vcm between the load and tail limits} 1910 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 1030 0 0 {name=Ck model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {0.2 pF} 3075 1075 0 0 0.2 0.2 {}
@@ -587,24 +413,12 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 300 80 300 0 {lab=vdd}
-N 300 110 300 80 {lab=vdd}
 N 300 290 300 480 {lab=vss}
-N 300 260 300 290 {lab=vss}
-N 260 110 240 110 {lab=en}
-N 240 110 240 185 {lab=en}
-N 240 185 240 260 {lab=en}
-N 240 260 260 260 {lab=en}
-N 160 185 240 185 {lab=en}
 N 650 80 650 0 {lab=vdd}
 N 650 110 650 80 {lab=vdd}
 N 650 290 650 480 {lab=vss}
 N 650 260 650 290 {lab=vss}
 C {devices/lab_pin.sym} 610 260 0 0 {name=l1 sig_type=std_logic lab=vbn}
-N 300 140 300 185 {lab=enb}
-N 300 185 300 230 {lab=enb}
-N 300 185 610 185 {lab=enb}
-N 610 185 610 110 {lab=enb}
-C {devices/lab_wire.sym} 450 185 0 0 {name=l2 sig_type=std_logic lab=enb}
 N 650 140 650 185 {lab=st}
 N 650 185 650 230 {lab=st}
 N 910 80 910 0 {lab=vdd}
@@ -644,42 +458,42 @@ N 1500 390 1520 390 {lab=vss}
 N 1520 390 1520 480 {lab=vss}
 N 1830 80 1830 0 {lab=vdd}
 N 1830 110 1830 80 {lab=vdd}
-C {devices/lab_pin.sym} 1790 110 0 0 {name=l9 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1790 110 0 0 {name=l9 sig_type=std_logic lab=offb}
 N 1830 140 1830 165 {lab=pg}
 C {devices/lab_pin.sym} 1830 165 0 1 {name=l10 sig_type=std_logic lab=pg}
 N 2060 80 2060 0 {lab=vdd}
 N 2060 110 2060 80 {lab=vdd}
-C {devices/lab_pin.sym} 2020 110 0 0 {name=l11 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2020 110 0 0 {name=l11 sig_type=std_logic lab=offb}
 N 2060 140 2060 165 {lab=vpb}
 C {devices/lab_pin.sym} 2060 165 0 1 {name=l12 sig_type=std_logic lab=vpb}
 N 1830 290 1830 480 {lab=vss}
 N 1830 260 1830 290 {lab=vss}
-C {devices/lab_pin.sym} 1790 260 0 0 {name=l13 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1790 260 0 0 {name=l13 sig_type=std_logic lab=off}
 N 1830 230 1830 205 {lab=ng}
 C {devices/lab_pin.sym} 1830 205 0 1 {name=l14 sig_type=std_logic lab=ng}
 N 2060 290 2060 480 {lab=vss}
 N 2060 260 2060 290 {lab=vss}
-C {devices/lab_pin.sym} 2020 260 0 0 {name=l15 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2020 260 0 0 {name=l15 sig_type=std_logic lab=off}
 N 2060 230 2060 205 {lab=st}
 C {devices/lab_pin.sym} 2060 205 0 1 {name=l16 sig_type=std_logic lab=st}
 N 2290 290 2290 480 {lab=vss}
 N 2290 260 2290 290 {lab=vss}
-C {devices/lab_pin.sym} 2250 260 0 0 {name=l17 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2250 260 0 0 {name=l17 sig_type=std_logic lab=off}
 N 2290 230 2290 205 {lab=vbn}
 C {devices/lab_pin.sym} 2290 205 0 1 {name=l18 sig_type=std_logic lab=vbn}
 N 2520 290 2520 480 {lab=vss}
 N 2520 260 2520 290 {lab=vss}
-C {devices/lab_pin.sym} 2480 260 0 0 {name=l19 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2480 260 0 0 {name=l19 sig_type=std_logic lab=off}
 N 2520 230 2520 205 {lab=vcm}
 C {devices/lab_pin.sym} 2520 205 0 1 {name=l20 sig_type=std_logic lab=vcm}
 N 2750 290 2750 480 {lab=vss}
 N 2750 260 2750 290 {lab=vss}
-C {devices/lab_pin.sym} 2710 260 0 0 {name=l21 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2710 260 0 0 {name=l21 sig_type=std_logic lab=off}
 N 2750 230 2750 205 {lab=vcmi}
 C {devices/lab_pin.sym} 2750 205 0 1 {name=l22 sig_type=std_logic lab=vcmi}
 N 2980 290 2980 480 {lab=vss}
 N 2980 260 2980 290 {lab=vss}
-C {devices/lab_pin.sym} 2940 260 0 0 {name=l23 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2940 260 0 0 {name=l23 sig_type=std_logic lab=lock}
 N 2980 230 2980 205 {lab=vk}
 C {devices/lab_pin.sym} 2980 205 0 1 {name=l24 sig_type=std_logic lab=vk}
 N 350 720 350 640 {lab=vdd}
@@ -800,6 +614,7 @@ N 2290 480 2520 480 {lab=vss}
 N 2520 480 2750 480 {lab=vss}
 N 2750 480 2980 480 {lab=vss}
 N 2980 480 3310 480 {lab=vss}
+N 3310 480 3400 480 {lab=vss}
 N 0 1120 350 1120 {lab=vss}
 N 350 1120 590 1120 {lab=vss}
 N 590 1120 1200 1120 {lab=vss}
@@ -814,3 +629,20 @@ N 2240 1120 2360 1120 {lab=vss}
 N 2360 1120 2840 1120 {lab=vss}
 N 2840 1120 3060 1120 {lab=vss}
 N 3060 1120 3310 1120 {lab=vss}
+
+C {vhf_seq.sym} 3400 240 0 0 {name=xseq}
+N 3400 140 3400 0 {lab=vdd}
+N 3400 380 3400 480 {lab=vss}
+C {devices/lab_pin.sym} 3300 200 0 0 {name=lqen sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 3300 240 0 0 {name=lqpg sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 3300 280 0 0 {name=lqvbn sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3300 320 0 0 {name=lqvcm sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 3500 180 0 1 {name=lqoff sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 3500 220 0 1 {name=lqoffb sig_type=std_logic lab=offb}
+C {devices/lab_pin.sym} 3500 260 0 1 {name=lqlock sig_type=std_logic lab=lock}
+N 3500 300 3640 300 {lab=hold}
+N 3500 340 3640 340 {lab=seatb}
+C {devices/opin.sym} 3640 300 0 0 {name=p9 lab=hold}
+C {devices/opin.sym} 3640 340 0 0 {name=p10 lab=seatb}
+T {power-down sequence: bias off, lines held, off plates held at V_K, then the release in two steps timed from the bias} 3150 -50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 610 110 0 0 {name=l2 sig_type=std_logic lab=off}

@@ -28,7 +28,7 @@ B 5 117.5 -2.5 122.5 2.5 {name=vcm dir=out}
 B 5 117.5 37.5 122.5 42.5 {name=vcmi dir=out}
 B 5 117.5 77.5 122.5 82.5 {name=vk dir=out}
 B 5 117.5 117.5 122.5 122.5 {name=hold dir=out}
-B 5 117.5 137.5 122.5 142.5 {name=enb dir=out}
+B 5 117.5 137.5 122.5 142.5 {name=seatb dir=out}
 T {@symname} 0 -150 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 170 0 0 0.3 0.3 {hcenter=true}
 T {vdd} -95 -88 0 0 0.2 0.2 {}
@@ -42,4 +42,4 @@ T {vk} 95 72 0 1 0.2 0.2 {}
 L 4 100 120 120 120 {}
 T {hold} 95 112 0 1 0.2 0.2 {}
 L 4 100 140 120 140 {}
-T {enb} 95 132 0 1 0.2 0.2 {}
+T {seatb} 95 132 0 1 0.2 0.2 {}

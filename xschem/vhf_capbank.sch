@@ -19,7 +19,8 @@ C {devices/ipin.sym} -300 560 0 0 {name=p9 lab=b1}
 C {devices/ipin.sym} -300 620 0 0 {name=p10 lab=b0}
 C {devices/ipin.sym} -300 680 0 0 {name=p11 lab=vk}
 C {devices/ipin.sym} -300 740 0 0 {name=p13 lab=hold}
-C {devices/ipin.sym} -300 800 0 0 {name=p14 lab=enb}
+C {devices/ipin.sym} -300 800 0 0 {name=p14 lab=seatb}
+C {devices/iopin.sym} -300 860 0 1 {name=p15 lab=vdd}
 C {devices/iopin.sym} -300 2250 0 1 {name=p12 lab=vss}
 C {devices/capa.sym} 0 2150 0 0 {name=Cpwire
 m=1
@@ -935,9 +936,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 260 200 260 230 {lab=plate_p0}
-N 260 260 260 290 {lab=vss}
-N 260 290 380 290 {lab=vss}
-C {devices/lab_pin.sym} 220 260 0 0 {name=lhp0 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 220 260 0 0 {name=lhp0 sig_type=std_logic lab=h0}
 C {sky130_fd_pr/nfet_01v8.sym} 240 510 0 0 {name=Mph1
 L=0.15
 W=0.42
@@ -953,9 +952,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 260 450 260 480 {lab=plate_p1}
-N 260 510 260 540 {lab=vss}
-N 260 540 380 540 {lab=vss}
-C {devices/lab_pin.sym} 220 510 0 0 {name=lhp1 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 220 510 0 0 {name=lhp1 sig_type=std_logic lab=h1}
 C {sky130_fd_pr/nfet_01v8.sym} 240 760 0 0 {name=Mph2
 L=0.15
 W=0.42
@@ -971,9 +968,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 260 700 260 730 {lab=plate_p2}
-N 260 760 260 790 {lab=vss}
-N 260 790 380 790 {lab=vss}
-C {devices/lab_pin.sym} 220 760 0 0 {name=lhp2 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 220 760 0 0 {name=lhp2 sig_type=std_logic lab=h2}
 C {sky130_fd_pr/nfet_01v8.sym} 240 1010 0 0 {name=Mph3
 L=0.15
 W=0.42
@@ -989,9 +984,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 260 950 260 980 {lab=plate_p3}
-N 260 1010 260 1040 {lab=vss}
-N 260 1040 380 1040 {lab=vss}
-C {devices/lab_pin.sym} 220 1010 0 0 {name=lhp3 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 220 1010 0 0 {name=lhp3 sig_type=std_logic lab=h3}
 C {sky130_fd_pr/nfet_01v8.sym} 240 1260 0 0 {name=Mph4
 L=0.15
 W=1
@@ -1007,9 +1000,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 260 1200 260 1230 {lab=plate_p4}
-N 260 1260 260 1290 {lab=vss}
-N 260 1290 380 1290 {lab=vss}
-C {devices/lab_pin.sym} 220 1260 0 0 {name=lhp4 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 220 1260 0 0 {name=lhp4 sig_type=std_logic lab=h4}
 C {sky130_fd_pr/nfet_01v8.sym} 240 1510 0 0 {name=Mph5
 L=0.15
 W=2
@@ -1025,9 +1016,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 260 1450 260 1480 {lab=plate_p5}
-N 260 1510 260 1540 {lab=vss}
-N 260 1540 380 1540 {lab=vss}
-C {devices/lab_pin.sym} 220 1510 0 0 {name=lhp5 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 220 1510 0 0 {name=lhp5 sig_type=std_logic lab=h5}
 C {sky130_fd_pr/nfet_01v8.sym} 240 1760 0 0 {name=Mph6
 L=0.15
 W=4
@@ -1043,9 +1032,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 260 1700 260 1730 {lab=plate_p6}
-N 260 1760 260 1790 {lab=vss}
-N 260 1790 380 1790 {lab=vss}
-C {devices/lab_pin.sym} 220 1760 0 0 {name=lhp6 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 220 1760 0 0 {name=lhp6 sig_type=std_logic lab=h6}
 C {sky130_fd_pr/nfet_01v8.sym} 240 2010 0 0 {name=Mph7
 L=0.15
 W=8
@@ -1061,9 +1048,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 260 1950 260 1980 {lab=plate_p7}
-N 260 2010 260 2040 {lab=vss}
-N 260 2040 380 2040 {lab=vss}
-C {devices/lab_pin.sym} 220 2010 0 0 {name=lhp7 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 220 2010 0 0 {name=lhp7 sig_type=std_logic lab=h7}
 T {plate to vss with en low, so no MIM keeps a charge in power-down; wider from bit 4 up, to hold the plate while its line comes down} 150 2110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 260 0 0 {name=Mnh0
 L=0.15
@@ -1080,9 +1065,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1260 200 1260 230 {lab=plate_n0}
-N 1260 260 1260 290 {lab=vss}
-N 1260 290 1380 290 {lab=vss}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=lhn0 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 260 0 0 {name=lhn0 sig_type=std_logic lab=h0}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 510 0 0 {name=Mnh1
 L=0.15
 W=0.42
@@ -1098,9 +1081,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1260 450 1260 480 {lab=plate_n1}
-N 1260 510 1260 540 {lab=vss}
-N 1260 540 1380 540 {lab=vss}
-C {devices/lab_pin.sym} 1220 510 0 0 {name=lhn1 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 510 0 0 {name=lhn1 sig_type=std_logic lab=h1}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 760 0 0 {name=Mnh2
 L=0.15
 W=0.42
@@ -1116,9 +1097,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1260 700 1260 730 {lab=plate_n2}
-N 1260 760 1260 790 {lab=vss}
-N 1260 790 1380 790 {lab=vss}
-C {devices/lab_pin.sym} 1220 760 0 0 {name=lhn2 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 760 0 0 {name=lhn2 sig_type=std_logic lab=h2}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1010 0 0 {name=Mnh3
 L=0.15
 W=0.42
@@ -1134,9 +1113,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1260 950 1260 980 {lab=plate_n3}
-N 1260 1010 1260 1040 {lab=vss}
-N 1260 1040 1380 1040 {lab=vss}
-C {devices/lab_pin.sym} 1220 1010 0 0 {name=lhn3 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 1010 0 0 {name=lhn3 sig_type=std_logic lab=h3}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1260 0 0 {name=Mnh4
 L=0.15
 W=1
@@ -1152,9 +1129,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1260 1200 1260 1230 {lab=plate_n4}
-N 1260 1260 1260 1290 {lab=vss}
-N 1260 1290 1380 1290 {lab=vss}
-C {devices/lab_pin.sym} 1220 1260 0 0 {name=lhn4 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 1260 0 0 {name=lhn4 sig_type=std_logic lab=h4}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1510 0 0 {name=Mnh5
 L=0.15
 W=2
@@ -1170,9 +1145,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1260 1450 1260 1480 {lab=plate_n5}
-N 1260 1510 1260 1540 {lab=vss}
-N 1260 1540 1380 1540 {lab=vss}
-C {devices/lab_pin.sym} 1220 1510 0 0 {name=lhn5 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 1510 0 0 {name=lhn5 sig_type=std_logic lab=h5}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1760 0 0 {name=Mnh6
 L=0.15
 W=4
@@ -1188,9 +1161,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1260 1700 1260 1730 {lab=plate_n6}
-N 1260 1760 1260 1790 {lab=vss}
-N 1260 1790 1380 1790 {lab=vss}
-C {devices/lab_pin.sym} 1220 1760 0 0 {name=lhn6 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 1760 0 0 {name=lhn6 sig_type=std_logic lab=h6}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 2010 0 0 {name=Mnh7
 L=0.15
 W=8
@@ -1206,7 +1177,86 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1260 1950 1260 1980 {lab=plate_n7}
-N 1260 2010 1260 2040 {lab=vss}
-N 1260 2040 1380 2040 {lab=vss}
-C {devices/lab_pin.sym} 1220 2010 0 0 {name=lhn7 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 2010 0 0 {name=lhn7 sig_type=std_logic lab=h7}
 T {plate to vss with en low, so no MIM keeps a charge in power-down; wider from bit 4 up, to hold the plate while its line comes down} 1150 2110 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 260 290 0 1 {name=lkp0 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 260 260 0 1 {name=lbp0 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 290 0 1 {name=lkn0 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 1260 260 0 1 {name=lbn0 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 540 0 1 {name=lkp1 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 260 510 0 1 {name=lbp1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 540 0 1 {name=lkn1 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 1260 510 0 1 {name=lbn1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 790 0 1 {name=lkp2 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 260 760 0 1 {name=lbp2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 790 0 1 {name=lkn2 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 1260 760 0 1 {name=lbn2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 1040 0 1 {name=lkp3 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 260 1010 0 1 {name=lbp3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 1040 0 1 {name=lkn3 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 1260 1010 0 1 {name=lbn3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 1290 0 1 {name=lkp4 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 260 1260 0 1 {name=lbp4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 1290 0 1 {name=lkn4 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 1260 1260 0 1 {name=lbn4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 1540 0 1 {name=lkp5 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 260 1510 0 1 {name=lbp5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 1540 0 1 {name=lkn5 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 1260 1510 0 1 {name=lbn5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 1790 0 1 {name=lkp6 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 260 1760 0 1 {name=lbp6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 1790 0 1 {name=lkn6 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 1260 1760 0 1 {name=lbn6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 2040 0 1 {name=lkp7 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 260 2010 0 1 {name=lbp7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 2040 0 1 {name=lkn7 sig_type=std_logic lab=vk}
+C {devices/lab_pin.sym} 1260 2010 0 1 {name=lbn7 sig_type=std_logic lab=vss}
+T {off-bit plate holders: on while seatb is low and the bit is off} -330 820 0 0 0.15 0.15 {}
+C {vhf_nor2.sym} -200 900 0 0 {name=xg7}
+C {devices/lab_pin.sym} -260 880 0 0 {name=lga7 sig_type=std_logic lab=b7}
+C {devices/lab_pin.sym} -260 920 0 0 {name=lgb7 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -140 900 0 1 {name=lgy7 sig_type=std_logic lab=h7}
+C {devices/lab_pin.sym} -200 840 3 0 {name=lgd7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 960 1 0 {name=lgs7 sig_type=std_logic lab=vss}
+C {vhf_nor2.sym} -200 1050 0 0 {name=xg6}
+C {devices/lab_pin.sym} -260 1030 0 0 {name=lga6 sig_type=std_logic lab=b6}
+C {devices/lab_pin.sym} -260 1070 0 0 {name=lgb6 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -140 1050 0 1 {name=lgy6 sig_type=std_logic lab=h6}
+C {devices/lab_pin.sym} -200 990 3 0 {name=lgd6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 1110 1 0 {name=lgs6 sig_type=std_logic lab=vss}
+C {vhf_nor2.sym} -200 1200 0 0 {name=xg5}
+C {devices/lab_pin.sym} -260 1180 0 0 {name=lga5 sig_type=std_logic lab=b5}
+C {devices/lab_pin.sym} -260 1220 0 0 {name=lgb5 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -140 1200 0 1 {name=lgy5 sig_type=std_logic lab=h5}
+C {devices/lab_pin.sym} -200 1140 3 0 {name=lgd5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 1260 1 0 {name=lgs5 sig_type=std_logic lab=vss}
+C {vhf_nor2.sym} -200 1350 0 0 {name=xg4}
+C {devices/lab_pin.sym} -260 1330 0 0 {name=lga4 sig_type=std_logic lab=b4}
+C {devices/lab_pin.sym} -260 1370 0 0 {name=lgb4 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -140 1350 0 1 {name=lgy4 sig_type=std_logic lab=h4}
+C {devices/lab_pin.sym} -200 1290 3 0 {name=lgd4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 1410 1 0 {name=lgs4 sig_type=std_logic lab=vss}
+C {vhf_nor2.sym} -200 1500 0 0 {name=xg3}
+C {devices/lab_pin.sym} -260 1480 0 0 {name=lga3 sig_type=std_logic lab=b3}
+C {devices/lab_pin.sym} -260 1520 0 0 {name=lgb3 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -140 1500 0 1 {name=lgy3 sig_type=std_logic lab=h3}
+C {devices/lab_pin.sym} -200 1440 3 0 {name=lgd3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 1560 1 0 {name=lgs3 sig_type=std_logic lab=vss}
+C {vhf_nor2.sym} -200 1650 0 0 {name=xg2}
+C {devices/lab_pin.sym} -260 1630 0 0 {name=lga2 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} -260 1670 0 0 {name=lgb2 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -140 1650 0 1 {name=lgy2 sig_type=std_logic lab=h2}
+C {devices/lab_pin.sym} -200 1590 3 0 {name=lgd2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 1710 1 0 {name=lgs2 sig_type=std_logic lab=vss}
+C {vhf_nor2.sym} -200 1800 0 0 {name=xg1}
+C {devices/lab_pin.sym} -260 1780 0 0 {name=lga1 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} -260 1820 0 0 {name=lgb1 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -140 1800 0 1 {name=lgy1 sig_type=std_logic lab=h1}
+C {devices/lab_pin.sym} -200 1740 3 0 {name=lgd1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 1860 1 0 {name=lgs1 sig_type=std_logic lab=vss}
+C {vhf_nor2.sym} -200 1950 0 0 {name=xg0}
+C {devices/lab_pin.sym} -260 1930 0 0 {name=lga0 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} -260 1970 0 0 {name=lgb0 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -140 1950 0 1 {name=lgy0 sig_type=std_logic lab=h0}
+C {devices/lab_pin.sym} -200 1890 3 0 {name=lgd0 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 2010 1 0 {name=lgs0 sig_type=std_logic lab=vss}

@@ -20,7 +20,8 @@ B 5 97.5 137.5 102.5 142.5 {name=b0 dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=vk dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=vss dir=inout}
 B 5 -102.5 77.5 -97.5 82.5 {name=hold dir=in}
-B 5 -102.5 97.5 -97.5 102.5 {name=enb dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=seatb dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=vdd dir=inout}
 L 4 -80 -20 80 -20 {}
 L 4 -80 180 80 180 {}
 L 4 -80 -20 -80 180 {}
@@ -54,4 +55,6 @@ T {@name} -80 -40 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
 T {hold} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
-T {enb} -75 94 0 0 0.2 0.2 {}
+T {seatb} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+T {vdd} -75 114 0 0 0.2 0.2 {}
