@@ -46,7 +46,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {same pair as vhf_gm, g_m 16 mS} -320 -92 0 0 0.15 0.15 {}
+T {g_m 17 mS at typical} -320 -92 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 -120 0 1 {name=M2
 L=0.5
 W=180
@@ -159,30 +159,6 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {matched to M7} 640 -392 0 1 0.15 0.15 {}
-C {devices/capa.sym} -600 -90 0 0 {name=C3
-m=1
-value=20f
-footprint=1206
-device="wire load estimate"}
-T {wire load estimate} -580 -50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 -90 0 0 {name=C4
-m=1
-value=20f
-footprint=1206
-device="wire load estimate"}
-T {wire load estimate} 580 -50 0 1 0.15 0.15 {}
-C {devices/capa.sym} 800 -250 0 0 {name=C5
-m=1
-value=50f
-footprint=1206
-device="wire load estimate"}
-T {wire load estimate} 780 -230 0 1 0.15 0.15 {}
-C {devices/capa.sym} -800 -250 0 0 {name=C6
-m=1
-value=50f
-footprint=1206
-device="wire load estimate"}
-T {wire load estimate} -780 -230 0 0 0.15 0.15 {}
 N -1100 -520 -650 -520 {lab=vdd}
 N -650 -520 -330 -520 {lab=vdd}
 N -330 -520 330 -520 {lab=vdd}
@@ -197,7 +173,7 @@ N -650 -420 -650 -450 {lab=vdd}
 N -650 -390 -650 -280 {lab=outn}
 N -330 -390 -330 -280 {lab=outn}
 N -330 -280 -330 -150 {lab=outn}
-N -800 -280 -650 -280 {lab=outn}
+N -1100 -280 -650 -280 {lab=outn}
 N -650 -280 -330 -280 {lab=outn}
 N -330 -120 -210 -120 {lab=vss}
 C {devices/lab_pin.sym} -210 -120 0 1 {name=l1 sig_type=std_logic lab=vss}
@@ -209,12 +185,9 @@ N -330 80 -330 110 {lab=vss}
 N -330 110 -330 180 {lab=vss}
 N -1100 -120 -980 -120 {lab=inp}
 N -920 -120 -790 -120 {lab=gatep}
-N -790 -120 -600 -120 {lab=gatep}
-N -600 -120 -370 -120 {lab=gatep}
+N -790 -120 -370 -120 {lab=gatep}
 C {devices/lab_wire.sym} -480 -120 0 0 {name=l3 sig_type=std_logic lab=gatep}
 C {devices/lab_pin.sym} -770 -90 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -600 -60 3 0 {name=l5 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -800 -220 3 0 {name=l6 sig_type=std_logic lab=vss}
 N 330 -450 330 -520 {lab=vdd}
 N 330 -420 330 -450 {lab=vdd}
 N 650 -450 650 -520 {lab=vdd}
@@ -222,7 +195,7 @@ N 650 -420 650 -450 {lab=vdd}
 N 650 -390 650 -280 {lab=outp}
 N 330 -390 330 -280 {lab=outp}
 N 330 -280 330 -150 {lab=outp}
-N 800 -280 650 -280 {lab=outp}
+N 1100 -280 650 -280 {lab=outp}
 N 650 -280 330 -280 {lab=outp}
 N 330 -120 210 -120 {lab=vss}
 C {devices/lab_pin.sym} 210 -120 0 0 {name=l7 sig_type=std_logic lab=vss}
@@ -234,14 +207,9 @@ N 330 80 330 110 {lab=vss}
 N 330 110 330 180 {lab=vss}
 N 1100 -120 980 -120 {lab=inn}
 N 920 -120 790 -120 {lab=gaten}
-N 790 -120 600 -120 {lab=gaten}
-N 600 -120 370 -120 {lab=gaten}
+N 790 -120 370 -120 {lab=gaten}
 C {devices/lab_wire.sym} 480 -120 0 0 {name=l9 sig_type=std_logic lab=gaten}
 C {devices/lab_pin.sym} 770 -90 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 -60 3 0 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 -220 3 0 {name=l12 sig_type=std_logic lab=vss}
-N -1100 -280 -800 -280 {lab=outn}
-N 1100 -280 800 -280 {lab=outp}
 N -1100 -420 -690 -420 {lab=vpb}
 C {devices/lab_pin.sym} -370 -420 0 0 {name=l13 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 370 -420 0 1 {name=l14 sig_type=std_logic lab=vpb}
