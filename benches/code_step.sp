@@ -1,10 +1,10 @@
-* napvhf code steps while running: 127 to 128, 128 to 0 and 0 to 255
+* napvhf code steps while running (127 to 128, 128 to 0, 0 to 255), and from the moment a code is accepted after en rises (0 to 255, 0 to 128)
 .include $ROOT/spice/napvhf.spice
 .include $ROOT/benches/surround.spice
 .csparam vdd = {vdd}
 
 vsupply vdd 0 {vdd}
-ven den 0 {vdd}
+ven den 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vsource sourcep 0 0
 
 * steps at 0.3, 1.8 and 3.3 us with 100 ps edges
@@ -22,5 +22,30 @@ set num_threads=1
 save outp outn xdut.ap xdut.an
 tran 1n 4.8u 0 1n
 wrdata cm.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2
+destroy $curplot
+
+* From power-down at code 0: en rises at 0.5 us and the code steps 2 us later, the
+* earliest moment the datasheet accepts a code, to 255 and then, in a second run, to 128.
+alter @ven[pwl] = [ 0 0 0.5e-6 0 0.501e-6 $&vdd ]
+alter @vb7[pwl] = [ 0 0 2.5e-6 0 2.5001e-6 $&vdd ]
+alter @vb6[pwl] = [ 0 0 2.5e-6 0 2.5001e-6 $&vdd ]
+alter @vb5[pwl] = [ 0 0 2.5e-6 0 2.5001e-6 $&vdd ]
+alter @vb4[pwl] = [ 0 0 2.5e-6 0 2.5001e-6 $&vdd ]
+alter @vb3[pwl] = [ 0 0 2.5e-6 0 2.5001e-6 $&vdd ]
+alter @vb2[pwl] = [ 0 0 2.5e-6 0 2.5001e-6 $&vdd ]
+alter @vb1[pwl] = [ 0 0 2.5e-6 0 2.5001e-6 $&vdd ]
+alter @vb0[pwl] = [ 0 0 2.5e-6 0 2.5001e-6 $&vdd ]
+tran 1n 4u 0 1n
+wrdata cm_release_255.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2
+destroy $curplot
+alter @vb6[pwl] = [ 0 0 4e-6 0 ]
+alter @vb5[pwl] = [ 0 0 4e-6 0 ]
+alter @vb4[pwl] = [ 0 0 4e-6 0 ]
+alter @vb3[pwl] = [ 0 0 4e-6 0 ]
+alter @vb2[pwl] = [ 0 0 4e-6 0 ]
+alter @vb1[pwl] = [ 0 0 4e-6 0 ]
+alter @vb0[pwl] = [ 0 0 4e-6 0 ]
+tran 1n 4u 0 1n
+wrdata cm_release_128.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2
 .endc
 .end

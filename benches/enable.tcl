@@ -1,28 +1,75 @@
-# Supply current with en low, start-up time from en rising at 2 us, and the lowest
-# off plate and node common mode after it, at the bench's code and at code 0
+# Off current, start-up to a settled output after every rise of en, and the lowest off
+# plate and node common mode, at the bench's code and at code 0
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require vhfmeas
 
 set folder [vhfmeas::run_folder $argv]
-set rise 2e-6
 
-# supply current
-lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder supply.txt] 2]] times current
-set off [vhfmeas::mean $times $current 1.5e-6 $rise]
-set final [vhfmeas::mean $times $current [expr {[lindex $times end] - 1e-6}] [lindex $times end]]
-if {$final <= 0} {
-    error "enable: the settled supply current is $final A"
+# en rises and the falls that end each stretch, as in the deck
+set rises {1.001e-6 3.503e-6 6.006e-6 8.512e-6 11.032e-6 13.602e-6 18.001e-6}
+set falls {3.5e-6 6e-6 8.5e-6 11e-6 13.5e-6 16e-6 20.5e-6}
+set cases {rise pulse_1ns pulse_4ns pulse_10ns pulse_30ns pulse_100ns restart}
+
+proc read_line {path} {
+    set channel [open $path r]
+    set line [string trim [read $channel]]
+    close $channel
+    return $line
 }
-set settle [vhfmeas::settling_time $times $current $rise $final [expr {0.02 * $final}]]
 
-# off plates and node common modes, at the bench's code and at code 0
-set channel [open [file join $folder code.txt] r]
-set code [string trim [read $channel]]
-close $channel
+lassign [read_line [file join $folder code.txt]] code code_f0
+set f0_zero [read_line [file join $folder code0.txt]]
+foreach f [list $code_f0 $f0_zero] {
+    if {![string is double -strict $f] || $f < 20e6 || $f > 500e6} {
+        error "enable: tone frequency '$f' Hz is not a filter frequency"
+    }
+}
 
-# lowest off plate from the first rise to the end, and lowest node common mode after
-# each rise of en until it falls again
-proc lowest {folder suffix code rises end} {
+# The output has settled once the plates are let go (the last rise of seatb in the
+# stretch) and the tone at f0 stays within 1 dB of its level over the last 0.4 us.
+proc startups {times cm_a cm_b vcm seatb output f0 vdd} {
+    global rises falls
+    set result {}
+    foreach rise $rises fall $falls {
+        set released [vhfmeas::last_rise $times $seatb [expr {$vdd / 2.0}] $rise $fall]
+        set periods 4
+        set span [expr {$periods / $f0}]
+        set count [expr {int(floor(($fall - $rise) / $span))}]
+        set end [expr {$rise + $count * $span}]
+        set settled [vhfmeas::tone_settling $times $output $f0 $rise $end $periods 1.0]
+        if {$end - ($rise + $settled) < 0.4e-6} {
+            error "enable: the tone after the rise at $rise s settles only [expr {$settled * 1e6}] us later, too near the next fall"
+        }
+        set startup $settled
+        if {$released ne ""} {
+            set startup [expr {max($startup, $released - $rise)}]
+        }
+        # nodes from the release of the lines, which a pulse on en also runs again
+        set from $rise
+        if {$released ne ""} {
+            foreach values [list $cm_a $cm_b] {
+                set up [vhfmeas::last_rise $times $values 0.3 $rise $released]
+                if {$up ne ""} {
+                    set from [expr {max($from, $up)}]
+                }
+            }
+        }
+        lassign [vhfmeas::window $times [list $cm_a $cm_b $vcm] $from $fall] cut a b reference
+        set low [vhfmeas::node_low_after_reach $cut [list $a $b] $reference $from 0.05]
+        lappend result [list $startup $low]
+    }
+    return $result
+}
+
+proc run {folder suffix code f0} {
+    lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder supply$suffix.txt] 2]] times current
+    set off [expr {max([vhfmeas::mean $times $current 0.5e-6 1e-6], [vhfmeas::mean $times $current 17.5e-6 18e-6])}]
+
+    lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes$suffix.txt] 10]] \
+        times cm_a unused cm_b unused vcm unused seatb unused output
+    set vdd [tcl::mathfunc::max {*}$seatb]
+    set stretches [startups $times $cm_a $cm_b $vcm $seatb $output $f0 $vdd]
+
     set lines {}
     foreach bank {a b} {
         set columns [vhfmeas::columns [vhfmeas::read_table [file join $folder plates_$bank$suffix.txt] 32]]
@@ -33,21 +80,29 @@ proc lowest {folder suffix code rises end} {
         }
         lappend lines [lrange $plates 0 7] [lrange $plates 8 15]
     }
-    set plate_low [vhfmeas::off_plates_low $code $plate_times $lines [lindex $rises 0 0]]
-    lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes$suffix.txt] 6]] \
-        node_times node_a unused node_b unused vcm
-    set node_low {}
-    foreach rise $rises {
-        lassign $rise t0 t1
-        lassign [vhfmeas::window $node_times [list $node_a $node_b $vcm] $t0 [expr {min($t1, $end)}]] times a b reference
-        set low [vhfmeas::node_low_after_reach $times [list $a $b] $reference $t0 0.05]
-        set node_low [expr {$node_low eq "" ? $low : min($node_low, $low)}]
-    }
-    list $plate_low $node_low
+    set plate_low [vhfmeas::off_plates_low $code $plate_times $lines [lindex $::rises 0]]
+    return [list $off $stretches $plate_low]
 }
-lassign [lowest $folder "" $code [list [list $rise 5e-6]] 5e-6] plate_code node_code
-lassign [lowest $folder _code0 0 {{2e-6 4e-6} {6e-6 8e-6}} 8e-6] plate_zero node_zero
 
-vhfmeas::figures [list idd_off_ua [expr {$off * 1e6}] en_startup_us [expr {$settle * 1e6}] \
-    plate_low_code0_v $plate_zero node_low_code0_v $node_zero \
-    plate_low_v [expr {min($plate_code, $plate_zero)}] node_low_v [expr {min($node_code, $node_zero)}]]
+lassign [run $folder "" $code $code_f0] off_code stretches_code plate_code
+lassign [run $folder _code0 0 $f0_zero] off_zero stretches_zero plate_zero
+
+set figures {}
+set startup 0.0
+set node_low {}
+foreach name $cases at_code $stretches_code at_zero $stretches_zero {
+    lassign $at_code startup_code low_code
+    lassign $at_zero startup_zero low_zero
+    set worst [expr {max($startup_code, $startup_zero)}]
+    lappend figures startup_${name}_us [expr {$worst * 1e6}]
+    set startup [expr {max($startup, $worst)}]
+    set low [expr {min($low_code, $low_zero)}]
+    set node_low [expr {$node_low eq "" ? $low : min($node_low, $low)}]
+}
+
+vhfmeas::figures [concat $figures [list \
+    idd_off_ua [expr {max($off_code, $off_zero) * 1e6}] \
+    en_startup_us [expr {$startup * 1e6}] \
+    plate_low_code0_v $plate_zero \
+    plate_low_v [expr {min($plate_code, $plate_zero)}] \
+    node_low_v $node_low]]

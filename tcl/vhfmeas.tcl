@@ -883,6 +883,58 @@ proc vhfmeas::window {times records t0 t1} {
     return $cut
 }
 
+# Time after t_start at which the tone at f has settled: its amplitude, taken over
+# consecutive windows of the given number of periods from t_start to t_end, stays
+# within tolerance_db of that of the last window from the end of the returned time on
+proc vhfmeas::tone_settling {times values f t_start t_end periods tolerance_db} {
+    if {$f <= 0 || $periods < 1} {
+        error "vhfmeas: a tone needs a positive frequency and at least one period a window"
+    }
+    set span [expr {$periods / double($f)}]
+    set count [expr {int(floor(($t_end - $t_start) / $span + 1e-9))}]
+    if {$count < 2} {
+        error "vhfmeas: $t_start to $t_end s holds fewer than two windows of $periods periods"
+    }
+    set levels {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t0 [expr {$t_start + $k * $span}]
+        lappend levels [tone $times $values $f $t0 [expr {$t0 + $span}]]
+    }
+    set final [lindex $levels end]
+    if {$final <= 0} {
+        error "vhfmeas: the tone at $f Hz ends with no amplitude"
+    }
+    set settled 0.0
+    set k 0
+    foreach level $levels {
+        incr k
+        if {$level <= 0 || abs(20.0 * log10($level / $final)) > $tolerance_db} {
+            set settled [expr {$k * $span}]
+        }
+    }
+    return $settled
+}
+
+# Time of the last rise of a record through level within [t0, t1), or an empty
+# string where it does not rise there
+proc vhfmeas::last_rise {times values level t0 t1} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "vhfmeas: a rise needs matching times and values"
+    }
+    set found {}
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne "" && $t >= $t0 && $t < $t1} {
+            lassign $previous tp vp
+            if {$vp < $level && $v >= $level} {
+                set found [expr {$tp + ($level - $vp) * ($t - $tp) / ($v - $vp)}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    return $found
+}
+
 # Figures
 
 # Prints name = value pairs for a bench, each checked first, so a bad value prints

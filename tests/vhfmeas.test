@@ -650,4 +650,57 @@ test window-5 {a record shorter than the times fails} -body {
     vhfmeas::window {0 1 2 3} {{0 1 2}} 0 3
 } -returnCodes error -match glob -result {*does not match*}
 
+# A tone at 100 MHz whose amplitude steps from low to high at t_step, sampled every 0.2 ns
+proc stepped_tone {low high t_step stop} {
+    set times {}
+    set values {}
+    for {set i 0} {$i * 0.2e-9 <= $stop} {incr i} {
+        set t [expr {$i * 0.2e-9}]
+        lappend times $t
+        lappend values [expr {($t < $t_step ? $low : $high) * sin(2 * acos(-1) * 100e6 * $t)}]
+    }
+    return [list $times $values]
+}
+
+test tone-settling-1 {a tone that steps up at 0.52 us settles at the end of the window holding the step} -body {
+    lassign [stepped_tone 0.1 1.0 0.52e-6 1.2e-6] times values
+    format %.3f [expr {1e6 * [vhfmeas::tone_settling $times $values 100e6 0.1e-6 1.1e-6 4 1.0]}]
+} -result 0.440
+
+test tone-settling-2 {a step of 0.5 dB is within 1 dB and reads as settled at once} -body {
+    lassign [stepped_tone 0.944 1.0 0.5e-6 1.2e-6] times values
+    vhfmeas::tone_settling $times $values 100e6 0.1e-6 1.1e-6 4 1.0
+} -result 0.0
+
+test tone-settling-3 {a step down by half at 0.72 us is caught as well as a step up} -body {
+    lassign [stepped_tone 2.0 1.0 0.72e-6 1.2e-6] times values
+    format %.3f [expr {1e6 * [vhfmeas::tone_settling $times $values 100e6 0.1e-6 1.1e-6 4 1.0]}]
+} -result 0.640
+
+test tone-settling-4 {a span shorter than two windows fails} -body {
+    lassign [stepped_tone 1.0 1.0 0.5e-6 1.2e-6] times values
+    vhfmeas::tone_settling $times $values 100e6 0.1e-6 0.15e-6 4 1.0
+} -returnCodes error -match glob -result {*fewer than two windows*}
+
+test tone-settling-5 {a tone that ends at zero fails} -body {
+    lassign [stepped_tone 1.0 0.0 0.5e-6 1.2e-6] times values
+    vhfmeas::tone_settling $times $values 100e6 0.1e-6 1.1e-6 4 1.0
+} -returnCodes error -match glob -result {*no amplitude*}
+
+test last-rise-1 {the later of two rises, interpolated between samples} -body {
+    vhfmeas::last_rise {0 1 2 3 4 5 6} {0 1 0 0 0.5 1.5 1.5} 1.0 0 6
+} -result 4.5
+
+test last-rise-2 {a rise outside the window is not taken} -body {
+    vhfmeas::last_rise {0 1 2 3 4 5 6} {0 1 0 0 0.5 1.5 1.5} 1.0 0 3
+} -result 1.0
+
+test last-rise-3 {a falling record has no rise} -body {
+    vhfmeas::last_rise {0 1 2} {2 1 0} 1.0 0 3
+} -result {}
+
+test last-rise-4 {a record shorter than the times fails} -body {
+    vhfmeas::last_rise {0 1 2} {0 1} 0.5 0 3
+} -returnCodes error -match glob -result {*matching*}
+
 cleanupTests

@@ -4,10 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {enable} 200 -50 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 1120 0 1 {name=p2 lab=vss}
-C {devices/ipin.sym} 160 185 0 0 {name=p3 lab=en}
 C {devices/opin.sym} 250 825 0 1 {name=p4 lab=vbn}
 C {devices/opin.sym} 690 825 0 0 {name=p5 lab=vpb}
 C {devices/opin.sym} 2090 785 0 0 {name=p6 lab=vcm}
@@ -141,7 +139,7 @@ spiceprefix=X
 }
 T {slews the load gates off in a few ns} 2070 138 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1810 260 0 0 {name=Moffng
-L=0.15
+L=2
 W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -152,7 +150,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {off-state switch} 1840 288 0 0 0.2 0.2 {}
+T {L = 2: a fast edge pulls sb below ground} 1840 288 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 260 0 0 {name=Moffst
 L=0.15
 W=0.5
@@ -412,8 +410,6 @@ L=35
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 300 80 300 0 {lab=vdd}
-N 300 290 300 480 {lab=vss}
 N 650 80 650 0 {lab=vdd}
 N 650 110 650 80 {lab=vdd}
 N 650 290 650 480 {lab=vss}
@@ -590,8 +586,7 @@ N 3060 1060 3060 1120 {lab=vss}
 N 40 0 40 640 {lab=vdd}
 N 3310 480 3310 1120 {lab=vss}
 N 0 0 40 0 {lab=vdd}
-N 40 0 300 0 {lab=vdd}
-N 300 0 650 0 {lab=vdd}
+N 40 0 650 0 {lab=vdd}
 N 650 0 910 0 {lab=vdd}
 N 910 0 1230 0 {lab=vdd}
 N 1230 0 1480 0 {lab=vdd}
@@ -633,7 +628,8 @@ N 3060 1120 3310 1120 {lab=vss}
 C {vhf_seq.sym} 3400 240 0 0 {name=xseq}
 N 3400 140 3400 0 {lab=vdd}
 N 3400 380 3400 480 {lab=vss}
-C {devices/lab_pin.sym} 3300 200 0 0 {name=lqen sig_type=std_logic lab=en}
+C {devices/ipin.sym} 3200 200 0 0 {name=p3 lab=en}
+N 3200 200 3300 200 {lab=en}
 C {devices/lab_pin.sym} 3300 240 0 0 {name=lqpg sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 3300 280 0 0 {name=lqvbn sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 3300 320 0 0 {name=lqvcm sig_type=std_logic lab=vcm}

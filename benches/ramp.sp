@@ -1,0 +1,45 @@
+* napvhf on a slow supply ramp: 100 us from 0 to vdd with en tied high, code nearest 100 MHz
+.include $ROOT/spice/napvhf.spice
+.include $ROOT/benches/surround.spice
+.include $ROOT/benches/code_dc.spice
+.csparam vdd = {vdd}
+
+* the AC search runs at the dc value, the transient from the ramp
+vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+ven den vdd 0
+vsource sourcep 0 dc 0 ac 0.5
+
+.option method=gear
+
+.control
+set num_threads=1
+save xdut.ap xdut.an outp outn xdut.vcm xdut.seatb vdd
+let target = 100e6
+.endc
+.include $ROOT/benches/find_code.ctl
+.control
+echo "$&code" > code.txt
+set plates_a = (
++ v(xdut.xbanka.plate_p0) v(xdut.xbanka.plate_p1) v(xdut.xbanka.plate_p2) v(xdut.xbanka.plate_p3)
++ v(xdut.xbanka.plate_p4) v(xdut.xbanka.plate_p5) v(xdut.xbanka.plate_p6) v(xdut.xbanka.plate_p7)
++ v(xdut.xbanka.plate_n0) v(xdut.xbanka.plate_n1) v(xdut.xbanka.plate_n2) v(xdut.xbanka.plate_n3)
++ v(xdut.xbanka.plate_n4) v(xdut.xbanka.plate_n5) v(xdut.xbanka.plate_n6) v(xdut.xbanka.plate_n7)
++ )
+set plates_b = (
++ v(xdut.xbankb.plate_p0) v(xdut.xbankb.plate_p1) v(xdut.xbankb.plate_p2) v(xdut.xbankb.plate_p3)
++ v(xdut.xbankb.plate_p4) v(xdut.xbankb.plate_p5) v(xdut.xbankb.plate_p6) v(xdut.xbankb.plate_p7)
++ v(xdut.xbankb.plate_n0) v(xdut.xbankb.plate_n1) v(xdut.xbankb.plate_n2) v(xdut.xbankb.plate_n3)
++ v(xdut.xbankb.plate_n4) v(xdut.xbankb.plate_n5) v(xdut.xbankb.plate_n6) v(xdut.xbankb.plate_n7)
++ )
+save $plates_a $plates_b
+
+* Every node starts at zero with the supply (uic), because at slow the operating point
+* at zero supply fails in gmin and source stepping. There is no tone, which would hold
+* the step to a fraction of a period for all 100 us, so start-up is read from the
+* plates' release and the nodes' common modes.
+tran 5n 104u 0 20n uic
+wrdata nodes.txt v(vdd) (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm) v(xdut.seatb)
+wrdata plates_a.txt $plates_a
+wrdata plates_b.txt $plates_b
+.endc
+.end
