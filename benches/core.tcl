@@ -15,30 +15,20 @@ set folder $env(SIGNOFF_DIR)
 
 set break [vhfmeas::write_probed $env(SIGNOFF_NETLIST) [file join $folder cells_probe.spice]]
 
-# xschem keeps the top cell as comment lines; make vhf_bias a subcircuit again
-set bias {}
-foreach line [vhfmeas::read_netlist [file join $root build netlists vhf_bias.spice]] {
-    regsub {^\*\*\.subckt } $line {.subckt } line
-    regsub {^\*\*\.ends} $line {.ends} line
-    if {[regexp -nocase {^\.end\s*$} $line]} continue
-    lappend bias $line
-}
-if {[lsearch -regexp $bias {^\.subckt vhf_bias }] < 0} {
-    error "core: no vhf_bias subcircuit in build/netlists/vhf_bias.spice"
-}
-set channel [open [file join $folder bias.spice] w]
-puts $channel [join $bias \n]
-close $channel
+set bias [vhfmeas::write_xschem_subckt [file join $root build netlists vhf_bias.spice] vhf_bias $folder]
 
-# bit MIMs of one bank line, from the bank's own netlist
-set bits {}
+# bit MIMs of one bank line, from the bank's own netlist; bits 5 to 7 are
+# several units each (XCp7[0] and so on)
+set units {}
+set found {}
 foreach line [vhfmeas::read_netlist [file join $root build netlists vhf_capbank.spice]] {
-    if {[regexp {^XCp(\d) \S+ p sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)} $line -> bit w l]} {
-        lappend bits [list $w $l]
+    if {[regexp {^XCp(\d)(?:\[\d+\])? \S+ p sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)} $line -> bit w l]} {
+        lappend units [list $w $l]
+        lappend found $bit
     }
 }
-if {[llength $bits] != 8} {
-    error "core: found [llength $bits] bit MIMs in the bank netlist, expected 8"
+if {[lsort -unique $found] ne {0 1 2 3 4 5 6 7}} {
+    error "core: found MIMs of bits [lsort -unique $found] in the bank netlist, expected 0 to 7"
 }
 # node A dummy of the top level, which equals the mixer and gm_in on node B
 set dummy {}
@@ -55,7 +45,7 @@ foreach code {0 255} {
     set deck [list "* vhf_gyrator common-mode loops, code $code loads" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include [file join $folder cells_probe.spice]" \
-        ".include [file join $folder bias.spice]" \
+        ".include $bias" \
         "vsupply vdd 0 {vdd}" \
         "xbias vdd 0 vdd vbn vpb vcm vcmi vk hold seatb vhf_bias" \
         "xgyrator vdd 0 ap an bp bn vbn vpb vcm vhf_gyrator"]
@@ -63,7 +53,7 @@ foreach code {0 255} {
     foreach line {ap an bp bn} {
         set caps [list $dummy]
         if {$code == 255} {
-            lappend caps {*}$bits
+            lappend caps {*}$units
         }
         foreach cap $caps {
             lassign $cap w l

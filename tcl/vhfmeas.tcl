@@ -597,6 +597,33 @@ proc vhfmeas::read_netlist {path} {
     return $lines
 }
 
+# An xschem netlist as subcircuit lines: xschem keeps its top cell as comment lines
+# (**.subckt, **.ends), which become a subcircuit again, and the final .end goes
+proc vhfmeas::xschem_subckt {path cell} {
+    set lines {}
+    foreach line [read_netlist $path] {
+        regsub {^\*\*\.subckt } $line {.subckt } line
+        regsub {^\*\*\.ends} $line {.ends} line
+        if {[regexp -nocase {^\.end\s*$} $line]} continue
+        lappend lines $line
+    }
+    if {[lsearch -regexp $lines "^\\.subckt $cell "] < 0} {
+        error "vhfmeas: no $cell subcircuit in $path"
+    }
+    return $lines
+}
+
+# Writes the subcircuit of cell from its xschem netlist at path into folder as CELL.spice;
+# returns the file
+proc vhfmeas::write_xschem_subckt {path cell folder} {
+    set lines [xschem_subckt $path $cell]
+    set target [file join $folder $cell.spice]
+    set channel [open $target w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $target
+}
+
 # Breaks both common-mode loops of vhf_gyrator for a Tian probe: the gates of
 # the loads that each error amplifier drives move to a new net NET_probe, and a
 # series source (vtian_a, vtian_b) and an injection (itian_a, itian_b) go in at

@@ -22,12 +22,6 @@ C {devices/ipin.sym} -300 740 0 0 {name=p13 lab=hold}
 C {devices/ipin.sym} -300 800 0 0 {name=p14 lab=seatb}
 C {devices/iopin.sym} -300 860 0 1 {name=p15 lab=vdd}
 C {devices/iopin.sym} -300 2250 0 1 {name=p12 lab=vss}
-C {devices/capa.sym} 0 2150 0 0 {name=Cpwire
-m=1
-value=180f
-footprint=1206
-device="wire load estimate"}
-T {estimate to substrate: wiring 25 fF; bottom plates 8,590 um2 x 12.37 aF/um2 = 106 fF and 919 um of edge x 40.99 aF/um = 38 fF; keeper wells 8 x 10 um2 x 120 aF/um2 = 10 fF (Magic sky130A)} 40 2190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 200 1 0 {name=Cp0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
 T {1 x 66.9 fF} 165 178 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 1 {name=Mps0
@@ -193,7 +187,7 @@ spiceprefix=X
 }
 T {2.2 Mohm at fast, off with the bit} 465 1125 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 1143 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1450 1 0 {name=Cp5 model=cap_mim_m3_1 W=32.57 L=32.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1450 1 0 {name=Cp5[1:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
 T {32 x 66.9 fF} 165 1428 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1510 0 1 {name=Mps5
 L=0.15
@@ -226,7 +220,7 @@ spiceprefix=X
 }
 T {2.2 Mohm at fast, off with the bit} 465 1375 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 1393 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1700 1 0 {name=Cp6 model=cap_mim_m3_1 W=32.5 L=65.42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1700 1 0 {name=Cp6[3:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
 T {64 x 66.9 fF} 165 1678 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1760 0 1 {name=Mps6
 L=0.15
@@ -259,7 +253,7 @@ spiceprefix=X
 }
 T {2.2 Mohm at fast, off with the bit} 465 1625 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 1643 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1950 1 0 {name=Cp7 model=cap_mim_m3_1 W=32.5 L=130.99 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1950 1 0 {name=Cp7[7:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
 T {128 x 66.9 fF} 165 1928 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2010 0 1 {name=Mps7
 L=0.15
@@ -292,13 +286,9 @@ spiceprefix=X
 }
 T {2.2 Mohm at fast, off with the bit} 465 1875 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 1893 0 0 0.15 0.15 {}
+T {The kit draws MIM units of at most 30 um a side, so bits 5 to 7 are separate units of bit 4's size, each with its own mismatch.
+The drawn bank is extracted, so the plates and routes need no wire estimate here.} -300 2280 0 0 0.15 0.15 {}
 T {line n} 1020 -100 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1000 2150 0 0 {name=Cnwire
-m=1
-value=180f
-footprint=1206
-device="wire load estimate"}
-T {estimate to substrate: wiring 25 fF; bottom plates 8,590 um2 x 12.37 aF/um2 = 106 fF and 919 um of edge x 40.99 aF/um = 38 fF; keeper wells 8 x 10 um2 x 120 aF/um2 = 10 fF (Magic sky130A)} 1040 2190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 200 1 0 {name=Cn0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
 T {1 x 66.9 fF} 1165 178 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 260 0 1 {name=Mns0
@@ -464,7 +454,7 @@ spiceprefix=X
 }
 T {2.2 Mohm at fast, off with the bit} 1465 1125 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 1143 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1450 1 0 {name=Cn5 model=cap_mim_m3_1 W=32.57 L=32.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1450 1 0 {name=Cn5[1:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
 T {32 x 66.9 fF} 1165 1428 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1510 0 1 {name=Mns5
 L=0.15
@@ -497,7 +487,7 @@ spiceprefix=X
 }
 T {2.2 Mohm at fast, off with the bit} 1465 1375 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 1393 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1700 1 0 {name=Cn6 model=cap_mim_m3_1 W=32.5 L=65.42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1700 1 0 {name=Cn6[3:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
 T {64 x 66.9 fF} 1165 1678 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1760 0 1 {name=Mns6
 L=0.15
@@ -530,7 +520,7 @@ spiceprefix=X
 }
 T {2.2 Mohm at fast, off with the bit} 1465 1625 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 1643 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1950 1 0 {name=Cn7 model=cap_mim_m3_1 W=32.5 L=130.99 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1950 1 0 {name=Cn7[7:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
 T {128 x 66.9 fF} 1165 1928 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 2010 0 1 {name=Mns7
 L=0.15
@@ -708,8 +698,6 @@ N 0 1200 0 1450 {lab=p}
 N 0 1450 0 1700 {lab=p}
 N 0 1700 0 1950 {lab=p}
 N 0 1950 0 2060 {lab=p}
-N 0 2060 0 2120 {lab=p}
-N 0 2180 0 2250 {lab=vss}
 N 680 290 680 540 {lab=vss}
 N 680 540 680 790 {lab=vss}
 N 680 790 680 1040 {lab=vss}
@@ -863,8 +851,6 @@ N 1000 1200 1000 1450 {lab=n}
 N 1000 1450 1000 1700 {lab=n}
 N 1000 1700 1000 1950 {lab=n}
 N 1000 1950 1000 2060 {lab=n}
-N 1000 2060 1000 2120 {lab=n}
-N 1000 2180 1000 2250 {lab=vss}
 N 1680 290 1680 540 {lab=vss}
 N 1680 540 1680 790 {lab=vss}
 N 1680 790 1680 1040 {lab=vss}
