@@ -10,7 +10,7 @@ DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/vhf_*.tcl))
 LAYOUT   := $(DRAWN:%=build/gds/%.gds)
 LEF      := $(DRAWN:%=build/lef/%.lef)
 CONFIG   := signoff/napvhf.toml
-CORE     := signoff/vhf_gyrator.toml
+LEAVES   := $(DRAWN:%=signoff/%.toml)
 
 .PHONY: all main netlists layout check signoff crossings trace spectrum datasheet plot-tools clean
 
@@ -50,8 +50,7 @@ check: netlists
 
 signoff: netlists layout
 	status=0; \
-	signoff run $(CORE) || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	for config in $(LEAVES) $(CONFIG); do signoff run $$config || status=1; done; \
 	exit $$status
 
 # shortest benches at the two crossings of the specification's ranges, into doc/crossings.md

@@ -16,8 +16,9 @@ xgyrator vdd vss ap an outp outn vbn vpb vcm vhf_gyrator
 xbanka ap an b7 b6 b5 b4 b3 b2 b1 b0 vk vss hold seatb vdd vhf_capbank
 xbankb outp outn b7 b6 b5 b4 b3 b2 b1 b0 vk vss hold seatb vdd vhf_capbank
 
-* node A dummy: the mixer's 0.5 pF plus gm_in's 0.63 pF of drain, so both nodes match
-xdummyp ap vss sky130_fd_pr__cap_mim_m3_1 W=23.6 L=23.6 MF=1 m=1
-xdummyn an vss sky130_fd_pr__cap_mim_m3_1 W=23.6 L=23.6 MF=1 m=1
+* node A dummy: the mixer's 0.5 pF plus gm_in's 0.86 pF of drain as extracted, so both
+* nodes match
+xdummyp ap vss sky130_fd_pr__cap_mim_m3_1 W=26.0 L=26.0 MF=1 m=1
+xdummyn an vss sky130_fd_pr__cap_mim_m3_1 W=26.0 L=26.0 MF=1 m=1
 
 .ends napvhf
