@@ -12,23 +12,11 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder $env(SIGNOFF_DIR)
 
-# xschem keeps the top cell as comment lines; make each a subcircuit again
 set includes {}
 foreach cell {vhf_bias vhf_capbank} {
-    set lines {}
-    foreach line [vhfmeas::read_netlist [file join $root build netlists $cell.spice]] {
-        regsub {^\*\*\.subckt } $line {.subckt } line
-        regsub {^\*\*\.ends} $line {.ends} line
-        if {[regexp -nocase {^\.end\s*$} $line]} continue
-        lappend lines $line
-    }
-    if {[lsearch -regexp $lines "^\\.subckt $cell "] < 0} {
-        error "gm_in: no $cell subcircuit in build/netlists/$cell.spice"
-    }
-    set channel [open [file join $folder $cell.spice] w]
-    puts $channel [join $lines \n]
-    close $channel
-    lappend includes ".include [file join $folder $cell.spice]"
+    set target [vhfmeas::schematic_subckt [file join $root build netlists $cell.spice] $cell \
+        [file join $folder $cell.spice]]
+    lappend includes ".include $target"
 }
 
 # the noise bench's deck after its title line, with the project's root filled in

@@ -597,6 +597,26 @@ proc vhfmeas::read_netlist {path} {
     return $lines
 }
 
+# Writes the xschem netlist of one leaf at source to target as a subcircuit:
+# xschem keeps its top cell as comment lines, which become .subckt and .ends
+# again, and the closing .end goes. Returns target.
+proc vhfmeas::schematic_subckt {source cell target} {
+    set lines {}
+    foreach line [read_netlist $source] {
+        regsub {^\*\*\.subckt } $line {.subckt } line
+        regsub {^\*\*\.ends} $line {.ends} line
+        if {[regexp -nocase {^\.end\s*$} $line]} continue
+        lappend lines $line
+    }
+    if {[lsearch -regexp $lines "^\\.subckt $cell "] < 0} {
+        error "vhfmeas: no $cell subcircuit in $source"
+    }
+    set channel [open $target w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $target
+}
+
 # Breaks both common-mode loops of vhf_gyrator for a Tian probe: the gates of
 # the loads that each error amplifier drives move to a new net NET_probe, and a
 # series source (vtian_a, vtian_b) and an injection (itian_a, itian_b) go in at

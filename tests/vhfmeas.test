@@ -472,6 +472,26 @@ test probe-6 {a missing netlist fails} -body {
     vhfmeas::read_netlist [file join $netlists nothing.spice]
 } -returnCodes error -match glob -result {*cannot read*}
 
+test subckt-1 {the top cell of an xschem netlist becomes a subcircuit, without .end} -setup {
+    set folder [makeDirectory subckt_good]
+} -body {
+    set target [vhfmeas::schematic_subckt [file join $netlists xschem_leaf.spice] leaf \
+        [file join $folder leaf.spice]]
+    set lines [vhfmeas::read_netlist $target]
+    list [lindex $lines 1] [lsearch -inline $lines XR1*] [lsearch -all -inline $lines .ends] \
+        [lsearch -regexp $lines {^\.end\s*$}]
+} -cleanup {
+    removeDirectory subckt_good
+} -result {{.subckt leaf a b vss} {XR1 a mid vss sky130_fd_pr__res_high_po W=0.35 L=10  mult=1 m=1} {.ends .ends} -1}
+
+test subckt-2 {a missing netlist fails} -body {
+    vhfmeas::schematic_subckt [file join $netlists nothing.spice] leaf [file join [temporaryDirectory] nothing.spice]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test subckt-3 {a netlist without the cell fails} -body {
+    vhfmeas::schematic_subckt [file join $netlists xschem_leaf.spice] other [file join [temporaryDirectory] other.spice]
+} -returnCodes error -match glob -result {*no other subcircuit*}
+
 # Simulator runs
 
 test ngspice-1 {a good deck runs in its own folder} -setup {

@@ -462,7 +462,7 @@ C {devices/lab_pin.sym} 2640 -70 0 1 {name=l64 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 2600 -100 0 0 {name=l65 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2640 -100 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 100 0 0 {name=Mdsk
-L=20
+L=19
 W=0.42
 nf=1
 mult=1
@@ -476,9 +476,27 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2640 70 0 1 {name=l67 sig_type=std_logic lab=det}
-N 2640 130 2640 300 {lab=vss}
+N 2640 130 2640 170 {lab=dsk}
+N 2640 230 2640 300 {lab=vss}
 C {devices/lab_pin.sym} 2600 100 0 0 {name=l68 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2640 100 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 200 0 0 {name=Mdsk2
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2600 200 0 0 {name=l122 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2640 200 0 1 {name=l123 sig_type=std_logic lab=vss}
+T {20 um in two: the ss model of a single 0.42 x 20 um gate has no solution near Vds = 0} 2460 330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2840 -100 0 0 {name=Milop
 L=0.15
 W=1

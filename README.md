@@ -111,7 +111,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws vhf_gyrator with Magic into build/gds/vhf_gyrator.gds (never committed) |
+| `make layout` | draws every drawn leaf with Magic into build/gds and its LEF abstract into build/lef (never committed) |
 | `make signoff` | both sign-off runs, the drawn core's and the whole filter's |
 | `make crossings` | the shortest benches at the two crossings, the hot crossing's Q over 16 mismatch samples, and the headroom tables, into doc/crossings.md and doc/headroom.md |
 | `make trace` | the output noise at 100 MHz by device group at tt, slow and fast, and each transconductor's third-order current at slow, into build/trace/trace.md |
@@ -163,12 +163,12 @@ locked limits in `signoff/napvhf.limits.toml`, and checks the drawn core through
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells and their symbols: vhf_bias, vhf_gm_in, vhf_gm, vhf_cmfb, vhf_gyrator, vhf_capbank |
-| layout | the Magic Tcl script of vhf_gyrator and its three blocks |
+| layout | one Magic Tcl script a drawn leaf (vhf_gyrator with its three blocks, vhf_gm_in, vhf_bias) and their shared geometry helpers |
 | spice | napvhf, the hand-written top level |
 | benches | one ngspice deck a bench, its Tcl post script, and the common surroundings |
 | tcl | vhfmeas, the measurement package (f0 and Q, tones, IIP3, NF, margins, settling) |
 | tests | tcltest cases, their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | both configurations, the locked limits and the pending list |
+| signoff | the filter's configuration, one for each drawn leaf, the locked limits and the pending list |
 | doc | design notes, the design review, and the generated crossing and headroom tables |
 
 ## Ports

@@ -450,3 +450,55 @@ under 35 seconds each, so they are left as they were. With the bias, plate and
 power-down changes in, the whole .ci/run on a fresh clone took 8 minutes 11 seconds on
 8 cores (commit 9b6c986).
 
+# The drawn bias
+
+vhf_bias and the vhf_seq inside it are drawn flat by layout/vhf_bias.tcl, and
+signoff/vhf_bias.toml checks them with the bias bench: the whole filter on the startup
+bench's supply ramp with en tied high, vhf_bias, vhf_gm_in and vhf_gyrator extracted and
+vhf_capbank from its schematic. The figures below are that bench's, from hand runs.
+
+## Start-up at slow that found no operating point
+
+Since the power-down sequence went in, every transient from a supply ramp at slow
+stopped at its first time point, on the schematic too (the startup bench and the bias
+bench). The kit's ss model of an nfet_01v8 0.42 um wide and about 19.9 um or longer has
+no solution near Vds = 0: a single device failed its operating point at 13 of 15 points
+with Vds of 0 to 0.1 V, while 19 um and shorter, or 1 um wide, solved at all of them, as
+did every size at tt and ff. vhf_seq's Mdsk, the 0.42 by 20 um sink of the vcm detector,
+was such a device. It is now two gates in series of 19 and 1 um, which carry 2 to 3%
+less than the single gate at tt, slow and fast where that one solves (0.83 V on the
+gate, 0.9 V across); two gates of 10 um carried 9 to 13% less. The startup bench at slow
+then gives 0.95 us again.
+
+## Rows and channels
+
+Every device sits in a row with its gate contacts toward one channel, and each of its
+stripes and gate pads drops in metal1 to a metal2 track there. Two rows face each other
+across most channels; where the stubs of the two sides would cross in a cycle, each
+side gets its own tracks and a short metal3 column joins a net's two. A net of several
+channels runs on a metal3 column near its stubs, the MIM nets on columns beside the MIM
+stack, and vss on a column right of it.
+
+Mcn1 and Mcn2 are 90 units of one 10 um finger in two facing rows of 45, Mcn1 at
+columns 6, 15, 22, 29 and 38 of both, with dummies at the row ends. The pg mirrors share
+one row with dummies at its ends: Mcp1 and Mcp2 in the middle, each other mirror in two
+halves on either side of them, and Mr1 and Mr2 next to the dummies. R_B sits at the left end of the top
+row and the release delay's resistors at its right end.
+
+The first routing took every net of several channels to a spine right of the rows, and
+start-up at slow read 1.77 us against 1.40 us on the schematic; the columns near the
+stubs brought it to 1.61 us and the block from 186 x 184 um to 162 x 160 um. Most of
+what is left is the wiring on the release ramps, about 100 fF on Cr1 and 80 fF on Cr2
+(14 and 16% of each), which delays the plates' release. seatb and vk, which the
+release kicks, settle last at every corner:
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 0.83 us | 0.97 us |
+| slow | 1.40 us | 1.61 us |
+| fast | 0.47 us | 0.56 us |
+
+Rst, Rtop and Rbot are drawn as two bars and Rx as four, so that they fit the top row.
+Each bar past the first adds one contact, about 1 kohm in the kit's model, so the
+extraction holds Rx 1.6%, Rst and Rtop 1% and Rbot 2.8% above the schematic; vcm moved
+by 1 mV at typical.
