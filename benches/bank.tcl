@@ -20,8 +20,6 @@ proc write_deck {path lines} {
     close $channel
 }
 
-set bias [vhfmeas::write_xschem_subckt [file join $root build netlists vhf_bias.spice] vhf_bias $folder]
-
 # The schematic bank under its own name, beside the extraction
 set schematic [file join $folder bank_schematic.spice]
 set lines [vhfmeas::xschem_subckt [file join $root build netlists vhf_capbank.spice] vhf_capbank]
@@ -32,7 +30,7 @@ write_deck $schematic [lmap line $lines {
 
 # Filter at codes 0 and 255, with the operating point of node B's lines and V_K
 set deck [list "* napvhf at codes 0 and 255, vhf_capbank extracted" \
-    ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $bias" \
+    ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
     ".include [file join $root spice napvhf.spice]" \
     ".include [file join $root benches surround.spice]" \
     ".include [file join $root benches code_dc.spice]" \
