@@ -9,15 +9,16 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/vhf_*.tcl))
 LAYOUT   := $(DRAWN:%=build/gds/%.gds)
 LEF      := $(DRAWN:%=build/lef/%.lef)
+EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 CONFIG   := signoff/napvhf.toml
 LEAVES   := $(DRAWN:%=signoff/%.toml)
 
-.PHONY: all main netlists layout check signoff crossings trace spectrum datasheet plot-tools clean
+.PHONY: all main netlists layout extracted check signoff crossings trace spectrum datasheet plot-tools clean
 
 all: main
 
 # the filter at typical: f0, Q and gain at the codes nearest 45, 100 and 180 MHz
-main: netlists layout
+main: netlists layout extracted
 	signoff sim $(CONFIG) selectivity --corner tt --samples 0 --out build/main
 
 netlists: $(NETLISTS)
@@ -39,6 +40,17 @@ build/gds/%.gds: layout/%.tcl $(filter-out layout/vhf_%.tcl,$(wildcard layout/*.
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1
 	@test -s $@ || { echo "layout: no $@ was written; see build/gds/$*.log"; exit 1; }
 
+# signoff's extraction of each leaf, its parallel fingers merged so that ngspice parses
+# a quarter of the devices; every configuration simulates this netlist
+extracted: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/gds/%.gds build/netlists/%.spice scripts/merge_extracted.tcl tcl/vhfmeas.tcl
+	@mkdir -p $(@D)
+	rm -f $@ build/extracted/$*.spice
+	sed '/^extracted = /d' $(CONFIG) > build/extracted/extract.toml
+	signoff extract build/extracted/extract.toml $*
+	tclsh scripts/merge_extracted.tcl build/extracted/$*.spice $@
+
 build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
 	@mkdir -p $(@D)
 	rm -f $@
@@ -48,13 +60,13 @@ build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
 check: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	status=0; \
 	for config in $(LEAVES) $(CONFIG); do signoff run $$config || status=1; done; \
 	exit $$status
 
 # shortest benches at the two crossings of the specification's ranges, into doc/crossings.md
-crossings: netlists layout
+crossings: netlists layout extracted
 	tclsh benches/crossings.tcl
 
 # output noise by device group and each cell's third-order current, into build/trace/trace.md
@@ -62,7 +74,7 @@ trace: netlists
 	tclsh benches/trace/trace.tcl
 
 # the model at typical with VHF channels and an FM carrier, into build/spectrum
-spectrum: netlists layout plot-tools
+spectrum: netlists layout extracted plot-tools
 	rm -rf build/spectrum
 	signoff sim $(CONFIG) model --corner tt --out build/spectrum/run
 	tclsh benches/spectrum.tcl build/spectrum/run/spec/model/tt build/spectrum

@@ -1,9 +1,9 @@
-* napvhf code steps while running (127 to 128, 128 to 0, 0 to 255), and from the moment a code is accepted after en rises (0 to 255, 0 to 128)
+* napvhf code steps while running (127 to 128, 128 to 0, 0 to 255), from the moment a code is accepted after en rises (0 to 255, 0 to 128), and after a supply ramp (0 to 255)
 .include $ROOT/spice/napvhf.spice
 .include $ROOT/benches/surround.spice
 .csparam vdd = {vdd}
 
-vsupply vdd 0 {vdd}
+vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 ven den 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vsource sourcep 0 0
 
@@ -47,5 +47,21 @@ alter @vb1[pwl] = [ 0 0 4e-6 0 ]
 alter @vb0[pwl] = [ 0 0 4e-6 0 ]
 tran 1n 4u 0 1n
 wrdata cm_release_128.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2
+destroy $curplot
+
+* From a 10 us supply ramp with en tied high: the code steps from 0 to 255 2 us after
+* the supply is up. Every node starts at zero with the supply (uic).
+alter @ven[pwl] = [ 0 0 10e-6 $&vdd ]
+alter @vsupply[pwl] = [ 0 0 10e-6 $&vdd ]
+alter @vb7[pwl] = [ 0 0 12e-6 0 12.0001e-6 $&vdd ]
+alter @vb6[pwl] = [ 0 0 12e-6 0 12.0001e-6 $&vdd ]
+alter @vb5[pwl] = [ 0 0 12e-6 0 12.0001e-6 $&vdd ]
+alter @vb4[pwl] = [ 0 0 12e-6 0 12.0001e-6 $&vdd ]
+alter @vb3[pwl] = [ 0 0 12e-6 0 12.0001e-6 $&vdd ]
+alter @vb2[pwl] = [ 0 0 12e-6 0 12.0001e-6 $&vdd ]
+alter @vb1[pwl] = [ 0 0 12e-6 0 12.0001e-6 $&vdd ]
+alter @vb0[pwl] = [ 0 0 12e-6 0 12.0001e-6 $&vdd ]
+tran 1n 13.5u 0 2n uic
+wrdata cm_ramp_255.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2
 .endc
 .end

@@ -10,6 +10,7 @@ foreach {name file windows} {
     running cm.txt {{0.3e-6 1.8e-6} {1.8e-6 3.3e-6} {3.3e-6 4.8e-6}}
     release_255 cm_release_255.txt {{2.5e-6 4e-6}}
     release_128 cm_release_128.txt {{2.5e-6 4e-6}}
+    ramp_255 cm_ramp_255.txt {{12e-6 13.5e-6}}
 } {
     lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder $file] 4]] \
         times node_a times_b node_b

@@ -40,6 +40,11 @@ proc startups {times cm_a cm_b vcm seatb output f0 vdd} {
         if {$end - ($rise + $settled) < 0.4e-6} {
             error "enable: the tone after the rise at $rise s settles only [expr {$settled * 1e6}] us later, too near the next fall"
         }
+        # the plates must be let go within 2 us of every rise, pulse or not
+        set index [lsearch -real -sorted -increasing -bisect $times [expr {$rise + 2e-6}]]
+        if {[lindex $seatb $index] < $vdd / 2.0} {
+            error "enable: the plates are still held 2 us after the rise at $rise s"
+        }
         set startup $settled
         if {$released ne ""} {
             set startup [expr {max($startup, $released - $rise)}]

@@ -261,3 +261,85 @@ fast and both crossings and ran short benches on the schematic to show them.
      - Both rows removed.
      - CI prints signoff/pending, which lists no row now.
 
+
+The landed power-down was then given with the requirements and the plan to a fresh
+reviewer, who confirmed each case with short schematic runs (E1 to E4), and the plan's
+revision that answers them to another, who ran eleven more (W1 to W4). The plan was
+fixed before the work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A low pulse on en of 30 to 100 ns with the filter running drove every off plate
+       to about -0.5 V (-0.534 V at tt, -0.557 V at slow), still -0.19 V 0.25 us later,
+       because the plates were let go when en returned while hold was still pulling
+       the lines down.
+     - Switch junctions conduct into the substrate
+     - vhf_seq stretches any low pulse into pd of at least 40 to 60 ns, which re-runs
+       the release of the lines and plates. While the lines are held, V_K sits at vss
+       and every off plate is held at V_K by a holder gated by its own bit, so the
+       plates come down with the lines.
+     - enable_plate_low and enable_node_low at every corner and the hot crossing, with
+       pulses of 1, 4, 10, 30 and 100 ns and 2 us at the code nearest 100 MHz and at
+       code 0.
+   * - E2
+     - A code step 2.8 us after en (0 to 255) pulled both nodes to 0.303 V at slow,
+       because the off plates were let go near vcm and the keepers took 8 to 10 us to
+       bring them to V_K.
+     - Breaks code_step_low_cm where a tuner programs its channel
+     - Release in two steps: the lines with the off plates held at V_K, then the plates.
+       The datasheet accepts a code from 2 us after en.
+     - code_step_low_cm and code_step_settling at every corner, with steps of 0 to 255
+       and 0 to 128 at 2 us after en rises.
+   * - E3
+     - On a 100 us supply ramp with en high hold never held: a plate reached -0.21 V at
+       fast and the nodes latched at slow while the supply passed 1 V.
+     - Plate and node rows on a slow ramp
+     - The release ramps are charged by the bias current, and the line ramp is emptied
+       while vdd is less than a PMOS threshold above vcm.
+     - ramp_plate_low, ramp_node_low and ramp_startup at every corner and the hot
+       crossing.
+   * - E4
+     - The design notes gave n+ diffusion's corner as about ±7% (the kit's model gives
+       ±10%), and the function bench's comment said the output settles 1.6 us after
+       the ramp at slow.
+     - Documentation
+     - Both made true. With the two-step release the plates at slow are let go about
+       2.5 us after the ramp starts, so the function bench's window now starts at 3 us.
+     - function and function_fast_1v62.
+   * - W1
+     - en glitches of 1 to 10 ns never asserted hold but collapsed the bias, and the
+       plates still reached -0.47 to -0.51 V. Pulses of 4 and 10 ns did not finish in
+       ngspice.
+     - The plate row would pass while the case fails
+     - The bias switches follow the stretched power-down only once it has stood for
+       about 0.2 us, so a short pulse leaves the bias running and re-runs the release.
+     - The enable bench's pulses of 1, 4 and 10 ns, at every corner.
+   * - W2
+     - Holding the plates at V_K until the lines are up took 3.1 to 3.7 us to settle on
+       V_K's 2 uA, and the start-up rows, which read the supply current, could not see
+       it. A holder not gated by its bit would short V_K through an on bit's switch.
+     - Start-up over 2 us unseen
+     - V_K carries 10 uA, holders are gated by their own bits, the plates are let go a
+       fixed share of the bias ramp after the lines, and start-up is measured to the
+       plates' release and a tone at f0 within 1 dB of its final level.
+     - enable_startup and enable_startup_fast_1v62.
+   * - W3
+     - A Q boost of about a quarter put Q above 5.5 at fast and cost 2.8 dB of IIP3 at
+       slow.
+     - Breaks the Q and IIP3 rows in boost
+     - The boost is set aside until Q's corner spread is narrower than about 1.15.
+     - No row; the plan's section on modes.
+   * - W4
+     - A bank row on the largest code step passes while added fixed capacitance takes
+       the top of the range below 180 MHz.
+     - The locked row would guard the wrong figure
+     - The bank's locked row is the filter's f0 at code 0 with the bank extracted.
+     - bank_top at every corner, and tuning_top with every leaf extracted.

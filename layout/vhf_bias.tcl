@@ -23,7 +23,7 @@ set bias::devices {
     Msi      nfet_01v8     1     0.5  vdd   st    ng
     Moffpg   pfet_01v8_lvt 1     0.35 pg    offb  vdd
     Moffvpb  pfet_01v8_lvt 20    0.35 vpb   offb  vdd
-    Moffng   nfet_01v8     1     0.15 ng    off   vss
+    Moffng   nfet_01v8     1     2    ng    off   vss
     Moffst   nfet_01v8     0.5   0.15 st    off   vss
     Moffvbn  nfet_01v8     2     0.15 vbn   off   vss
     Moffvcm  nfet_01v8     1     0.15 vcm   off   vss

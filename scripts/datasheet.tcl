@@ -10,7 +10,7 @@ if {[llength $argv] != 2} {
 }
 lassign [lmap path $argv {file normalize $path}] run spectrum
 set spec [file join $run build signoff napvhf spec]
-set core [file join $run build signoff vhf_gyrator spec]
+set leaves {vhf_gyrator vhf_gm_in vhf_capbank vhf_bias}
 set work [file join $root build datasheet]
 set plots [file join $root doc plots]
 file mkdir $work $plots
@@ -127,9 +127,11 @@ proc number {x} {
 }
 
 set rows [read_rows [list [file join $run signoff napvhf.limits.toml] [file join $run signoff napvhf.toml]]]
-set core_rows [read_rows [list [file join $run signoff vhf_gyrator.limits.toml]]]
 read_values [file join $spec values.csv] value
-read_values [file join $core values.csv] core_value
+foreach leaf $leaves {
+    lappend leaf_rows {*}[read_rows [list [file join $run signoff $leaf.limits.toml]]]
+    read_values [file join $run build signoff $leaf spec values.csv] leaf_value
+}
 set pending [read_file [file join $run signoff pending]]
 
 # Rows at the three corners, in the order of the configuration
@@ -173,9 +175,9 @@ proc corner_table {rows arrayName source} {
     join $lines \n
 }
 
-set source "transistors, core extracted"
+set source "transistors, every leaf extracted"
 set tables(rows) [corner_table $rows value $source]
-set tables(core) [corner_table $core_rows core_value "transistors, core extracted"]
+set tables(leaves) [corner_table $leaf_rows leaf_value $source]
 
 # Hot crossing and mismatch
 set hot [list "| Row | Limit | Unit | Value | Status |" "|---|---|---|---|---|"]
@@ -397,15 +399,19 @@ plot [join $commands {, }]
 # Multi-channel spectrum from its own run
 file copy -force [file join $spectrum spectrum.png] [file join $plots spectrum.png]
 
-# The drawn core
+# The drawn leaves
+foreach leaf $leaves {
+    set png [file join $plots layout_$leaf.png]
+    file delete $png
+    if {[catch {exec tclsh [file join $root scripts plot_layout.tcl] [file join $run build gds $leaf.gds] \
+            $png [file join $work layout_$leaf] 2>@1} message]} {
+        error "datasheet: the layout plot of $leaf failed: $message"
+    }
+    if {![file exists $png]} {
+        error "datasheet: no layout_$leaf.png was written"
+    }
+}
 file delete [file join $plots layout.png]
-if {[catch {exec tclsh [file join $root scripts plot_layout.tcl] [file join $run build gds vhf_gyrator.gds] \
-        [file join $plots layout.png] [file join $work layout] 2>@1} message]} {
-    error "datasheet: the layout plot failed: $message"
-}
-if {![file exists [file join $plots layout.png]]} {
-    error "datasheet: no layout.png was written"
-}
 
 # The datasheet from its template
 set text [read_file [file join $root doc datasheet.md.in]]

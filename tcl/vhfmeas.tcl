@@ -962,6 +962,84 @@ proc vhfmeas::last_rise {times values level t0 t1} {
     return $found
 }
 
+# A SPICE number with an optional scale suffix (5.6k, 0.42u, 3meg)
+proc vhfmeas::spice_value {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        error "vhfmeas: '$text' is not a SPICE number"
+    }
+    set scale [dict get {"" 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]
+    return [expr {$mantissa * $scale}]
+}
+
+# Lines of an extracted netlist with the parallel fingers of each transistor merged:
+# fingers of one model, width and length that share gate, bulk and the pair of
+# source/drain nets become one device with nf fingers, its width the sum and each
+# junction's area and perimeter summed on the net it sits on. Every other line is
+# kept as it is.
+proc vhfmeas::merge_fingers {lines} {
+    set result {}
+    set groups [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase .ends* [lindex $words 0]]} {
+            lappend result {*}[merged_devices $groups]
+            set groups [dict create]
+        }
+        if {![regexp -nocase {^x\S*$} [lindex $words 0]] || ![string match *fet* [lindex $words 5]]} {
+            lappend result $line
+            continue
+        }
+        lassign $words name drain gate source bulk model
+        set values [dict create ad 0 pd 0 as 0 ps 0]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([a-z]+)=(\S+)$} [string tolower $word] -> key text]} {
+                error "vhfmeas: '$word' of $name is no parameter"
+            }
+            dict set values $key [spice_value $text]
+        }
+        foreach key {w l} {
+            if {![dict exists $values $key]} {
+                error "vhfmeas: $name has no $key"
+            }
+        }
+        if {[dict exists $values nf] && [dict get $values nf] != 1} {
+            error "vhfmeas: $name already has [dict get $values nf] fingers"
+        }
+        set nets [lsort [list $drain $source]]
+        set key [list $model $gate $bulk $nets [dict get $values w] [dict get $values l]]
+        dict lappend groups $key [list $drain $source $values]
+    }
+    if {[dict size $groups]} {
+        error "vhfmeas: the netlist ends inside a subcircuit"
+    }
+    return $result
+}
+
+proc vhfmeas::merged_devices {groups} {
+    set devices {}
+    set index 0
+    dict for {key fingers} $groups {
+        lassign $key model gate bulk nets w l
+        lassign $nets first second
+        # junctions summed by the side they sit on: first net, second net
+        set sums {0.0 0.0 0.0 0.0}
+        foreach finger $fingers {
+            lassign $finger drain source values
+            if {$drain eq $first} {
+                set sides [list [dict get $values ad] [dict get $values pd] [dict get $values as] [dict get $values ps]]
+            } else {
+                set sides [list [dict get $values as] [dict get $values ps] [dict get $values ad] [dict get $values pd]]
+            }
+            set sums [lmap sum $sums side $sides {expr {$sum + $side}}]
+        }
+        set count [llength $fingers]
+        lappend devices [format "Xm%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g nf=%d" \
+            $index $first $gate $second $bulk $model {*}$sums [expr {$w * $count}] $l $count]
+        incr index
+    }
+    return $devices
+}
+
 # Figures
 
 # Prints name = value pairs for a bench, each checked first, so a bad value prints

@@ -727,4 +727,43 @@ test last-rise-4 {a record shorter than the times fails} -body {
     vhfmeas::last_rise {0 1 2} {0 1} 0.5 0 3
 } -returnCodes error -match glob -result {*matching*}
 
+# Merging parallel fingers of an extracted netlist
+
+test spice-value-1 {scale suffixes, meg before m} -body {
+    lmap text {5.6k 0.42u 3meg 2m 1e-3 -4} {format %.4g [vhfmeas::spice_value $text]}
+} -result {5600 4.2e-07 3e+06 0.002 0.001 -4}
+
+test spice-value-2 {a word that is no number fails} -body {
+    vhfmeas::spice_value 4x
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
+test merge-fingers-1 {three fingers, one with drain and source swapped, become one device of three fingers} -body {
+    vhfmeas::merge_fingers {
+        {.subckt cell d g s b}
+        {X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=8 w=5 l=0.5}
+        {X1 s g d b sky130_fd_pr__nfet_01v8 ad=2 pd=8 as=1 ps=4 w=5 l=0.5}
+        {X2 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.5}
+        {C0 d b 1.5f}
+        .ends
+    }
+} -result {{.subckt cell d g s b} {C0 d b 1.5f} {Xm0 d g s b sky130_fd_pr__nfet_01v8 ad=3 pd=12 as=5 ps=20 w=15 l=0.5 nf=3} .ends}
+
+test merge-fingers-2 {fingers on other gates or of other widths stay apart} -body {
+    llength [vhfmeas::merge_fingers {
+        {.subckt cell d g h s b}
+        {X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.5}
+        {X1 d h s b sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.5}
+        {X2 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2.5 l=0.5}
+        .ends
+    }]
+} -result 5
+
+test merge-fingers-3 {a garbled parameter fails} -body {
+    vhfmeas::merge_fingers {{.subckt cell d g s b} {X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 w=5 l=0.5 junk} .ends}
+} -returnCodes error -match glob -result {*no parameter*}
+
+test merge-fingers-4 {a netlist that ends inside a subcircuit fails} -body {
+    vhfmeas::merge_fingers {{.subckt cell d g s b} {X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 w=5 l=0.5}}
+} -returnCodes error -match glob -result {*ends inside a subcircuit*}
+
 cleanupTests

@@ -103,7 +103,7 @@ sky130A kit under `PDK_ROOT` (default `/opt/pdk`), tclsh and `signoff`, the proj
 sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. Two commands do all the set-up and checks:
 
 ```
-make          # netlists, the core's GDS, then the filter at typical: f0, Q and gain
+make          # netlists, every leaf's GDS and LEF, then the filter at typical: f0, Q and gain
 make check    # netlists and the measurement package's tcltest cases
 ```
 
@@ -112,7 +112,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws every drawn leaf with Magic into build/gds and its LEF abstract into build/lef (never committed) |
-| `make signoff` | both sign-off runs, the drawn core's and the whole filter's |
+| `make signoff` | the sign-off run of each drawn leaf, then the whole filter's |
 | `make crossings` | the shortest benches at the two crossings, the hot crossing's Q over 16 mismatch samples, and the headroom tables, into doc/crossings.md and doc/headroom.md |
 | `make trace` | the output noise at 100 MHz by device group at tt, slow and fast, and each transconductor's third-order current at slow, into build/trace/trace.md |
 | `make spectrum` | the model bench at typical, then the model with VHF channels and an FM carrier, into build/spectrum |
@@ -130,40 +130,43 @@ sized to its figure's window (see doc/design_notes.md, "Sign-off run longer than
 allows"). On 2 cores the same run should take about three times as long; that was not
 measured.
 
-## The drawn core
+## The drawn leaves
 
-vhf_gyrator is drawn by layout/vhf_gyrator.tcl from the kit's device generators in three
-stacked blocks, one file each: the error amplifiers with the sense and R_Q resistor
-arrays and the sense MIMs at the bottom (cmfb_res), the NMOS rows of both transconductors
-with the R_deg array in the middle (pairs_tails), and all PMOS loads on top (loads).
-gm1's and gm2's input pairs share one common-centroid row with dummies at its ends, and
-so do their tails and their loads. The node lines run in vertical metal3 straps,
-mirrored for each differential pair, over metal2 buses along the blocks' edges. The core
-is 199 x 274 um.
+Every leaf is drawn by a short Magic Tcl script of its own from the kit's device
+generators, and the scripts share layout/geometry.tcl. Each leaf has its own
+configuration, signoff/LEAF.toml, which checks DRC in KLayout and Magic, LVS with
+netgen, extraction (capacitance only) and the LEF abstract that `make layout` writes
+into build/lef, and holds the leaf's locked row. The rows of the bank, gm_in and bias
+simulate the whole filter with all four leaves extracted, and so does every row of
+signoff/napvhf.toml.
 
-`signoff run signoff/vhf_gyrator.toml` checks it on its own: DRC in KLayout and Magic,
-LVS with netgen, extraction (capacitance only), and the locked row on the core alone,
-the common-mode loops' phase margin with each node line loaded by kit MIMs equal to the
-bank at codes 0 and 255 and biased by vhf_bias from its schematic. The planted layout
-fault tests/faults/pair_unit_swapped.patch types one unit of the pair row as the wrong
-device, and LVS refuses it. In `signoff/napvhf.toml` every row simulates this
-extraction in place of the schematic of vhf_gyrator.
+| Leaf | Script | Matching | Own row |
+|---|---|---|---|
+| vhf_gyrator | layout/vhf_gyrator.tcl with cmfb_res, pairs_tails and loads | gm1's and gm2's pairs, tails and loads in common-centroid rows with dummies; R_deg and R_Q interdigitated | both common-mode loops of the core alone, each node line loaded by kit MIMs equal to the bank at codes 0 and 255 |
+| vhf_gm_in | layout/vhf_gm_in.tcl | pair and split tails common-centroid with dummies, loads in two common-centroid rows, the two sides mirrored | the filter's NF at 100 MHz |
+| vhf_capbank | layout/vhf_capbank.tcl | the p and n lines mirrored about a channel of code lines; each bit's switch, keeper and holder beside its MIM rows; one cell for both banks | the filter's f0 at code 0, the top of the range |
+| vhf_bias | layout/vhf_bias.tcl | the core pair (1 to 8) common-centroid with dummies; every pg mirror in one row with dummies; R_B and the release delay apart | every bias output settled after a supply ramp |
+
+The planted layout faults are tests/faults/pair_unit_swapped.patch, which types one unit
+of the core's pair row as the wrong device, and tests/faults/bank_bit7_row_on_bit6.patch,
+which draws the lowest row of the bank's bit 7 on bit 6's plate and code line. LVS
+refuses both.
 
 ## Sign-off
 
 The project's sign-off is `signoff`, a tool this project needs but does not contain. It
 runs every bench of `signoff/napvhf.toml` at every corner and holds each figure to the
-locked limits in `signoff/napvhf.limits.toml`, and checks the drawn core through
-`signoff/vhf_gyrator.toml` and its locked `signoff/vhf_gyrator.limits.toml`. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. While `signoff/pending` lists an open row the verdict is
+locked limits in `signoff/napvhf.limits.toml`, and checks each drawn leaf through
+`signoff/LEAF.toml` and its locked `signoff/LEAF.limits.toml`. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. While `signoff/pending` lists an open row the verdict is
 `SIGNOFF OPEN` or `SIGNOFF FAIL`, and no release is cut.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells and their symbols: vhf_bias, vhf_gm_in, vhf_gm, vhf_cmfb, vhf_gyrator, vhf_capbank |
-| layout | one Magic Tcl script a drawn leaf (vhf_gyrator with its three blocks, vhf_gm_in, vhf_bias) and their shared geometry helpers |
+| xschem | leaf cells and their symbols: vhf_bias with vhf_seq, vhf_gm_in, vhf_gyrator with vhf_gm and vhf_cmfb, vhf_capbank with vhf_nor2 |
+| layout | one Magic Tcl script a drawn leaf (vhf_gyrator with its three blocks, vhf_gm_in, vhf_capbank, vhf_bias) and their shared geometry helpers |
 | spice | napvhf, the hand-written top level |
 | benches | one ngspice deck a bench, its Tcl post script, and the common surroundings |
 | tcl | vhfmeas, the measurement package (f0 and Q, tones, IIP3, NF, margins, settling) |
@@ -178,7 +181,7 @@ locked limits in `signoff/napvhf.limits.toml`, and checks the drawn core through
 | inp, inn | input | RF input from the LNA, AC-coupled inside |
 | outp, outn | output | node B, drives the mixer input (0.5 pF a side) |
 | b7 .. b0 | input | bank code, CMOS levels; code 0 gives the highest f0 |
-| en | input | 1 runs the filter, 0 turns every current off and holds outp, outn, both gyrator nodes and the bank plates at vss; the nodes are released 0.6 to 1.1 us after en rises, once the bias has settled |
+| en | input | 1 runs the filter, 0 turns every current off and holds outp, outn, both gyrator nodes, the bank plates and V_K at vss. After en rises the lines are released once the bias has settled and the plates 0.3 to 0.6 us later; a code is accepted from 2 us after en rises. A low pulse of any length either does nothing or runs the whole sequence again |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## References

@@ -287,7 +287,7 @@ the current, since its loads keep the least headroom and its Q falls with more c
 
 The core is now a beta multiplier in weak inversion on an n+ diffusion resistor, so its
 current is n V_T ln K / R_B. The diffusion's +1,420 ppm/K takes back part of V_T's rise
-over temperature and its corner spread is about ±7%. The NMOS pair runs 10 uA with K = 8
+over temperature, and the kit's model spreads it by about ±10% over the corners. The NMOS pair runs 10 uA with K = 8
 at L = 1 um, Mcn1 at 0.1 uA/um and Mcn2 at 0.013 uA/um. Mcn1's gm/I is 23.7 /V at
 typical against 30 /V deep in weak inversion at that length, so gm n V_T / I is 0.79
 (0.91 for Mcn2). R_B is 7.7 kohm (2 um by 129 um). Every mirror of pg runs at 1.55 uA/um
@@ -422,8 +422,8 @@ but the hints are now its own operating point at slow (pg 0.80 V, ng 0.48 V).
 
 CI took 43 to 51 minutes against the 30 it aims at, and the function bench alone was
 half of the run's CPU time. Each transient is now as long as its figure needs. At slow
-the function bench's output settles 1.6 us after the supply ramp starts, so its window
-is 20 periods of f0 from 2 us, and a 50 ps step in place of 20 ps moves the rejection by
+the function bench's output then settled 1.6 us after the supply ramp started, so its window
+was 20 periods of f0 from 2 us (3 us since the two-step release), and a 50 ps step in place of 20 ps moves the rejection by
 less than 0.01 dB. The two tones of the linearity bench and their third-order products
 repeat every 1 us, so its window is that one period, from 0.3 us where IIP3 has settled
 to 0.01 dB, at a 100 ps step in place of 25 ps.
@@ -450,12 +450,102 @@ under 35 seconds each, so they are left as they were. With the bias, plate and
 power-down changes in, the whole .ci/run on a fresh clone took 8 minutes 11 seconds on
 8 cores (commit 9b6c986).
 
+# Power-down at every mode change and the drawn leaves
+
+These notes come from the work that made power-down safe at every mode change and drew
+vhf_capbank, vhf_gm_in and vhf_bias. Hand runs are `signoff sim` runs of one bench at
+one corner, on the schematics unless a note says extracted; the final figures are the
+README's, from the whole sign-off run with all four leaves extracted.
+
+## Plates driven below ground by short pulses on en
+
+A review of the landed power-down showed that a low pulse on en of 30 to 100 ns drove
+every off plate to about -0.5 V, and that glitches of 1 to 10 ns collapsed the bias
+without ever asserting hold (shared design review, E1 and W1). The cause was that the
+bias switches, the plate pull-downs and the release RC each followed en on their own,
+so a short pulse reached some of them and not others.
+
+vhf_bias now holds the whole sequence in a subcell, vhf_seq. en empties a 0.72 pF
+capacitor through a strong NMOS and a Schmitt trigger turns it into pd, which stands
+for at least 40 to 60 ns once the capacitor has refilled through 100 kohm. pd empties
+the line ramp at once, so hold rises and the lines come down through their pull-downs
+with the cells still biased. The bias itself is switched off only after pd has stood
+for about 0.2 us (a second RC), so a short pulse re-runs the release of the lines and
+plates and leaves the bias running. While the lines are held, V_K sits at vss through a
+50 um NMOS and every off plate is held at V_K by its own holder, an NMOS gated by the
+NOR of its bit and seatb, so an on bit's switch never shorts V_K. On the schematic the
+enable bench (pulses of 1, 4, 10, 30 and 100 ns and 2 us at two codes) reads its
+lowest plate at -0.095, -0.057, -0.127 and -0.093 V at tt, slow, fast and the hot
+crossing (hand runs).
+
+Two ngspice failures came with it. A single pd switching the bias off with sharp edges
+stalled the transient at tt: ng pulled down in a nanosecond drags sb, the source of
+the 800 um Mcn2, below ground through its gate, and the junction diode of R_B's n+
+diffusion takes the time step to nothing. ng is now let down through an L = 2 NMOS. The
+supply check's sink stopped every supply-ramp transient at slow (see "Start-up at slow
+that found no operating point" below).
+
+## Plates let go near vcm
+
+The landed release let the plates go before the lines rose, so they came up near vcm
+and the keepers took 8 to 10 us to bring them to V_K. A code step 2.8 us after en then
+pulled both nodes to 0.303 V at slow (E2). Holding the plates at V_K through the rise
+of the lines kicks V_K up to about 0.9 V, and its 2 uA took 3 us to bring it back (W2).
+
+The release now comes in two steps on two ramps charged by pg mirrors, so both follow
+the bias current. The first lets the lines go once the bias has settled, 0.5 to 1.0 us
+after en. The second lets the plates go a fixed share of the bias ramp later, 0.3 us at
+the hot crossing and 0.6 us at slow, once both nodes have come out of the common-mode
+latch that the release still causes for up to 0.13 us at the hot crossing. V_K now
+carries 10 uA, so it is back within 0.1 V of its level by then. A first try let hold
+fall slowly to avoid the latch. It stalled ngspice at slow on R_B's junction and was
+dropped. From the release, code steps of 0 to 255 and 0 to 128 at 2 us after en read
+0.622 and 0.649 V at slow (hand run of the code_step bench, schematic), against 0.303 V
+before.
+
+## Release at a low supply on a slow ramp
+
+With en tied high, the release RC followed a 100 us supply ramp, so the lines were
+released while the supply passed 0.6 to 1.1 V and the cells latched (E3). The line
+ramp is now emptied while vdd is less than a PMOS threshold above vcm (Mdet against a
+sub-microamp sink from vbn), so the release waits for the supply that the stack needs.
+On a 100 us ramp the lines are released at 1.47 V at slow and 0.99 V at fast, and the
+lowest plate is -0.005 and -0.047 V (hand runs of the ramp bench, schematic).
+
+The ramp bench takes no tone, which would hold the time step to a fraction of a period
+for 100 us, so its start-up is counted from the end of the ramp to the plates' release
+and both node common modes within 2%. Its transient starts from zero (uic): at slow the
+operating point at zero supply fails in gmin and source stepping.
+
+The reviewer's two doubts were run again on the schematic. On a 10 ns supply ramp with
+en high, hold never stands above vdd (at most -0.2 mV at every corner and the hot
+crossing). While the lines are held V_K sits at vss with them, so a keeper's source
+junction is forward-biased only on the supply ramp itself, by at most 0.17 V at the hot
+crossing, 0.05 V at slow and 0.03 V at tt (hand runs).
+
+## Top of the range lost to the drawn leaves
+
+Drawn, vhf_gm_in puts about 0.86 pF on each line of node B where the schematic counted
+0.62 pF, mostly in the kit's PMOS cells beside the L = 4 gates, and node A's dummy must
+follow it (26 um in place of 23.6 um). The drawn bank adds 265 fF a line at code 0, where
+the schematic counted 180 fF: 159 fF from the line to the substrate and 90 fF on the
+plate side (switch contacts, the MIM cells' top plates, code lines) that the estimate
+left out. Magic also counts the metal4 over each MIM as line-to-plate capacitance, which
+adds 977 fF at code 255. With gm_in, the core and the bank extracted the range read
+170.0 MHz at the top at slow and 40.5 MHz at the bottom at fast (hand AC runs at codes 0
+and 255).
+
+The span still fits, so G went up rather than any capacitance down: R_deg is two bars
+of 1.3 um in place of 1.6 um, in the schematic and in the core's layout script, which
+gives 183.95 MHz at slow and 43.85 MHz at fast in the same hand runs, against 183.6 and
+44.1 MHz wanted for 2% of margin on the specification's limits.
+
 # The drawn bias
 
 vhf_bias and the vhf_seq inside it are drawn flat by layout/vhf_bias.tcl, and
 signoff/vhf_bias.toml checks them with the bias bench: the whole filter on the startup
-bench's supply ramp with en tied high, vhf_bias, vhf_gm_in and vhf_gyrator extracted and
-vhf_capbank from its schematic. The figures below are that bench's, from hand runs.
+bench's supply ramp with en tied high. The figures below are that bench's, from hand runs
+with vhf_bias, vhf_gm_in and vhf_gyrator extracted and vhf_capbank from its schematic.
 
 ## Start-up at slow that found no operating point
 
@@ -502,3 +592,30 @@ Rst, Rtop and Rbot are drawn as two bars and Rx as four, so that they fit the to
 Each bar past the first adds one contact, about 1 kohm in the kit's model, so the
 extraction holds Rx 1.6%, Rst and Rtop 1% and Rbot 2.8% above the schematic; vcm moved
 by 1 mV at typical.
+
+# The drawn input transconductor and bank
+
+vhf_gm_in is drawn by layout/vhf_gm_in.tcl: the pair (four units a device) and the
+split tails in common-centroid rows with dummies inside p+ rings, the loads in two
+common-centroid rows of eight units with dummies, the coupling MIMs at the outer edges
+and the two sides mirrored, with the source, gate and node B tracks crossing over at the
+centre. R_deg is one 5.73 x 3.2 um bar laid across the centre between two dummy bars.
+Drawn as two bars in series it would add a contact head and simulate about 322 ohm in
+place of 250 ohm, so it is not interdigitated.
+
+NF at fast kept 0.64 dB of margin, and gm_in's tails make 15% of the output noise, so
+we tried taking them out of the differential path: one common tail with R_deg split in
+two halves to the common node. The halves drop about 0.2 V (1.76 mA through 125 ohm),
+while gm_in's tails keep 0.184 V above vdsat at the hot crossing, and the common tail
+left 5 mV there and 20 mV at fast. NF fell from 19.34 to 18.91 dB at fast and from 19.14
+to 18.81 dB at the hot crossing, but at the hot crossing q_100 fell from 3.53 to 3.25,
+the gain at 100 MHz from 11.11 to 10.13 dB and reject_3f0 from 19.51 to 18.81 dB, and
+the tails left saturation at every signal peak (hand runs, schematic). The split tails
+stay.
+
+vhf_capbank is drawn by layout/vhf_capbank.tcl, one cell for both banks: the MIM rows
+of the p and n lines mirrored about a channel of code lines, each bit's switch, keeper
+and holder at the inner end of its rows, and the NOR gates along the bottom. Bits 5 to 7
+are 2, 4 and 8 units of bit 4's size, each its own instance in the schematic too, so the
+schematic is what is drawn and every unit keeps its own mismatch draw. Its planted fault
+draws bit 7's lowest row on bit 6's plate and code line, which LVS refuses.
