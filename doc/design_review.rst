@@ -343,3 +343,40 @@ fixed before the work began.
      - The locked row would guard the wrong figure
      - The bank's locked row is the filter's f0 at code 0 with the bank extracted.
      - bank_top at every corner, and tuning_top with every leaf extracted.
+
+The change that answers E1 to E4 and W1 to W4, with the three leaves drawn, was then
+read by one more reviewer, from the requirements, the plan and the change alone, who
+hunted failing cases and confirmed them with short schematic runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A 10 us supply ramp with en tied high, and a code step from 0 to 255 2 us after
+       the supply is up: at the hot crossing the supply check let the lines go at
+       0.88 V, the release latched with line B at 0.16 V and line A at the supply,
+       the plates were let go there, and the step pulled node B to 0.491 V.
+     - Breaks code_step_low_cm at the hot crossing
+     - Each bank holds its off plates at V_K until both of its own lines are above an
+       NMOS threshold as well as until seatb rises, so the plates are never let go
+       from a latched line.
+     - code_step_low_cm at every corner and code_step_low_cm_fast_1v62, with the step
+       2 us after a 10 us supply ramp.
+   * - G2
+     - The enable bench's start-up passed a stretch in which the plates were never let
+       go, because it fell back to the tone alone.
+     - A start-up that never ends would pass
+     - The post fails unless seatb is high 2 us after every rise of en.
+     - enable_startup and enable_startup_fast_1v62.
+
+The reviewer also ran, and found sound: low pulses on en of 120, 160, 220 and 400 ns and
+1 us at code 0 (lowest off plate -0.137 V at fast and -0.109 V at slow, bank B's bit 3,
+whose holder is the weakest for its capacitance), supply ramps of 1 and 10 us at fast and
+the hot crossing (lowest plate -0.047 V), and the ramp bench at fast, slow and the hot
+crossing.

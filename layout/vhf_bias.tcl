@@ -9,7 +9,6 @@ namespace eval bias {
     variable column_pitch 1.0
     # first track and last track this far from the devices' front edge
     variable front_clearance 1.0
-    variable cells [dict create]
 }
 
 # Devices of vhf_bias with vhf_seq flattened: model, total W, L, drain, gate, source
@@ -170,20 +169,11 @@ proc bias::rows {} {
 # Device cells
 
 proc bias::cell {device args} {
-    variable cells
-    set key [list $device {*}$args]
-    if {![dict exists $cells $key]} {
-        set saved [units]
-        units internal
-        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
-        units {*}$saved
-    }
-    return [dict get $cells $key]
+    geo::cell sky130_fd_pr__$device {*}$args
 }
 
 proc bias::place {def x y {orient 0}} {
-    box values [geo::um $x] [geo::um $y] [geo::um $x] [geo::um $y]
-    getcell $def $orient child 0 0
+    geo::place $def $x $y $orient
 }
 
 # Geometry of a MOS cell from the kit's generator, gate contacts on one side:

@@ -5,7 +5,6 @@ source [file join $here geometry.tcl]
 set gds_out [file join [file dirname $here] build gds vhf_capbank.gds]
 
 namespace eval bank {
-    variable cells [dict create]
     # centre line of the block
     variable xc 0.0
     # inner end of every MIM row (capm edge), as distance from the centre line
@@ -14,21 +13,12 @@ namespace eval bank {
 
 # kit device cell, generated once for each parameter set
 proc bank::cell {device args} {
-    variable cells
-    set key [list $device {*}$args]
-    if {![dict exists $cells $key]} {
-        set saved [units]
-        units internal
-        dict set cells $key [magic::gencell_makecell sky130::$device {*}$args]
-        units {*}$saved
-    }
-    return [dict get $cells $key]
+    geo::cell $device {*}$args
 }
 
 # kit cells are centred on their origin
 proc bank::place {def x y {orient 0}} {
-    box values [geo::um $x] [geo::um $y] [geo::um $x] [geo::um $y]
-    getcell $def $orient child 0 0
+    geo::place $def $x $y $orient
 }
 
 # Mirrored frame: u is the distance from the centre line, outward positive;

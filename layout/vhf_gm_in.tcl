@@ -8,17 +8,12 @@ namespace eval gm_in {}
 
 # kit device cell, generated once for each parameter set
 proc gm_in::cell {device args} {
-    set saved [units]
-    units internal
-    set def [magic::gencell_makecell sky130::$device {*}$args]
-    units {*}$saved
-    return $def
+    geo::cell $device {*}$args
 }
 
 # kit cells are centred on their origin
 proc gm_in::place {def name x y {orient 0}} {
-    box values [geo::um $x] [geo::um $y] [geo::um $x] [geo::um $y]
-    getcell $def $orient child 0 0
+    geo::place $def $x $y $orient
     identify $name
 }
 
