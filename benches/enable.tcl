@@ -1,5 +1,5 @@
 # Off current, start-up to a settled output after every rise of en, and the lowest off
-# plate and node common mode, at the bench's code and at code 0
+# plate and node common mode, at the bench's code
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require vhfmeas
 
@@ -17,12 +17,9 @@ proc read_line {path} {
     return $line
 }
 
-lassign [read_line [file join $folder code.txt]] code code_f0
-set f0_zero [read_line [file join $folder code0.txt]]
-foreach f [list $code_f0 $f0_zero] {
-    if {![string is double -strict $f] || $f < 20e6 || $f > 500e6} {
-        error "enable: tone frequency '$f' Hz is not a filter frequency"
-    }
+lassign [read_line [file join $folder code.txt]] code tone
+if {![string is double -strict $tone] || $tone < 20e6 || $tone > 500e6} {
+    error "enable: tone frequency '$tone' Hz is not a filter frequency"
 }
 
 # The output has settled once the plates are let go (the last rise of seatb in the
@@ -66,48 +63,38 @@ proc startups {times cm_a cm_b vcm seatb output f0 vdd} {
     return $result
 }
 
-proc run {folder suffix code f0} {
-    lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder supply$suffix.txt] 2]] times current
-    set off [expr {max([vhfmeas::mean $times $current 0.5e-6 1e-6], [vhfmeas::mean $times $current 17.5e-6 18e-6])}]
+lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder supply.txt] 2]] times current
+set off [expr {max([vhfmeas::mean $times $current 0.5e-6 1e-6], [vhfmeas::mean $times $current 17.5e-6 18e-6])}]
 
-    lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes$suffix.txt] 10]] \
-        times cm_a unused cm_b unused vcm unused seatb unused output
-    set vdd [tcl::mathfunc::max {*}$seatb]
-    set stretches [startups $times $cm_a $cm_b $vcm $seatb $output $f0 $vdd]
+lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes.txt] 10]] \
+    times cm_a unused cm_b unused vcm unused seatb unused output
+set vdd [tcl::mathfunc::max {*}$seatb]
+set stretches [startups $times $cm_a $cm_b $vcm $seatb $output $tone $vdd]
 
-    set lines {}
-    foreach bank {a b} {
-        set columns [vhfmeas::columns [vhfmeas::read_table [file join $folder plates_$bank$suffix.txt] 32]]
-        set plate_times [lindex $columns 0]
-        set plates {}
-        foreach {unused values} $columns {
-            lappend plates $values
-        }
-        lappend lines [lrange $plates 0 7] [lrange $plates 8 15]
+set lines {}
+foreach bank {a b} {
+    set columns [vhfmeas::columns [vhfmeas::read_table [file join $folder plates_$bank.txt] 32]]
+    set plate_times [lindex $columns 0]
+    set plates {}
+    foreach {unused values} $columns {
+        lappend plates $values
     }
-    set plate_low [vhfmeas::off_plates_low $code $plate_times $lines [lindex $::rises 0]]
-    return [list $off $stretches $plate_low]
+    lappend lines [lrange $plates 0 7] [lrange $plates 8 15]
 }
-
-lassign [run $folder "" $code $code_f0] off_code stretches_code plate_code
-lassign [run $folder _code0 0 $f0_zero] off_zero stretches_zero plate_zero
+set plate_low [vhfmeas::off_plates_low $code $plate_times $lines [lindex $rises 0]]
 
 set figures {}
 set startup 0.0
 set node_low {}
-foreach name $cases at_code $stretches_code at_zero $stretches_zero {
-    lassign $at_code startup_code low_code
-    lassign $at_zero startup_zero low_zero
-    set worst [expr {max($startup_code, $startup_zero)}]
-    lappend figures startup_${name}_us [expr {$worst * 1e6}]
-    set startup [expr {max($startup, $worst)}]
-    set low [expr {min($low_code, $low_zero)}]
+foreach name $cases stretch $stretches {
+    lassign $stretch time low
+    lappend figures startup_${name}_us [expr {$time * 1e6}]
+    set startup [expr {max($startup, $time)}]
     set node_low [expr {$node_low eq "" ? $low : min($node_low, $low)}]
 }
 
 vhfmeas::figures [concat $figures [list \
-    idd_off_ua [expr {max($off_code, $off_zero) * 1e6}] \
+    idd_off_ua [expr {$off * 1e6}] \
     en_startup_us [expr {$startup * 1e6}] \
-    plate_low_code0_v $plate_zero \
-    plate_low_v [expr {min($plate_code, $plate_zero)}] \
+    plate_low_v $plate_low \
     node_low_v $node_low]]

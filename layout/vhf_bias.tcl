@@ -84,7 +84,7 @@ set bias::devices {
 
 # Resistors: total L and the nets at the first and last bar
 set bias::resistors {
-    RB    129   vss  sb
+    RB    122.9 vss  sb
     Rtcm  5.2   tcm  vss
     Rtcmi 12.5  tcmi vss
     Rbot  35    vbot vcm
@@ -151,7 +151,7 @@ proc bias::rows {} {
         {mos Mdsk 1 0.42} {mos Mdsk2 1 0.42} tap]
     # R_B at the left end, the release delay's resistors at the right
     set big [list \
-        [list n vss tap {res RB nd 2 32.25 4} tap] \
+        [list n vss tap {res RB nd 2 30.725 4} tap] \
         [list p vdd tap {mos Mpref 4 50} tap {mos Mpref 4 50} tap] \
         [list p vtop tap {mos Mft 4 50} tap {mos Mft 4 50} tap] \
         [list r - {res Rtcm 1p41 1 5.2 1} {res Rtcmi 1p41 1 12.5 1} {res Rbot 0p35 0.35 17.5 2} \

@@ -67,11 +67,11 @@ T {10 uA, 0.1 uA/um, gm n V_T / I = 0.8 at typical} 1220 288 0 1 0.2 0.2 {}
 T {start-up} 550 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 1480 390 0 1 {name=RB
 W=2
-L=129
+L=122.9
 model=res_generic_nd
 spiceprefix=X
 mult=1}
-T {R_B 7.7 kohm of n+ diffusion, I = n V_T ln K / R_B. Its +1,420 ppm/K takes back part of V_T's rise, so the hot crossing carries 1.36 times slow} 1530 385 0 0 0.2 0.2 {}
+T {R_B 7.3 kohm of n+ diffusion, I = n V_T ln K / R_B. Its +1,420 ppm/K takes back part of V_T's rise, so the hot crossing carries 1.36 times slow} 1530 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 630 110 0 0 {name=Msp
 L=20
 W=0.42

@@ -535,10 +535,18 @@ adds 977 fF at code 255. With gm_in, the core and the bank extracted the range r
 170.0 MHz at the top at slow and 40.5 MHz at the bottom at fast (hand AC runs at codes 0
 and 255).
 
-The span still fits, so G went up rather than any capacitance down: R_deg is two bars
-of 1.3 um in place of 1.6 um, in the schematic and in the core's layout script, which
-gives 183.95 MHz at slow and 43.85 MHz at fast in the same hand runs, against 183.6 and
-44.1 MHz wanted for 2% of margin on the specification's limits.
+The span still fits, so G went up rather than any capacitance down. R_deg bars of 1.3 um
+in place of 1.6 um gave 183.95 MHz at slow and 43.85 MHz at fast in the same hand runs,
+against 183.6 and 44.1 MHz wanted for 2% of margin on the specification's limits. The
+whole run with every leaf extracted then read IIP3 at slow at -5.06 dBm, against the
+limit of -5 dBm: the lighter degeneration cost 2.3 dB there.
+
+The tails therefore carry 5% more, from R_B of 122.9 um in place of 129 um (7.3 kohm),
+which gives back linearity as 20 log of the current and G only weakly, and R_deg went
+to 1.32 um to keep the top of the range. In hand runs with every leaf extracted, 1.34 um
+gave IIP3 of -3.72 dBm at slow and -3.65 dBm at tt, and 1.32 um gives -3.91 dBm at slow,
+183.74 MHz at the top at slow and 43.86 MHz at the bottom at fast. The supply current at typical
+rose from 10.75 to 11.28 mA (startup bench, extracted).
 
 # The drawn bias
 
