@@ -99,7 +99,7 @@ set bias::mims {
     Ccmi  20 vcmi
     Ccm   20 vcm
     Cr1   19 r1
-    Cr2   16 r2
+    Cr2   13 r2
     Chold 10 hold
     Cst   19 dn
     Cx    27 dx

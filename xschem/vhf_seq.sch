@@ -782,11 +782,11 @@ N 7020 70 7020 30 {lab=r2}
 C {devices/lab_pin.sym} 7020 30 0 1 {name=l70 sig_type=std_logic lab=r2}
 N 7020 130 7020 300 {lab=vss}
 C {devices/lab_pin.sym} 6980 100 0 0 {name=l71 sig_type=std_logic lab=lock}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7340 100 0 0 {name=Cr2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7340 100 0 0 {name=Cr2 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 N 7340 70 7340 40 {lab=r2}
 C {devices/lab_pin.sym} 7340 40 0 1 {name=l72 sig_type=std_logic lab=r2}
 N 7340 130 7340 300 {lab=vss}
-T {0.51 pF} 7230 60 0 0 0.15 0.15 {}
+T {0.34 pF} 7230 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 7680 -100 0 0 {name=Misp
 L=0.15
 body=vdd
