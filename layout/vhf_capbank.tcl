@@ -1,4 +1,4 @@
-# vhf_capbank: both lines' MIM rows mirrored about a channel of code lines, NOR gates along the bottom
+# vhf_capbank: both lines' MIM rows mirrored about a channel of code lines, NOR gates and their release along the bottom
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here geometry.tcl]
@@ -358,7 +358,7 @@ proc vhf_capbank {} {
         geo::rect metal3 [expr {$X - $h}] [dict get $nor_end $net] [expr {$X + $h}] [expr {$L + 0.2}]
     }
 
-    # NOR gates: h = NOR(b, seatb), MPa and MPb in series from vdd, MNa and MNb to vss
+    # NOR gates: h = NOR(b, sbl), MPa and MPb in series from vdd, MNa and MNb to vss
     set pfet [bank::cell sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 0 botc 1]
     set nfet [bank::cell sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
     set yn 3.9
@@ -373,7 +373,7 @@ proc vhf_capbank {} {
             # gate link between the two contacts
             geo::rect metal1 [expr {$xd - 0.145}] [expr {$yn + 0.215}] [expr {$xd + 0.145}] [expr {$yp - 0.525}]
         }
-        # a from the code line, b from seatb
+        # a from the code line, b from sbl
         geo::rect metal1 [expr {$xl + 0.34}] [expr {$yg - 0.115}] [expr {$xa + 0.145}] [expr {$yg + 0.115}]
         geo::via1 [expr {$xl + 0.5}] $yg
         geo::via2 [expr {$xl + 0.5}] $yg
@@ -407,7 +407,7 @@ proc vhf_capbank {} {
     }
     set nor_left [expr {$left - 0.3}]
     set nor_right [expr {$left + $row_width + 0.3}]
-    # well and vdd tap over the pfets, vdd rail, vss rail, seatb bus
+    # well and vdd tap over the pfets, vdd rail, vss rail, sbl bus
     geo::rect nwell $nor_left [expr {$yp - 0.82}] $nor_right 8.3
     bank::tap_row n [expr {$nor_left + 0.6}] [expr {$nor_right - 0.6}] 7.6
     geo::rect metal1 $nor_left 7.35 $nor_right 7.85
@@ -449,6 +449,11 @@ proc vhf_capbank {} {
     }
     geo::rect metal2 [bank::x p [expr {$ou + 1.7}]] 1.1 [bank::x n [expr {$ou + 1.7}]] 1.5
 
+    # Release gate left of line p's pull-down, on the band's rails
+    set tail [expr {$yo + 1.2}]
+    set release [bank::release [bank::x p [expr {$ou + 1.6}]] $nor_left \
+        [bank::x p $ou] [bank::x n $ou] $tail $yn $yp $yg]
+
     # Ports on metal in the top cell, in the schematic's order
     set line_pin_u [expr {$um + 24.0}]
     set pins [list \
@@ -460,14 +465,156 @@ proc vhf_capbank {} {
     lappend pins vk metal3 [dict get $target vk] 0.3 \
         vss metal3 [dict get $target vss] 0.3 \
         hold metal2 [bank::x p [expr {$ou + 1.4}]] 1.3 \
-        seatb metal1 [expr {$nor_left + 0.3}] 0.65 \
+        seatb metal1 [dict get $release seatb] 1.25 \
         vdd metal1 [expr {$nor_left + 0.3}] 7.6
     set index 1
     foreach {net layer x y} $pins {
         geo::pin $net $layer $x $y $index
         incr index
     }
+    # sbl labelled for the benches' probes
+    geo::rect metal1 [expr {$nor_left - 0.4}] 0.5 [expr {$nor_left - 0.2}] 0.8
+    label sbl c metal1
     return [list $width $height]
+}
+
+# Release gate: sbl = AND(seatb, up), up = NOT(dnl), dnl pulled low by two nfets
+# in series on the lines p and n against a long lvt pfet. Columns in the NOR
+# gates' rows yn and yp, right to left from the pull-down's outer edge at edge;
+# the sbl bus runs under the pull-down to the NOR row at nor_left. Line p comes
+# down in metal3 from the pull-down's tail at xp, line n across the band in
+# metal4 from xn, both at height tail. Returns the seatb pin's x in a dict.
+proc bank::release {edge nor_left xp xn tail yn yp yg} {
+    set nfet [cell sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
+    set pfet [cell sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 0 botc 1]
+    set sense [cell sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0]
+    set pull [cell sky130_fd_pr__pfet_01v8_lvt w 0.42 l 20 nf 1 guard 0 topc 1 botc 0]
+
+    # columns: sbl inverter, NAND b and a, up inverter, detector p and n
+    set xs [expr {$edge - 1.96}]
+    set xb [expr {$xs - 2.3}]
+    set xa [expr {$xb - 1.05}]
+    set xu [expr {$xa - 2.0}]
+    set xq1 [expr {$xu - 2.65}]
+    set xq2 [expr {$xq1 - 1.4}]
+    set yu 9.2
+    set xpu [expr {$xu - 0.8 - 10.145}]
+    set left [expr {$xpu - 10.6}]
+    set right [expr {$edge - 0.7}]
+
+    # well over the pfets and the pull-up, vdd tap row and rail, vss rail
+    geo::rect nwell [expr {$xpu - 10.47}] [expr {$yp - 0.82}] [expr {$xs + 0.6}] [expr {$yu + 0.53}]
+    bank::tap_row n [expr {$left + 0.6}] [expr {$xs + 0.2}] 7.6
+    geo::rect metal1 $left 7.35 $right 7.85
+    geo::rect metal2 [expr {$xpu - 9.4}] 1.9 $edge 2.7
+
+    # vdd over the pull-down to the NOR row in metal3
+    set hop [expr {$nor_left - 4.0}]
+    geo::rect metal1 $hop 7.35 $nor_left 7.85
+    foreach x [list [expr {$right - 0.2}] [expr {$hop + 0.2}]] {
+        geo::via1 $x 7.6
+        geo::via2 $x 7.6
+    }
+    geo::rect metal3 [expr {$right - 0.4}] 7.4 [expr {$hop + 0.4}] 7.8
+
+    # substrate taps on the vss rail
+    foreach x [list [expr {$xq2 - 1.0}] [expr {$xu + 0.9}] [expr {($xa + $xb) / 2.0}] [expr {$xs + 0.9}]] {
+        geo::rect psubdiff [expr {$x - 0.25}] 2.05 [expr {$x + 0.25}] 2.55
+        geo::rect psubdiffcont [expr {$x - 0.085}] 2.215 [expr {$x + 0.085}] 2.385
+        geo::rect locali [expr {$x - 0.165}] 2.135 [expr {$x + 0.165}] 2.465
+        geo::rect mcon [expr {$x - 0.085}] 2.215 [expr {$x + 0.085}] 2.385
+        geo::via1 $x 2.3
+    }
+
+    # inverters and NAND: gate links, inputs from the left at yg
+    foreach xd [list $xs $xb $xa $xu] {
+        place $pfet $xd $yp
+        place $nfet $xd $yn
+        geo::rect metal1 [expr {$xd - 0.145}] [expr {$yn + 0.215}] [expr {$xd + 0.145}] [expr {$yp - 0.525}]
+    }
+    foreach xd [list $xs $xa $xu] {
+        geo::rect metal1 [expr {$xd - 0.96}] [expr {$yg - 0.115}] [expr {$xd + 0.145}] [expr {$yg + 0.115}]
+        geo::via1 [expr {$xd - 0.8}] $yg
+    }
+    # pfet sources up to vdd, nfet sources down to vss
+    foreach xv [list [expr {$xs - 0.22}] [expr {$xb + 0.22}] [expr {$xa - 0.22}] [expr {$xu - 0.22}]] {
+        geo::rect metal1 [expr {$xv - 0.115}] [expr {$yp + 0.68}] [expr {$xv + 0.115}] 7.5
+    }
+    foreach xv [list [expr {$xs - 0.22}] [expr {$xb + 0.22}] [expr {$xu - 0.22}]] {
+        geo::rect metal1 [expr {$xv - 0.115}] 2.3 [expr {$xv + 0.115}] [expr {$yn - 0.365}]
+        geo::via1 $xv 2.3
+    }
+
+    # up: nfet drain below, pfet drain over metal2, on to the NAND's a
+    geo::rect metal1 [expr {$xu + 0.105}] 2.95 [expr {$xu + 0.335}] [expr {$yn - 0.365}]
+    geo::via1 [expr {$xu + 0.22}] 3.115
+    geo::via1 [expr {$xu + 0.22}] [expr {$yp + 0.18}]
+    geo::rect metal2 [expr {$xu + 0.06}] 2.955 [expr {$xu + 0.38}] [expr {$yp + 0.34}]
+    geo::rect metal2 [expr {$xu + 0.06}] [expr {$yg - 0.16}] [expr {$xa - 0.64}] [expr {$yg + 0.16}]
+
+    # NAND: pfet drains joined above, nfets in series below, b from seatb
+    geo::rect metal1 [expr {$xa + 0.105}] [expr {$yp + 0.68}] [expr {$xa + 0.335}] [expr {$yp + 1.21}]
+    geo::rect metal1 [expr {$xb - 0.335}] [expr {$yp + 0.68}] [expr {$xb - 0.105}] [expr {$yp + 1.21}]
+    geo::rect metal1 [expr {$xa + 0.105}] [expr {$yp + 0.935}] [expr {$xb - 0.105}] [expr {$yp + 1.255}]
+    set xm [expr {($xa + $xb) / 2.0}]
+    geo::via1 $xm [expr {$yp + 1.095}]
+    geo::rect metal1 [expr {$xa + 0.105}] 3.0 [expr {$xa + 0.335}] [expr {$yn - 0.365}]
+    geo::rect metal1 [expr {$xb - 0.335}] 3.0 [expr {$xb - 0.105}] [expr {$yn - 0.365}]
+    geo::rect metal1 [expr {$xa + 0.105}] 2.95 [expr {$xb - 0.105}] 3.28
+    geo::rect metal1 [expr {$xa - 0.335}] 2.95 [expr {$xa - 0.105}] [expr {$yn - 0.365}]
+    geo::via1 [expr {$xa - 0.22}] 3.115
+    set top [expr {$yp + 1.095}]
+    geo::rect metal2 [expr {$xa - 0.38}] 2.955 [expr {$xa - 0.06}] [expr {$top + 0.16}]
+    geo::rect metal2 [expr {$xa - 0.38}] [expr {$top - 0.16}] [expr {$xs - 0.64}] [expr {$top + 0.16}]
+    geo::rect metal2 [expr {$xs - 0.96}] [expr {$yg - 0.16}] [expr {$xs - 0.64}] [expr {$top + 0.16}]
+    geo::rect metal1 [expr {$xb - 0.145}] [expr {$yg - 0.115}] [expr {$xb + 1.015}] [expr {$yg + 0.115}]
+    geo::rect metal1 [expr {$xb + 0.785}] 1.1 [expr {$xb + 1.015}] [expr {$yg + 0.115}]
+    set seatb [expr {$left + 0.3}]
+    geo::rect metal1 $left 1.1 [expr {$xb + 1.015}] 1.4
+
+    # sbl: nfet drain straight down to the bus, pfet drain over metal2
+    geo::rect metal1 [expr {$xs + 0.105}] 0.5 [expr {$xs + 0.335}] [expr {$yn - 0.365}]
+    geo::via1 [expr {$xs + 0.22}] 3.115
+    geo::via1 [expr {$xs + 0.22}] [expr {$yp + 0.18}]
+    geo::rect metal2 [expr {$xs + 0.06}] 2.955 [expr {$xs + 0.38}] [expr {$yp + 0.34}]
+    geo::rect metal1 [expr {$xs + 0.105}] 0.5 $nor_left 0.8
+
+    # line detector: nfet on n at xq2 to vss, nfet on p at xq1 to dnl
+    place $sense $xq2 $yn
+    place $sense $xq1 $yn
+    geo::rect metal1 [expr {$xq2 - 0.51}] 2.3 [expr {$xq2 - 0.28}] [expr {$yn - 0.365}]
+    geo::via1 [expr {$xq2 - 0.395}] 2.3
+    geo::rect metal1 [expr {$xq2 + 0.28}] 2.95 [expr {$xq2 + 0.51}] [expr {$yn - 0.365}]
+    geo::rect metal1 [expr {$xq1 - 0.51}] 2.95 [expr {$xq1 - 0.28}] [expr {$yn - 0.365}]
+    geo::rect metal1 [expr {$xq2 + 0.28}] 2.95 [expr {$xq1 - 0.28}] 3.28
+    geo::rect metal1 [expr {$xq1 + 0.28}] 2.95 [expr {$xq1 + 0.51}] [expr {$yn - 0.365}]
+    geo::via1 [expr {$xq1 + 0.395}] 3.115
+    # dnl over metal2 to the up inverter's input and the pull-up's drain
+    set xd [expr {$xu - 0.8}]
+    geo::rect metal2 [expr {$xq1 + 0.235}] 2.955 [expr {$xd + 0.16}] 3.275
+    geo::rect metal2 [expr {$xd - 0.16}] 2.955 [expr {$xd + 0.16}] [expr {$yu - 0.02}]
+    # gates up to the line metal
+    set yl 4.7
+    foreach xq [list $xq1 $xq2] {
+        geo::rect metal1 [expr {$xq - 0.145}] [expr {$yn + 0.215}] [expr {$xq + 0.145}] [expr {$yl + 0.16}]
+        geo::via1 $xq $yl
+        geo::via2 $xq $yl
+    }
+    geo::via3 $xq2 $yl
+    geo::rect metal3 [expr {$xq2 - 0.2}] [expr {$yl - 0.35}] [expr {$xq2 + 0.2}] [expr {$yl + 0.35}]
+    geo::rect metal3 [expr {$xq1 - 0.2}] $yl [expr {$xq1 + 0.2}] [expr {$tail + 0.3}]
+    geo::rect metal3 [expr {$xq1 - 0.2}] [expr {$tail - 0.3}] [expr {$xp + 0.6}] [expr {$tail + 0.3}]
+    geo::rect metal4 [expr {$xq2 - 0.22}] $yl [expr {$xq2 + 0.22}] [expr {$tail + 0.2}]
+    geo::rect metal4 [expr {$xq2 - 0.22}] [expr {$tail - 0.2}] $xn [expr {$tail + 0.2}]
+    geo::via3 $xn $tail
+
+    # pull-up: source to vdd, gate to vss, drain onto dnl
+    place $pull $xpu $yu
+    geo::rect metal1 [expr {$xpu - 10.26}] 7.5 [expr {$xpu - 10.03}] [expr {$yu - 0.39}]
+    geo::via1 [expr {$xpu - 9.0}] [expr {$yu + 0.35}]
+    geo::rect metal2 [expr {$xpu - 9.16}] 1.9 [expr {$xpu - 8.84}] [expr {$yu + 0.51}]
+    geo::via1 $xd [expr {$yu - 0.18}]
+    return [dict create seatb $seatb]
 }
 
 lassign [vhf_capbank] width height

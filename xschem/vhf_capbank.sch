@@ -1197,52 +1197,204 @@ C {devices/lab_pin.sym} 260 2040 0 1 {name=lkp7 sig_type=std_logic lab=vk}
 C {devices/lab_pin.sym} 260 2010 0 1 {name=lbp7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1260 2040 0 1 {name=lkn7 sig_type=std_logic lab=vk}
 C {devices/lab_pin.sym} 1260 2010 0 1 {name=lbn7 sig_type=std_logic lab=vss}
-T {off-bit plate holders: on while seatb is low and the bit is off} -330 820 0 0 0.15 0.15 {}
+T {off-bit plate holders: on while sbl is low and the bit is off} -330 820 0 0 0.15 0.15 {}
 C {vhf_nor2.sym} -200 900 0 0 {name=xg7}
 C {devices/lab_pin.sym} -260 880 0 0 {name=lga7 sig_type=std_logic lab=b7}
-C {devices/lab_pin.sym} -260 920 0 0 {name=lgb7 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -260 920 0 0 {name=lgb7 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 900 0 1 {name=lgy7 sig_type=std_logic lab=h7}
 C {devices/lab_pin.sym} -200 840 3 0 {name=lgd7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 960 1 0 {name=lgs7 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1050 0 0 {name=xg6}
 C {devices/lab_pin.sym} -260 1030 0 0 {name=lga6 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} -260 1070 0 0 {name=lgb6 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -260 1070 0 0 {name=lgb6 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1050 0 1 {name=lgy6 sig_type=std_logic lab=h6}
 C {devices/lab_pin.sym} -200 990 3 0 {name=lgd6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 1110 1 0 {name=lgs6 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1200 0 0 {name=xg5}
 C {devices/lab_pin.sym} -260 1180 0 0 {name=lga5 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} -260 1220 0 0 {name=lgb5 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -260 1220 0 0 {name=lgb5 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1200 0 1 {name=lgy5 sig_type=std_logic lab=h5}
 C {devices/lab_pin.sym} -200 1140 3 0 {name=lgd5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 1260 1 0 {name=lgs5 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1350 0 0 {name=xg4}
 C {devices/lab_pin.sym} -260 1330 0 0 {name=lga4 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} -260 1370 0 0 {name=lgb4 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -260 1370 0 0 {name=lgb4 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1350 0 1 {name=lgy4 sig_type=std_logic lab=h4}
 C {devices/lab_pin.sym} -200 1290 3 0 {name=lgd4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 1410 1 0 {name=lgs4 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1500 0 0 {name=xg3}
 C {devices/lab_pin.sym} -260 1480 0 0 {name=lga3 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} -260 1520 0 0 {name=lgb3 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -260 1520 0 0 {name=lgb3 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1500 0 1 {name=lgy3 sig_type=std_logic lab=h3}
 C {devices/lab_pin.sym} -200 1440 3 0 {name=lgd3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 1560 1 0 {name=lgs3 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1650 0 0 {name=xg2}
 C {devices/lab_pin.sym} -260 1630 0 0 {name=lga2 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} -260 1670 0 0 {name=lgb2 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -260 1670 0 0 {name=lgb2 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1650 0 1 {name=lgy2 sig_type=std_logic lab=h2}
 C {devices/lab_pin.sym} -200 1590 3 0 {name=lgd2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 1710 1 0 {name=lgs2 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1800 0 0 {name=xg1}
 C {devices/lab_pin.sym} -260 1780 0 0 {name=lga1 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} -260 1820 0 0 {name=lgb1 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -260 1820 0 0 {name=lgb1 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1800 0 1 {name=lgy1 sig_type=std_logic lab=h1}
 C {devices/lab_pin.sym} -200 1740 3 0 {name=lgd1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 1860 1 0 {name=lgs1 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1950 0 0 {name=xg0}
 C {devices/lab_pin.sym} -260 1930 0 0 {name=lga0 sig_type=std_logic lab=b0}
-C {devices/lab_pin.sym} -260 1970 0 0 {name=lgb0 sig_type=std_logic lab=seatb}
+C {devices/lab_pin.sym} -260 1970 0 0 {name=lgb0 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1950 0 1 {name=lgy0 sig_type=std_logic lab=h0}
 C {devices/lab_pin.sym} -200 1890 3 0 {name=lgd0 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 2010 1 0 {name=lgs0 sig_type=std_logic lab=vss}
+T {plates held until both lines are up} -1180 840 0 0 0.2 0.2 {}
+T {about 1 uA} -1250 980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1120 960 0 0 {name=Mdu
+L=20
+W=0.42
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} -1120 1080 0 0 {name=Mdp
+L=0.5
+W=0.42
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} -1120 1170 0 0 {name=Mdn
+L=0.5
+W=0.42
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} -960 960 0 0 {name=Mup
+L=0.15
+W=1
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} -960 1080 0 0 {name=Mun
+L=0.15
+W=0.42
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {vhf_nand2.sym} -660 1040 0 0 {name=xrelease}
+C {sky130_fd_pr/pfet3_01v8.sym} -520 960 0 0 {name=Msp
+L=0.15
+W=1
+body=vdd
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} -520 1120 0 0 {name=Msn
+L=0.15
+W=0.42
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -1180 900 -1100 900 {lab=vdd}
+N -1100 900 -940 900 {lab=vdd}
+N -940 900 -660 900 {lab=vdd}
+N -660 900 -500 900 {lab=vdd}
+C {devices/lab_pin.sym} -1180 900 0 0 {name=lrel_vdd sig_type=std_logic lab=vdd}
+N -1180 1260 -1100 1260 {lab=vss}
+N -1100 1260 -940 1260 {lab=vss}
+N -940 1260 -660 1260 {lab=vss}
+N -660 1260 -500 1260 {lab=vss}
+C {devices/lab_pin.sym} -1180 1260 0 0 {name=lrel_vss sig_type=std_logic lab=vss}
+N -1100 900 -1100 930 {lab=vdd}
+N -1100 990 -1100 1020 {lab=dnl}
+N -1100 1020 -1100 1050 {lab=dnl}
+N -1100 1110 -1100 1140 {lab=net_detector}
+N -1100 1200 -1100 1260 {lab=vss}
+N -1160 960 -1140 960 {lab=vss}
+C {devices/lab_pin.sym} -1160 960 0 0 {name=lrel1 sig_type=std_logic lab=vss}
+N -1180 1080 -1140 1080 {lab=p}
+C {devices/lab_pin.sym} -1180 1080 0 0 {name=lrel2 sig_type=std_logic lab=p}
+N -1180 1170 -1140 1170 {lab=n}
+C {devices/lab_pin.sym} -1180 1170 0 0 {name=lrel3 sig_type=std_logic lab=n}
+N -1100 1020 -980 1020 {lab=dnl}
+C {devices/lab_wire.sym} -1040 1020 0 0 {name=lrel4 sig_type=std_logic lab=dnl}
+N -940 900 -940 930 {lab=vdd}
+N -980 960 -980 1020 {lab=dnl}
+N -980 1020 -980 1080 {lab=dnl}
+N -940 990 -940 1020 {lab=up}
+N -940 1020 -940 1050 {lab=up}
+N -940 1110 -940 1260 {lab=vss}
+N -940 1020 -720 1020 {lab=up}
+C {devices/lab_wire.sym} -870 1020 0 0 {name=lrel5 sig_type=std_logic lab=up}
+N -740 1060 -720 1060 {lab=seatb}
+C {devices/lab_pin.sym} -740 1060 0 0 {name=lrel6 sig_type=std_logic lab=seatb}
+N -660 900 -660 980 {lab=vdd}
+N -660 1100 -660 1260 {lab=vss}
+N -600 1040 -540 1040 {lab=release_b}
+N -540 960 -540 1040 {lab=release_b}
+N -540 1040 -540 1120 {lab=release_b}
+N -500 900 -500 930 {lab=vdd}
+N -500 990 -500 1040 {lab=sbl}
+N -500 1040 -500 1090 {lab=sbl}
+N -500 1150 -500 1260 {lab=vss}
+N -500 1040 -400 1040 {lab=sbl}
+C {devices/lab_pin.sym} -400 1040 0 1 {name=lrel7 sig_type=std_logic lab=sbl}
