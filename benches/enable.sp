@@ -23,22 +23,24 @@ ven den 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd}
 
 .control
 set num_threads=1
-save outp outn xdut.ap xdut.an xdut.vcm xdut.seatb vsupply#branch
+save outp outn xdut.ap xdut.an xdut.vcm xdut.xbanka.sbl xdut.xbankb.sbl vsupply#branch
 let target = 100e6
 .endc
 .include $ROOT/benches/find_code.ctl
 .include $ROOT/benches/plates.ctl
 
-* tone at the code's f0; 0.5 ns steps give 20 points a period
+* tone at the code's f0; 1 ns steps give ten points a period
 .control
 let tone = code_f0
 .endc
 .control
 alter @vsource[sin] = [ 0 7.071e-3 $&tone ]
 echo "$&code $&tone" > code.txt
-tran 0.5n 20.5u 0 0.5n
+tran 1n 20.5u 0 1n
 wrdata supply.txt -i(vsupply)
-wrdata nodes.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm) v(xdut.seatb) v(outp) - v(outn)
+* the later release of the two banks' plates, the lower of their sbl
+let release = (v(xdut.xbanka.sbl) + v(xdut.xbankb.sbl) - abs(v(xdut.xbanka.sbl) - v(xdut.xbankb.sbl))) / 2
+wrdata nodes.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm) release v(outp) - v(outn)
 wrdata plates_a.txt $plates_a
 wrdata plates_b.txt $plates_b
 .endc

@@ -22,13 +22,13 @@ if {![string is double -strict $tone] || $tone < 20e6 || $tone > 500e6} {
     error "enable: tone frequency '$tone' Hz is not a filter frequency"
 }
 
-# The output has settled once the plates are let go (the last rise of seatb in the
-# stretch) and the tone at f0 stays within 1 dB of its level over the last 0.4 us.
-proc startups {times cm_a cm_b vcm seatb output f0 vdd} {
+# The output has settled once the plates are let go (the last rise of both banks'
+# release in the stretch) and the tone at f0 stays within 1 dB of its level over the last 0.4 us.
+proc startups {times cm_a cm_b vcm release output f0 vdd} {
     global rises falls
     set result {}
     foreach rise $rises fall $falls {
-        set released [vhfmeas::last_rise $times $seatb [expr {$vdd / 2.0}] $rise $fall]
+        set released [vhfmeas::last_rise $times $release [expr {$vdd / 2.0}] $rise $fall]
         set periods 4
         set span [expr {$periods / $f0}]
         set count [expr {int(floor(($fall - $rise) / $span))}]
@@ -39,7 +39,7 @@ proc startups {times cm_a cm_b vcm seatb output f0 vdd} {
         }
         # the plates must be let go within 2 us of every rise, pulse or not
         set index [lsearch -real -sorted -increasing -bisect $times [expr {$rise + 2e-6}]]
-        if {[lindex $seatb $index] < $vdd / 2.0} {
+        if {[lindex $release $index] < $vdd / 2.0} {
             error "enable: the plates are still held 2 us after the rise at $rise s"
         }
         set startup $settled
@@ -67,9 +67,9 @@ lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder supply.txt] 2]
 set off [expr {max([vhfmeas::mean $times $current 0.5e-6 1e-6], [vhfmeas::mean $times $current 17.5e-6 18e-6])}]
 
 lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes.txt] 10]] \
-    times cm_a unused cm_b unused vcm unused seatb unused output
-set vdd [tcl::mathfunc::max {*}$seatb]
-set stretches [startups $times $cm_a $cm_b $vcm $seatb $output $tone $vdd]
+    times cm_a unused cm_b unused vcm unused release unused output
+set vdd [tcl::mathfunc::max {*}$release]
+set stretches [startups $times $cm_a $cm_b $vcm $release $output $tone $vdd]
 
 set lines {}
 foreach bank {a b} {

@@ -23,7 +23,7 @@ ven den 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd}
 
 .control
 set num_threads=1
-save outp outn xdut.ap xdut.an xdut.vcm xdut.seatb vsupply#branch
+save outp outn xdut.ap xdut.an xdut.vcm xdut.xbanka.sbl xdut.xbankb.sbl vsupply#branch
 
 * f0 at code 0 for its own tone; 0.5 ns steps give six or more points a period there
 let code = 0
@@ -45,7 +45,9 @@ alter @vsource[sin] = [ 0 7.071e-3 $&tone ]
 echo "$&code $&tone" > code.txt
 tran 0.5n 20.5u 0 0.5n
 wrdata supply.txt -i(vsupply)
-wrdata nodes.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm) v(xdut.seatb) v(outp) - v(outn)
+* the later release of the two banks' plates, the lower of their sbl
+let release = (v(xdut.xbanka.sbl) + v(xdut.xbankb.sbl) - abs(v(xdut.xbanka.sbl) - v(xdut.xbankb.sbl))) / 2
+wrdata nodes.txt (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm) release v(outp) - v(outn)
 wrdata plates_a.txt $plates_a
 wrdata plates_b.txt $plates_b
 .endc

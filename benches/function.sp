@@ -23,10 +23,10 @@ let third = 3 * code_f0
 alter @vsource[sin] = [ 0 7.071e-3 $&code_f0 ]
 alter @vthird[sin] = [ 0 7.071e-3 $&third ]
 echo "$&code_f0" > tone_f0.txt
-* At slow the plates are let go about 2.5 us after the ramp starts (bias bench,
-* extracted), so the post takes 20 periods of f0 from 3 us. A 50 ps step gives 67
-* points a period at 3 f0, and moves the rejection by less than 0.01 dB from a 20 ps step.
-tran 50p 3.22u 0 50p
+* At slow the plates are let go about 2.2 us after the ramp starts (bias bench,
+* extracted), so the post takes 20 periods of f0 from 2.8 us. A 100 ps step gives 33
+* points a period at 3 f0, and reads the rejection within 0.02 dB of a 50 ps step.
+tran 100p 3.02u 0 100p
 wrdata tones.txt v(outp) - v(outn) v(inp) - v(inn)
 .endc
 .end

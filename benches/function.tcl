@@ -1,5 +1,5 @@
 # Rejection of the tone at 3 f0 against the tone at f0, each referred to its own
-# level at the pins, over 20 periods of f0 from 3 us
+# level at the pins, over 20 periods of f0 from 2.8 us
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require vhfmeas
 
@@ -10,7 +10,7 @@ if {$f0 < 20e6 || $f0 > 500e6} {
 }
 lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder tones.txt] 4]] \
     times output times_in input
-set start 3e-6
+set start 2.8e-6
 set stop [expr {$start + 20 / $f0}]
 
 set f3 [expr {3.0 * $f0}]

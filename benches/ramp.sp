@@ -13,7 +13,7 @@ vsource sourcep 0 dc 0 ac 0.5
 
 .control
 set num_threads=1
-save xdut.ap xdut.an outp outn xdut.vcm xdut.seatb vdd
+save xdut.ap xdut.an outp outn xdut.vcm xdut.xbanka.sbl xdut.xbankb.sbl vdd
 let target = 100e6
 .endc
 .include $ROOT/benches/find_code.ctl
@@ -26,7 +26,8 @@ echo "$&code" > code.txt
 * the step to a fraction of a period for all 100 us, so start-up is read from the
 * plates' release and the nodes' common modes.
 tran 5n 104u 0 20n uic
-wrdata nodes.txt v(vdd) (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm) v(xdut.seatb)
+let release = (v(xdut.xbanka.sbl) + v(xdut.xbankb.sbl) - abs(v(xdut.xbanka.sbl) - v(xdut.xbankb.sbl))) / 2
+wrdata nodes.txt v(vdd) (v(xdut.ap) + v(xdut.an)) / 2 (v(outp) + v(outn)) / 2 v(xdut.vcm) release
 wrdata plates_a.txt $plates_a
 wrdata plates_b.txt $plates_b
 .endc

@@ -9,7 +9,7 @@ set code [string trim [read $channel]]
 close $channel
 
 lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes.txt] 10]] \
-    times supply unused cm_a unused cm_b unused vcm unused seatb
+    times supply unused cm_a unused cm_b unused vcm unused release
 set vdd [lindex $supply end]
 # the nodes follow the supply while it ramps, so start-up counts from its end
 set start [lindex $times [lsearch -real -sorted -increasing -bisect $supply [expr {0.999 * $vdd}]]]
@@ -32,7 +32,7 @@ set plate_low [vhfmeas::off_plates_low $code $plate_times $lines [lindex $plate_
 set node_low [vhfmeas::node_low_after_reach $times [list $cm_a $cm_b] $vcm 0 0.05]
 
 # start-up: the plates' release and both nodes within 2% of their final level
-set released [vhfmeas::last_rise $times $seatb [expr {$vdd / 2.0}] 0 $stop]
+set released [vhfmeas::last_rise $times $release [expr {$vdd / 2.0}] 0 $stop]
 if {$released eq ""} {
     error "ramp: the plates are never let go"
 }

@@ -312,7 +312,7 @@ fixed before the work began.
        the ramp at slow.
      - Documentation
      - Both made true. With the two-step release the plates at slow are let go about
-       2.5 us after the ramp starts, so the function bench's window now starts at 3 us.
+       2.2 us after the ramp starts, so the function bench's window now starts at 2.8 us.
      - function and function_fast_1v62.
    * - W1
      - en glitches of 1 to 10 ns never asserted hold but collapsed the bias, and the

@@ -73,7 +73,7 @@ proc pairs_tails {} {
     set sizes [dict create \
         pair_w 270 pair_l 0.5 pair_nf 6 \
         tail_w 200 tail_l 1 tail_nf 2 \
-        rdeg_w 5.73 rdeg_l 2.64]
+        rdeg_w 5.73 rdeg_l 2.62]
 
     set units_per_device 4
     set pair_fw [expr {double([dict get $sizes pair_w]) / ($units_per_device * [dict get $sizes pair_nf])}]

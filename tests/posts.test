@@ -80,7 +80,7 @@ proc function_case {folder f0 g1 g3 stop} {
         set t [expr {$i * 50e-12}]
         set in [expr {0.01 * sin($w * $t) + 0.01 * sin(3.0 * $w * $t)}]
         set out [expr {0.01 * $g1 * sin($w * $t + 0.3) + 0.01 * $g3 * sin(3.0 * $w * $t - 1.1)}]
-        if {$t < 2.9e-6} {
+        if {$t < 2.7e-6} {
             set out [expr {$out + 0.2 * exp(-$t / 0.3e-6)}]
         }
         puts $channel "$t $out $t $in"
@@ -90,7 +90,7 @@ proc function_case {folder f0 g1 g3 stop} {
 
 test function-2 {a known record gives its rejection over the window after start-up} -setup {
     set folder [makeDirectory function_known]
-    function_case $folder 99.47e6 4.0 0.4 3.22e-6
+    function_case $folder 99.47e6 4.0 0.4 3.02e-6
 } -body {
     lassign [post function $folder] code output
     list $code [regexp -line {^rejection_3f0_db = (\S+)} $output -> value] [expr {abs($value - 20.0) < 0.005}]
@@ -100,7 +100,7 @@ test function-2 {a known record gives its rejection over the window after start-
 
 test function-3 {a record that ends inside the window fails and prints no figure} -setup {
     set folder [makeDirectory function_short]
-    function_case $folder 99.47e6 4.0 0.4 3.1e-6
+    function_case $folder 99.47e6 4.0 0.4 2.9e-6
 } -body {
     lassign [post function $folder] code output
     list $code [printed_figures $output] [string match {*outside the record*} $output]

@@ -77,14 +77,14 @@ spiceprefix=X
 T {matched to M3} 320 228 0 1 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} -80 100 1 1 {name=R1
 W=5.73
-L=1.32
+L=1.31
 model=res_high_po
 spiceprefix=X
 mult=1}
 T {two bars, about 320 ohm, sets G} 10 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 80 100 3 0 {name=R4
 W=5.73
-L=1.32
+L=1.31
 model=res_high_po
 spiceprefix=X
 mult=1}

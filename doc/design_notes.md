@@ -423,7 +423,7 @@ but the hints are now its own operating point at slow (pg 0.80 V, ng 0.48 V).
 CI took 43 to 51 minutes against the 30 it aims at, and the function bench alone was
 half of the run's CPU time. Each transient is now as long as its figure needs. At slow
 the function bench's output then settled 1.6 us after the supply ramp started, so its window
-was 20 periods of f0 from 2 us (3 us since the two-step release), and a 50 ps step in place of 20 ps moves the rejection by
+was 20 periods of f0 from 2 us (2.8 us at a 100 ps step since the two-step release), and a 50 ps step in place of 20 ps moved the rejection by
 less than 0.01 dB. The two tones of the linearity bench and their third-order products
 repeat every 1 us, so its window is that one period, from 0.3 us where IIP3 has settled
 to 0.01 dB, at a 100 ps step in place of 25 ps.
@@ -494,12 +494,24 @@ of the lines kicks V_K up to about 0.9 V, and its 2 uA took 3 us to bring it bac
 
 The release now comes in two steps on two ramps charged by pg mirrors, so both follow
 the bias current. The first lets the lines go once the bias has settled, 0.5 to 1.0 us
-after en. The second lets the plates go a fixed share of the bias ramp later, 0.3 us at
-the hot crossing and 0.6 us at slow, once both nodes have come out of the common-mode
-latch that the release still causes for up to 0.13 us at the hot crossing. V_K now
+after en. The second lets the plates go a fixed share of the bias ramp later (0.3 us at
+the hot crossing and 0.6 us at slow with the first 0.51 pF ramp), once both nodes have
+come out of the common-mode latch that the release still causes for up to 0.13 us at the
+hot crossing. V_K now
 carries 10 uA, so it is back within 0.1 V of its level by then. A first try let hold
 fall slowly to avoid the latch. It stalled ngspice at slow on R_B's junction and was
-dropped. From the release, code steps of 0 to 255 and 0 to 128 at 2 us after en read
+dropped.
+
+A review then showed that after a 10 us supply ramp with en tied high the supply check
+let the lines go at 0.88 V at the hot crossing, the release latched there with line B
+at 0.16 V, and seatb let the plates go off their level, so a code step 2 us after the
+supply was up pulled node B to 0.491 V (schematic). Each bank now holds its off plates
+until both of its own lines are above an NMOS threshold as well as until seatb rises:
+two NMOS in series on p and n against a 1 uA pull-up, and sbl = AND(seatb, up) in place
+of seatb at the holders' NOR gates. The plates are thus never let go from a latched
+line, so the plate ramp no longer has to outlast the latch and is now 0.34 pF, which
+takes about 0.2 us off the start-up at slow, where the whole run before read 1.996 us
+against 2 us with the bias extracted (its ramps carry 14 to 16% of wiring). From the release, code steps of 0 to 255 and 0 to 128 at 2 us after en read
 0.622 and 0.649 V at slow (hand run of the code_step bench, schematic), against 0.303 V
 before.
 
@@ -627,3 +639,26 @@ and holder at the inner end of its rows, and the NOR gates along the bottom. Bit
 are 2, 4 and 8 units of bit 4's size, each its own instance in the schematic too, so the
 schematic is what is drawn and every unit keeps its own mismatch draw. Its planted fault
 draws bit 7's lowest row on bit 6's plate and code line, which LVS refuses.
+
+# Sign-off time with every leaf extracted
+
+With all four leaves extracted, each ngspice run spent about 42 s expanding the netlist
+before its analysis, because the extraction gives every finger of every transistor its
+own instance (873 in all, against about 200 in the schematics) and the kit's models are
+parameter-heavy subcircuits. A whole run of the filter's configuration has about 170
+ngspice runs, so the tuning bench alone took 10 to 17 minutes a corner. `make extracted`
+now takes signoff's extraction of each leaf and merges the parallel fingers of each
+transistor (same model, width, length, gate, bulk and pair of source and drain nets)
+into one device with nf fingers and its junctions summed on the nets they sit on
+(scripts/merge_extracted.tcl, vhfmeas::merge_fingers). Every capacitor is kept. Each
+configuration simulates that netlist (`extracted` in its cells), about 190 devices, and
+a run of the noise bench went from about 45 s to 4 s. The noise figure at typical moved
+from 19.19 to 19.22 dB (vhf_gm_in's configuration, hand runs).
+
+The enable bench was one run a corner with two 20.5 us transients at 0.4 ns steps. It is
+now two benches, enable at the code nearest 100 MHz and enable_zero at code 0, one
+transient each, at 1 ns steps (ten points a period of the tone) and 0.5 ns steps (six or
+more at code 0's f0), so that they run side by side, and CI runs the five
+configurations side by side too. The function bench takes its window from 2.8 us at a
+100 ps step, which reads the rejection at slow within 0.02 dB of 3 us at 50 ps (21.14
+against 21.12 dB, hand runs, schematic).
