@@ -170,6 +170,10 @@ proc corner_table {rows arrayName source} {
         }
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set origin [expr {[string match model_* $name] ? "model" : $source}]
+        if {$name eq "core_cmfb_phase_margin"} {
+            # the core's own bench: the core extracted, the bias from its schematic
+            set origin "transistors, core extracted"
+        }
         lappend lines "| $name | [limit_text $row] | $unit | [join $cells { | }] | $origin | $status |"
     }
     join $lines \n
@@ -244,7 +248,7 @@ foreach line [split [read_file [file join $root doc crossings.md]] \n] {
     }
     set cells [split $line |]
     foreach item [split [lindex $cells 3] {;}] {
-        if {[regexp {^\s*(\w+): (met|missed) on the \w+: (\S+) ?(\S*) \(} $item -> row status number unit]} {
+        if {[regexp {^\s*(\w+): (met|missed)(?: on the \w+)?: (\S+) ?(\S*) \(} $item -> row status number unit]} {
             if {![string match *_fast_1v62 $row]} {
                 set crossed($row,$crossing) [list $number $status $unit]
                 set crossing_rows($row) 1

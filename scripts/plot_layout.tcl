@@ -130,7 +130,13 @@ if {![file exists $pnm] || ![regexp {SIZE (\S+) (\S+) (\S+) (\S+)} $log -> left 
     puts stderr "magic wrote no plot; see [file join $work magic.log]"
     exit 1
 }
-set blocks [regexp -all -inline -line {^BLOCK (\S+) (\S+) (\S+) (\S+) (\S+)$} $log]
+# the project's own blocks only; kit device cells get no bracket
+set blocks {}
+foreach {line name x1 y1 x2 y2} [regexp -all -inline -line {^BLOCK (\S+) (\S+) (\S+) (\S+) (\S+)$} $log] {
+    if {![string match sky130_fd_pr__* $name]} {
+        lappend blocks $line $name $x1 $y1 $x2 $y2
+    }
+}
 
 # Title
 set width [format %.2f [expr {$right - $left}]]

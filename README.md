@@ -19,82 +19,90 @@ each gyrator node, so Ca equals Cb on every code and Q stays constant while f0 m
 
 ## Results
 
+napvhf is judged on its drawn layout: every leaf is drawn, signed off on its own and
+extracted (capacitance only) into every row of the filter. The table below gives each
+leaf's views and its own row, from the run described after it.
+
+| Leaf | Schematic | Layout | DRC | LVS | In the filter | LEF | Own row, tt / slow / fast |
+|---|---|---|---|---|---|---|---|
+| vhf_gyrator | xschem | layout/vhf_gyrator.tcl | clean | match | extracted | judged | common-mode phase margin, at least 45: 64.5 / 71.7 / 56.43 deg |
+| vhf_gm_in | xschem | layout/vhf_gm_in.tcl | clean | match | extracted | judged | NF, at most 20: 19.28 / 19.05 / 19.39 dB |
+| vhf_capbank | xschem | layout/vhf_capbank.tcl | clean | match | extracted | judged | f0 at code 0, at least 180: 213.1 / 183.8 / 248.8 MHz |
+| vhf_bias | xschem | layout/vhf_bias.tcl | clean | match | extracted | judged | start-up, at most 2: 0.7881 / 1.344 / 0.4348 us |
+
 Every figure below comes from one whole `signoff run` of each configuration, made as CI
 makes it (a fresh clone with shared/ beside it, an empty HOME, `bash .ci/run`) on commit
-9b6c986 on 2026-12-21, and is taken from its `spec/values.csv`. Both configurations
-end in SIGNOFF PASS, and signoff/pending lists no row. doc/datasheet.md holds the same
-run's figures with plots, made by `make datasheet`. In the filter's rows vhf_gyrator is
-its extracted layout (capacitance only), and vhf_bias, vhf_gm_in and vhf_capbank are
-schematics with junction areas and wire estimates; signoff marks such a mix "on the
-schematic". The corners are tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, high R and C) and
-fast (ff, 85 C, 1.98 V, low R and C). A blank cell is a corner the row is not held at.
-Mismatch rows take 16 fixed-seed samples at typical.
+ca88a3a, and is taken from its `spec/values.csv`. All five configurations end in
+SIGNOFF PASS, and signoff/pending lists no row. doc/datasheet.md holds the same run's
+figures with plots, made by `make datasheet`. The corners are tt (27 C, 1.8 V), slow
+(ss, -20 C, 1.62 V, high R and C) and fast (ff, 85 C, 1.98 V, low R and C). A blank cell
+is a corner the row is not held at. Mismatch rows take 16 fixed-seed samples at typical.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| tuning_top | at least 180 MHz | 217.4 | 187.2 | 254.6 | met |
-| tuning_bottom | at most 45 MHz | 34.55 | 28.33 | 42.64 | met |
-| tuning_step | at most 6 % | 2.12 | 2.30 | 2.07 | met |
-| q_45 | 3 to 5.5 | 4.40 | 4.25 | 4.44 | met |
-| q_100 | 3 to 5.5 | 4.19 | 3.93 | 4.26 | met |
-| q_180 | 3 to 5.5 | 4.17 | 3.89 | 4.37 | met |
-| reject_3f0 | at least 17 dB | 20.98 | 20.43 | 21.12 | met |
-| iip3 | at least -5 dBm | -2.91 | -2.74 |  | met |
-| nf | at most 20 dB | 19.24 | 19.03 | 19.36 | met |
-| cmfb_a_phase_margin | at least 45 deg | 60.8 | 66.1 | 54.3 | met |
-| cmfb_a_gain_margin | at least 10 dB | 33.0 | 35.0 | 31.5 | met |
-| cmfb_b_phase_margin | at least 45 deg | 78.4 | 87.7 | 70.0 | met |
-| cmfb_b_gain_margin | at least 10 dB | 34.6 | 37.3 | 32.9 | met |
-| startup | at most 2 us | 0.614 | 0.864 | 0.407 | met |
-| supply_current | at most 12 mA, tt only | 10.85 |  |  | met |
-| function_typical | at least 17 dB, tt only | 20.89 |  |  | met |
-| function | at least 17 dB | 20.89 | 20.34 | 21.03 | met |
-| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.32 to 4.48, 4.10 to 4.27, 4.07 to 4.27 | | | met |
-| model_f0 (model) | at most 3 % | 0.22 | 0.29 | 0.23 | met |
+| tuning_top | at least 180 MHz | 213.1 | 183.8 | 248.8 | met |
+| tuning_bottom | at most 45 MHz | 35.66 | 29.32 | 43.97 | met |
+| tuning_step | at most 6 % | 2.091 | 2.357 | 1.932 | met |
+| q_45 | 3 to 5.5 | 4.634 | 4.507 | 4.676 | met |
+| q_100 | 3 to 5.5 | 4.401 | 4.142 | 4.471 | met |
+| q_180 | 3 to 5.5 | 4.248 | 3.95 | 4.458 | met |
+| reject_3f0 | at least 17 dB | 21.38 | 20.85 | 21.53 | met |
+| iip3 | at least -5 dBm | -3.811 | -3.879 |  | met |
+| nf | at most 20 dB | 19.28 | 19.05 | 19.39 | met |
+| cmfb_a_phase_margin | at least 45 deg | 62.99 | 67.64 | 56.7 | met |
+| cmfb_a_gain_margin | at least 10 dB | 34.34 | 36.39 | 32.84 | met |
+| cmfb_b_phase_margin | at least 45 deg | 82.38 | 91.92 | 74 | met |
+| cmfb_b_gain_margin | at least 10 dB | 36.44 | 39.4 | 34.7 | met |
+| startup | at most 2 us | 0.5766 | 1.045 | 0.4231 | met |
+| supply_current | at most 12 mA, tt only | 11.28 |  |  | met |
+| function_typical | at least 17 dB, tt only | 21.41 |  |  | met |
+| function | at least 17 dB | 21.41 | 20.88 | 21.55 | met |
+| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.464 to 4.773, 4.222 to 4.522, 4.046 to 4.384 | | | met |
+| model_f0 (model) | at most 3 % | 0.2256 | 0.2969 | 0.2277 | met |
 
 Project rows (signoff/napvhf.toml). The hot crossing of the specification's ranges is
 the fast corner at 1.62 V (ff, 85 C, low R and C), so these rows are held there too.
 
 | Row | Limit | tt | slow | fast | fast at 1.62 V | Status |
 |---|---|---|---|---|---|---|
-| q_45, q_100, q_180 | 3 to 5.5 | | | | 3.64, 3.50, 3.57 | met |
-| reject_3f0 | at least 17 dB | | | | 19.44 | met |
-| function | at least 17 dB | | | | 19.37 | met |
-| cmfb_a phase and gain margin | 45 deg, 10 dB | | | | 50.9, 32.8 | met |
-| cmfb_b phase and gain margin | 45 deg, 10 dB | | | | 71.8, 35.7 | met |
-| node_offset | at most 50 mV | 7.3 | 28.3 | 37.6 | 17.5 | met |
-| node_offset with mismatch | at most 50 mV | 5.5 to 19.0 | | | | met |
-| code_step_low_cm | at least 0.5 V | 0.766 | 0.650 | 0.899 | | met |
-| code_step_settling | at most 1 us | 0.051 | 0.070 | 0.032 | | met |
-| enable_startup | at most 2 us | 0.979 | 1.232 | 0.767 | 0.855 | met |
-| disabled_current | at most 10 uA | 0.012 | 0.0004 | 2.53 | 2.35 | met |
-| enable_plate_low | at least -0.2 V | -0.103 | -0.096 | -0.128 | -0.073 | met |
-| enable_node_low | at least 0.5 V | 0.788 | 0.841 | 0.774 | 0.750 | met |
-| model_q_lowest (model, 256 codes) | at least 3 | 4.05 | 3.87 | 4.18 | | met |
-| model_q_highest (model, 256 codes) | at most 5.5 | 4.48 | 4.42 | 4.48 | | met |
-| model_step (model, 256 codes) | at most 6 % | 2.16 | 2.36 | 1.92 | | met |
+| q_45, q_100, q_180 | 3 to 5.5 | | | | 3.751, 3.582, 3.56 | met |
+| reject_3f0 | at least 17 dB | | | | 19.62 | met |
+| function | at least 17 dB | | | | 19.64 | met |
+| cmfb_a phase and gain margin | 45 deg, 10 dB | | | | 53.68, 34.16 | met |
+| cmfb_b phase and gain margin | 45 deg, 10 dB | | | | 76.69, 37.65 | met |
+| node_offset | at most 50 mV | 10.23 | 39.52 | 26.82 | 19.63 | met |
+| code_step_low_cm | at least 0.5 V | 0.6541 | 0.6136 | 0.611 | 0.508 | met |
+| code_step_settling | at most 1 us | 0.08116 | 0.09978 | 0.06513 |  | met |
+| enable_startup | at most 2 us | 1.197 | 1.69 | 0.8826 | 0.8775 | met |
+| disabled_current | at most 10 uA | 3.857 | 4.048 | 6.325 | 4.738 | met |
+| enable_plate_low | at least -0.2 V | -0.04481 | -0.03199 | -0.101 | -0.05172 | met |
+| enable_node_low | at least 0.5 V | 1.049 | 1.008 | 1.082 | 0.9648 | met |
+| enable_zero_startup | at most 2 us | 1.179 | 1.693 | 0.8822 | 0.8445 | met |
+| disabled_current_zero | at most 10 uA | 3.856 | 4.048 | 6.187 | 4.687 | met |
+| enable_zero_plate_low | at least -0.2 V | -0.06267 | -0.04371 | -0.1166 | -0.06118 | met |
+| enable_zero_node_low | at least 0.5 V | 1.047 | 1.007 | 1.082 | 0.9646 | met |
+| ramp_plate_low | at least -0.2 V | -0.02999 | -0.009319 | -0.02225 | -0.01714 | met |
+| ramp_node_low | at least 0.5 V | 0.8995 | 0.9887 | 1.082 | 0.9645 | met |
+| ramp_startup | at most 2 us | 0 | 0 | 0 | 0 | met |
+| node_offset with mismatch | at most 50 mV | 5.36 to 26.29 | | | | met |
+| model_q_lowest (model, 256 codes) | at least 3 | 4.2 | 3.966 | 4.335 | | met |
+| model_q_highest (model, 256 codes) | at most 5.5 | 4.725 | 4.665 | 4.687 | | met |
+| model_step (model, 256 codes) | at most 6 % | 2.042 | 2.226 | 1.839 | | met |
 
-The drawn core's own row (signoff/vhf_gyrator.toml, extracted layout), with DRC and LVS
-clean and the layout fault caught by LVS:
-
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| core_cmfb_phase_margin | at least 45 deg | 61.9 | 69.3 | 53.8 | met |
-
-The stretch rows gate nothing: IIP3 of 0 dBm is missed at tt and slow and NF of 16 dB at
-every corner. The model rows hold the real-number model with its parameters from the
-transistors at each corner (see below). Both planted circuit faults are caught: the
-reversed bank bus by q_180, which falls to 2.72 at fast, and bank A's MSB tied to b6 by
-model_step, which rises to 144 to 156% over the three corners. The enable rows take en
-high at the code nearest 100 MHz and at code 0, where en also falls with the filter
-running and rises again 2 us later. The crossing runs are in doc/crossings.md, from
-`make crossings` on the netlists of this run (commit e8e2f09), with the hot crossing's Q
-over 16 mismatch samples (3.36 to 3.82, a target of at least 3) and loop A's margin
-there (50.9 degrees, a target of at least 50). The bias currents and the stack's
-headroom are in doc/headroom.md from the same run: the gyrator tail current a side is
-1.27 mA at slow, 1.58 mA at tt and 1.72 mA at the hot crossing (headroom bench,
-schematic), and every mirror and reference of vhf_bias keeps at least 0.118 V above
-vdsat at the corners and both crossings.
+The stretch rows gate nothing: IIP3 of 0 dBm is missed at tt and slow (-3.81 and -3.88
+dBm) and NF of 16 dB at every corner. The model rows hold the real-number model with its
+parameters from the transistors at each corner (see below). The planted faults are all
+caught: the reversed bank bus by q_180, which falls to 2.88 at fast; bank A's MSB tied to
+b6 by model_step, which rises to 138 to 149% over the three corners; a unit of the core's
+pair row typed as the wrong device, and bit 7's lowest row of the bank drawn on bit 6,
+both by LVS in their leaves' own runs. The enable benches (enable at the code nearest
+100 MHz, enable_zero at code 0) raise en with the supply up, pulse it low for 1, 4, 10,
+30 and 100 ns and take it low for 2 us with the filter running; start-up is counted to
+both banks' plates being let go and a tone at f0 within 1 dB of its final level. The
+ramp bench raises the supply over 100 us with en tied high, and the code_step bench
+steps the code while running, 2 us after en rises, and 2 us after a 10 us supply ramp.
+The crossing runs are in doc/crossings.md and the bias currents and headroom in
+doc/headroom.md, from `make crossings` (see those files for their commit).
 
 ## Getting started
 
@@ -118,17 +126,15 @@ Other targets:
 | `make spectrum` | the model bench at typical, then the model with VHF channels and an FM carrier, into build/spectrum |
 | `make datasheet RUN=DIR` | doc/datasheet.md and doc/plots from the whole sign-off run in the clone DIR and the spectrum; installs gnuplot and ImageMagick if they are missing |
 
-With the core extracted, the whole .ci/run took 8 minutes 11 seconds of wall time
-(36 CPU-minutes) on 8 cores on a fresh clone, for commit 9b6c986. signoff reports 76 s
-for the drawn core's checks, 328 s for the filter's rows and 102 s for the reruns under
-its two planted faults, and the tcltest cases take 23 s. A second fresh-clone run on
-9bc3d9d, which changes only documents and comments, gave the same figures to the last
-digit in 7 minutes 31 seconds. A third, on f98b941, after the AC benches' operating point
-hints were renewed, passed in 10 minutes 38 seconds; twelve Q values of the selectivity
-bench moved by 0.001 and every other figure was the same. Each transient is
-sized to its figure's window (see doc/design_notes.md, "Sign-off run longer than CI
-allows"). On 2 cores the same run should take about three times as long; that was not
-measured.
+The whole .ci/run on a fresh clone of ca88a3a, as CI runs it, took 23 minutes 33 seconds
+of wall time on 8 cores (1,413 s; nothing else ran on the machine). It draws the four
+leaves, writes their LEF abstracts, extracts them and merges their parallel fingers,
+then runs the five configurations side by side: signoff reports 1,112 s for the filter's
+rows, 194 s for the reruns under its two circuit faults, and 3 to 6 minutes for each
+leaf's run. The tcltest cases take under a minute. An earlier run on 5fcb019, with R_deg
+at 1.32 um and a 0.5 ns step in the enable bench, took 36 minutes with hand runs sharing
+the machine. On 2 cores the same run should
+take about three times as long; that was not measured.
 
 ## The drawn leaves
 
@@ -211,7 +217,7 @@ transistors, read by the model bench) and carry nothing. The model leaves out th
 1.1 us for which the transistors hold the outputs at vss after en rises.
 
 The parameters come from the `model` bench (benches/model.tcl), which signoff runs at
-each corner on the same netlists as every other row, with the core extracted. It finds
+each corner on the same netlists as every other row, with every leaf extracted. It finds
 the code nearest 100 MHz by AC, brings both gyrator nodes out as ports and measures the
 nodes' admittance matrix by AC current injection at that code, at code 0 and at each bit
 alone, takes each gyrator cell's cubic term from a DC sweep with both loops closed and

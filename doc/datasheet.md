@@ -10,10 +10,12 @@ VHF. The code switches two equal binary MIM banks, one on each
 gyrator node, so Ca equals Cb on every code and Q stays constant while f0 moves.
 
 The tuner's controller picks the code nearest the wanted channel. f0 falls as the code
-rises, in steps of about 2.5% or less. The code may change at any time, and the node
-common modes settle within 0.1 us after the largest step. Pulling en low turns the filter off
-and holds the outputs at vss. When en rises the outputs stay at vss until the bias has
-settled, 0.6 to 1.1 us, and the filter is running about 0.2 us later.
+rises, in steps of about 2.5% or less. A code is accepted from 2 us after en rises. From
+then on it may change at any time, and the node common modes settle within 0.1 us after
+the largest step. Pulling en low turns the filter off and holds the outputs at vss. When
+en rises the outputs stay at vss until the bias has settled, 0.5 to 1.0 us, and the
+bank plates are let go 0.3 to 0.6 us later, at which point the filter is running. A low
+pulse on en of any length either does nothing or runs this whole sequence again.
 
 ## Block diagram
 
@@ -41,7 +43,7 @@ outputs.
 | inp, inn | input | RF input from the LNA, 100 ohm differential; coupled on chip by 5 pF MIMs and biased internally |
 | outp, outn | output | node B, to the mixer (0.5 pF a side); common mode about 1.1 V at typical |
 | b7 .. b0 | input | tuning code, CMOS levels; f0 falls as the code rises |
-| en | input | high to run; low turns every current off and holds outp, outn and the bank plates at vss |
+| en | input | high to run; low turns every current off and holds outp, outn, the bank plates and V_K at vss; a code is accepted from 2 us after en rises |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
@@ -57,120 +59,139 @@ outputs.
 
 ## Performance
 
-Every figure in these tables comes from the whole sign-off run of commit 9b6c986 (CI's own run on a fresh clone) and says
-whether it was simulated on the transistors or on the model. On the transistors
-vhf_gyrator is its extracted layout (capacitance only), and vhf_bias, vhf_gm_in and the
-banks are schematics with junction areas and wire estimates. The sign-off tool marks
-such a mix "on the schematic". A stretch row gates nothing, and "pending" marks a row
-that is not met and stands in the project's pending list.
+Every figure in these tables comes from the whole sign-off run of commit ca88a3a (CI's own run on a fresh clone) and says
+whether it was simulated on the transistors or on the model. On the transistors every
+leaf (vhf_bias, vhf_gm_in, vhf_gyrator and both banks) is its extracted layout,
+capacitance only, under the hand-written top level. A stretch row gates nothing, and
+"pending" marks a row that is not met and stands in the project's pending list.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|---|
-| tuning_top | at least 180 | MHz | 217.4 | 187.2 | 254.6 | transistors, core extracted | met |
-| tuning_bottom | at most 45 | MHz | 34.55 | 28.33 | 42.64 | transistors, core extracted | met |
-| tuning_step | at most 6 | % | 2.119 | 2.296 | 2.07 | transistors, core extracted | met |
-| q_45 | at least 3, at most 5.5 |  | 4.402 | 4.248 | 4.435 | transistors, core extracted | met |
-| q_100 | at least 3, at most 5.5 |  | 4.189 | 3.931 | 4.258 | transistors, core extracted | met |
-| q_180 | at least 3, at most 5.5 |  | 4.169 | 3.893 | 4.372 | transistors, core extracted | met |
-| reject_3f0 | at least 17 | dB | 20.98 | 20.43 | 21.12 | transistors, core extracted | met |
-| iip3 | at least -5 | dBm | -2.907 | -2.744 | not held | transistors, core extracted | met |
-| iip3_stretch | at least 0 | dBm | -2.907 | -2.744 | not held | transistors, core extracted | stretch, missed at tt, slow |
-| nf | at most 20 | dB | 19.24 | 19.03 | 19.36 | transistors, core extracted | met |
-| nf_stretch | at most 16 | dB | 19.24 | 19.03 | 19.36 | transistors, core extracted | stretch, missed at tt, slow, fast |
-| cmfb_a_phase_margin | at least 45 | deg | 60.84 | 66.08 | 54.28 | transistors, core extracted | met |
-| cmfb_a_gain_margin | at least 10 | dB | 33.01 | 35.01 | 31.53 | transistors, core extracted | met |
-| cmfb_b_phase_margin | at least 45 | deg | 78.38 | 87.67 | 69.95 | transistors, core extracted | met |
-| cmfb_b_gain_margin | at least 10 | dB | 34.63 | 37.25 | 32.93 | transistors, core extracted | met |
-| startup | at most 2 | us | 0.614 | 0.8642 | 0.4066 | transistors, core extracted | met |
-| supply_current | at most 12 | mA | 10.85 | not held | not held | transistors, core extracted | met |
-| function_typical | at least 17 | dB | 20.89 | not held | not held | transistors, core extracted | met |
-| function | at least 17 | dB | 20.89 | 20.34 | 21.03 | transistors, core extracted | met |
-| model_f0 | at most 3 | % | 0.2171 | 0.2881 | 0.2274 | model | met |
-| code_step_low_cm | at least 0.5 | V | 0.7658 | 0.6496 | 0.8989 | transistors, core extracted | met |
-| code_step_settling | at most 1 | us | 0.0509 | 0.06971 | 0.03155 | transistors, core extracted | met |
-| enable_startup | at most 2 | us | 0.9793 | 1.232 | 0.7671 | transistors, core extracted | met |
-| disabled_current | at most 10 | uA | 0.01183 | 0.0003844 | 2.526 | transistors, core extracted | met |
-| enable_plate_low | at least -0.2 | V | -0.1027 | -0.09585 | -0.1283 | transistors, core extracted | met |
-| enable_node_low | at least 0.5 | V | 0.7876 | 0.8408 | 0.7737 | transistors, core extracted | met |
-| node_offset | at most 50 | mV | 7.28 | 28.27 | 37.62 | transistors, core extracted | met |
-| model_q_lowest | at least 3 |  | 4.048 | 3.872 | 4.178 | model | met |
-| model_q_highest | at most 5.5 |  | 4.483 | 4.416 | 4.475 | model | met |
-| model_step | at most 6 | % | 2.156 | 2.364 | 1.922 | model | met |
+| tuning_top | at least 180 | MHz | 213.1 | 183.8 | 248.8 | transistors, every leaf extracted | met |
+| tuning_bottom | at most 45 | MHz | 35.66 | 29.32 | 43.97 | transistors, every leaf extracted | met |
+| tuning_step | at most 6 | % | 2.091 | 2.357 | 1.932 | transistors, every leaf extracted | met |
+| q_45 | at least 3, at most 5.5 |  | 4.634 | 4.507 | 4.676 | transistors, every leaf extracted | met |
+| q_100 | at least 3, at most 5.5 |  | 4.401 | 4.142 | 4.471 | transistors, every leaf extracted | met |
+| q_180 | at least 3, at most 5.5 |  | 4.248 | 3.95 | 4.458 | transistors, every leaf extracted | met |
+| reject_3f0 | at least 17 | dB | 21.38 | 20.85 | 21.53 | transistors, every leaf extracted | met |
+| iip3 | at least -5 | dBm | -3.811 | -3.879 | not held | transistors, every leaf extracted | met |
+| iip3_stretch | at least 0 | dBm | -3.811 | -3.879 | not held | transistors, every leaf extracted | stretch, missed at tt, slow |
+| nf | at most 20 | dB | 19.28 | 19.05 | 19.39 | transistors, every leaf extracted | met |
+| nf_stretch | at most 16 | dB | 19.28 | 19.05 | 19.39 | transistors, every leaf extracted | stretch, missed at tt, slow, fast |
+| cmfb_a_phase_margin | at least 45 | deg | 62.99 | 67.64 | 56.7 | transistors, every leaf extracted | met |
+| cmfb_a_gain_margin | at least 10 | dB | 34.34 | 36.39 | 32.84 | transistors, every leaf extracted | met |
+| cmfb_b_phase_margin | at least 45 | deg | 82.38 | 91.92 | 74 | transistors, every leaf extracted | met |
+| cmfb_b_gain_margin | at least 10 | dB | 36.44 | 39.4 | 34.7 | transistors, every leaf extracted | met |
+| startup | at most 2 | us | 0.5766 | 1.045 | 0.4231 | transistors, every leaf extracted | met |
+| supply_current | at most 12 | mA | 11.28 | not held | not held | transistors, every leaf extracted | met |
+| function_typical | at least 17 | dB | 21.41 | not held | not held | transistors, every leaf extracted | met |
+| function | at least 17 | dB | 21.41 | 20.88 | 21.55 | transistors, every leaf extracted | met |
+| model_f0 | at most 3 | % | 0.2256 | 0.2969 | 0.2277 | model | met |
+| code_step_low_cm | at least 0.5 | V | 0.6541 | 0.6136 | 0.611 | transistors, every leaf extracted | met |
+| code_step_settling | at most 1 | us | 0.08116 | 0.09978 | 0.06513 | transistors, every leaf extracted | met |
+| enable_startup | at most 2 | us | 1.197 | 1.69 | 0.8826 | transistors, every leaf extracted | met |
+| disabled_current | at most 10 | uA | 3.857 | 4.048 | 6.325 | transistors, every leaf extracted | met |
+| enable_plate_low | at least -0.2 | V | -0.04481 | -0.03199 | -0.101 | transistors, every leaf extracted | met |
+| enable_node_low | at least 0.5 | V | 1.049 | 1.008 | 1.082 | transistors, every leaf extracted | met |
+| enable_zero_startup | at most 2 | us | 1.179 | 1.693 | 0.8822 | transistors, every leaf extracted | met |
+| disabled_current_zero | at most 10 | uA | 3.856 | 4.048 | 6.187 | transistors, every leaf extracted | met |
+| enable_zero_plate_low | at least -0.2 | V | -0.06267 | -0.04371 | -0.1166 | transistors, every leaf extracted | met |
+| enable_zero_node_low | at least 0.5 | V | 1.047 | 1.007 | 1.082 | transistors, every leaf extracted | met |
+| ramp_plate_low | at least -0.2 | V | -0.02999 | -0.009319 | -0.02225 | transistors, every leaf extracted | met |
+| ramp_node_low | at least 0.5 | V | 0.8995 | 0.9887 | 1.082 | transistors, every leaf extracted | met |
+| ramp_startup | at most 2 | us | 0 | 0 | 0 | transistors, every leaf extracted | met |
+| node_offset | at most 50 | mV | 10.23 | 39.52 | 26.82 | transistors, every leaf extracted | met |
+| model_q_lowest | at least 3 |  | 4.2 | 3.966 | 4.335 | model | met |
+| model_q_highest | at most 5.5 |  | 4.725 | 4.665 | 4.687 | model | met |
+| model_step | at most 6 | % | 2.042 | 2.226 | 1.839 | model | met |
 
 The hot crossing of the specification's ranges is the fast corner at the lowest supply
-(ff, 85 C, 1.62 V, low R and C). These rows were run on the transistors with the core
+(ff, 85 C, 1.62 V, low R and C). These rows were run on the transistors with every leaf
 extracted, in the same run:
 
 | Row | Limit | Unit | Value | Status |
 |---|---|---|---|---|
-| q_45_fast_1v62 | at least 3, at most 5.5 |  | 3.637 | met |
-| q_100_fast_1v62 | at least 3, at most 5.5 |  | 3.498 | met |
-| q_180_fast_1v62 | at least 3, at most 5.5 |  | 3.573 | met |
-| reject_3f0_fast_1v62 | at least 17 | dB | 19.44 | met |
-| function_fast_1v62 | at least 17 | dB | 19.37 | met |
-| cmfb_a_phase_margin_fast_1v62 | at least 45 | deg | 50.86 | met |
-| cmfb_a_gain_margin_fast_1v62 | at least 10 | dB | 32.82 | met |
-| cmfb_b_phase_margin_fast_1v62 | at least 45 | deg | 71.82 | met |
-| cmfb_b_gain_margin_fast_1v62 | at least 10 | dB | 35.68 | met |
-| enable_startup_fast_1v62 | at most 2 | us | 0.8545 | met |
-| disabled_current_fast_1v62 | at most 10 | uA | 2.345 | met |
-| enable_plate_low_fast_1v62 | at least -0.2 | V | -0.07314 | met |
-| enable_node_low_fast_1v62 | at least 0.5 | V | 0.7496 | met |
-| node_offset_fast_1v62 | at most 50 | mV | 17.53 | met |
+| code_step_low_cm_fast_1v62 | at least 0.5 | V | 0.508 | met |
+| q_45_fast_1v62 | at least 3, at most 5.5 |  | 3.751 | met |
+| q_100_fast_1v62 | at least 3, at most 5.5 |  | 3.582 | met |
+| q_180_fast_1v62 | at least 3, at most 5.5 |  | 3.56 | met |
+| reject_3f0_fast_1v62 | at least 17 | dB | 19.62 | met |
+| function_fast_1v62 | at least 17 | dB | 19.64 | met |
+| cmfb_a_phase_margin_fast_1v62 | at least 45 | deg | 53.68 | met |
+| cmfb_a_gain_margin_fast_1v62 | at least 10 | dB | 34.16 | met |
+| cmfb_b_phase_margin_fast_1v62 | at least 45 | deg | 76.69 | met |
+| cmfb_b_gain_margin_fast_1v62 | at least 10 | dB | 37.65 | met |
+| enable_startup_fast_1v62 | at most 2 | us | 0.8775 | met |
+| disabled_current_fast_1v62 | at most 10 | uA | 4.738 | met |
+| enable_plate_low_fast_1v62 | at least -0.2 | V | -0.05172 | met |
+| enable_node_low_fast_1v62 | at least 0.5 | V | 0.9648 | met |
+| enable_zero_startup_fast_1v62 | at most 2 | us | 0.8445 | met |
+| disabled_current_zero_fast_1v62 | at most 10 | uA | 4.687 | met |
+| enable_zero_plate_low_fast_1v62 | at least -0.2 | V | -0.06118 | met |
+| enable_zero_node_low_fast_1v62 | at least 0.5 | V | 0.9646 | met |
+| ramp_plate_low_fast_1v62 | at least -0.2 | V | -0.01714 | met |
+| ramp_node_low_fast_1v62 | at least 0.5 | V | 0.9645 | met |
+| ramp_startup_fast_1v62 | at most 2 | us | 0 | met |
+| node_offset_fast_1v62 | at most 50 | mV | 19.63 | met |
 
-Fixed-seed mismatch, 16 samples at typical, on the transistors with the core extracted:
+Fixed-seed mismatch, 16 samples at typical, on the transistors with every leaf extracted:
 
 | Row | Limit | Unit | Samples | Lowest | Highest | Status |
 |---|---|---|---|---|---|---|
-| q_45_mismatch | at least 3, at most 5.5 |  | 16 | 4.319 | 4.478 | met |
-| q_100_mismatch | at least 3, at most 5.5 |  | 16 | 4.104 | 4.265 | met |
-| q_180_mismatch | at least 3, at most 5.5 |  | 16 | 4.069 | 4.266 | met |
-| node_offset_mismatch | at most 50 | mV | 16 | 5.49 | 19.02 | met |
+| q_45_mismatch | at least 3, at most 5.5 |  | 16 | 4.464 | 4.773 | met |
+| q_100_mismatch | at least 3, at most 5.5 |  | 16 | 4.222 | 4.522 | met |
+| q_180_mismatch | at least 3, at most 5.5 |  | 16 | 4.046 | 4.384 | met |
+| node_offset_mismatch | at most 50 | mV | 16 | 5.36 | 26.29 | met |
 
-The drawn core on its own, with DRC and LVS clean:
+Each drawn leaf has its own row, with DRC and LVS clean and its LEF abstract judged.
+The core's row is its common-mode loops alone, loaded as by the bank; the others
+simulate the whole filter with every leaf extracted:
 
 | Row | Limit | Unit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|---|
-| core_cmfb_phase_margin | at least 45 | deg | 61.87 | 69.25 | 53.78 | transistors, core extracted | met |
+| core_cmfb_phase_margin | at least 45 | deg | 64.5 | 71.7 | 56.43 | transistors, core extracted | met |
+| gm_in_nf | at most 20 | dB | 19.28 | 19.05 | 19.39 | transistors, every leaf extracted | met |
+| bank_top | at least 180 | MHz | 213.1 | 183.8 | 248.8 | transistors, every leaf extracted | met |
+| bias_startup | at most 2 | us | 0.7881 | 1.344 | 0.4348 | transistors, every leaf extracted | met |
 
 Supply current at every corner, from the start-up and enable benches:
 
 | Corner | Supply current, en high (mA) | Supply current, en low (uA) |
 |---|---|---|
-| tt | 10.85 | 0.01183 |
-| slow | 8.761 | 0.0003844 |
-| fast | 13.08 | 2.526 |
+| tt | 11.28 | 3.857 |
+| slow | 9.081 | 4.048 |
+| fast | 13.65 | 6.325 |
 
 The cold crossing (ss, -20 C, 1.62 V, low R and C) cannot be set by a row, so the
 shortest benches were run there and at the hot crossing by `make crossings`, on the
-transistors with the core extracted. The table below is taken from its report,
-doc/crossings.md, as committed with d8a91f2. The circuit's netlists have not changed
-since. At a crossing signoff prints every row of a bench, so supply_current, which the
-specification holds at typical only, and the stretch rows appear too.
+transistors with every leaf extracted. The table below is taken from its report,
+doc/crossings.md, made on the netlists of the same commit as this run. At a crossing
+signoff prints every row of a bench, so supply_current, which the specification holds at
+typical only, and the stretch rows appear too.
 
 | Row | Unit | Cold crossing | Hot crossing |
 |---|---|---|---|
-| q_45 |  | 4.285 | 3.637 |
-| q_100 |  | 4.02 | 3.498 |
-| q_180 |  | 3.984 | 3.573 |
-| reject_3f0 | dB | 20.63 | 19.44 |
-| iip3 | dBm | -3.47 | not run |
-| iip3_stretch | dBm | -3.47, missed | not run |
-| nf | dB | 17.61 | 19.16 |
-| nf_stretch | dB | 17.61, missed | 19.16, missed |
-| cmfb_a_phase_margin | deg | 55.55 | 50.86 |
-| cmfb_a_gain_margin | dB | 33.74 | 32.82 |
-| cmfb_b_phase_margin | deg | 76.78 | 71.82 |
-| cmfb_b_gain_margin | dB | 36.75 | 35.68 |
-| startup | us | 0.5257 | 0.5061 |
-| supply_current | mA | 10.68 | 11.9 |
-| code_step_low_cm | V | 0.6743 | 0.7373 |
-| code_step_settling | us | 0.05076 | 0.04246 |
-| enable_startup | us | 0.7952 | 0.8545 |
-| disabled_current | uA | 0.0003844 | 2.345 |
-| enable_plate_low | V | -0.08209 | -0.07314 |
-| enable_node_low | V | 0.8093 | 0.7496 |
-| node_offset | mV | 26.16 | 17.53 |
+| q_45 |  | 4.508 | 3.751 |
+| q_100 |  | 4.219 | 3.582 |
+| q_180 |  | 4.059 | 3.56 |
+| reject_3f0 | dB | 21.02 | 19.62 |
+| iip3 | dBm | -4.551 | not run |
+| iip3_stretch | dBm | -4.551, missed | not run |
+| nf | dB | 17.62 | 19.21 |
+| nf_stretch | dB | 17.62, missed | 19.21, missed |
+| cmfb_a_phase_margin | deg | 57.28 | 53.68 |
+| cmfb_a_gain_margin | dB | 35.08 | 34.16 |
+| cmfb_b_phase_margin | deg | 81.52 | 76.69 |
+| cmfb_b_gain_margin | dB | 38.93 | 37.65 |
+| startup | us | 0.7362 | 0.4015 |
+| supply_current | mA | 11.07 | 12.42, missed |
+| code_step_low_cm | V | 0.6263 | 0.508 |
+| code_step_settling | us | 0.07647 | 0.07557 |
+| enable_startup | us | 1.243 | 0.8775 |
+| disabled_current | uA | 3.388 | 4.738 |
+| enable_plate_low | V | -0.0878 | -0.05172 |
+| enable_node_low | V | 1.007 | 0.9648 |
+| node_offset | mV | 37.17 | 19.63 |
 
 ## The model
 
@@ -186,15 +207,15 @@ it with the transistors at the code nearest 100 MHz.
 
 | Corner | Code | f0, transistors (MHz) | f0, model (MHz) | f0 error (%) | Q, transistors | Q, model | Q over all codes | Largest step (%) | IIP3, transistors (dBm) | IIP3, model (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 57 | 99.61 | 99.82 | 0.2171 | 4.189 | 4.194 | 4.048 to 4.483 | 2.156 | -2.907 | -0.05146 |
-| slow | 40 | 99.41 | 99.7 | 0.2881 | 3.931 | 3.938 | 3.872 to 4.416 | 2.364 | -2.744 | 2.165 |
-| fast | 80 | 99.52 | 99.75 | 0.2274 | 4.257 | 4.263 | 4.178 to 4.475 | 1.922 | not held | -0.4863 |
+| tt | 58 | 100 | 100.2 | 0.2256 | 4.4 | 4.41 | 4.2 to 4.725 | 2.042 | -3.811 | -1.338 |
+| slow | 41 | 99.26 | 99.55 | 0.2969 | 4.142 | 4.153 | 3.966 to 4.665 | 2.226 | -3.879 | 1.15 |
+| fast | 82 | 99.53 | 99.76 | 0.2277 | 4.471 | 4.48 | 4.335 to 4.687 | 1.839 | not held | -1.388 |
 
 The model's IIP3 comes from a cubic fit of each cell around its bias. The transistors
 make third-order products that such a fit leaves out, so the model reads high by the
 margin in the table, and the linearity rows stay on the transistors.
 
-A multi-channel spectrum is `make spectrum`: the model at typical, from a model run of commit 9b6c986,
+A multi-channel spectrum is `make spectrum`: the model at typical, from a model run of commit ca88a3a,
 is tuned to the VHF-high channel at 177 MHz with a tone in each 6 MHz channel of VHF
 and an FM carrier at 98 MHz. With Q near 4 the passband at 177 MHz is about 45 MHz
 wide, so the channels next to the wanted one are hardly rejected, while the lower VHF
@@ -202,21 +223,21 @@ channels and the FM band are.
 
 | Tone | Frequency (MHz) | Input (dBm) | Output (dBV) | Rejection (dB) |
 |---|---|---|---|---|
-| channel 2 | 55.25 | -20 | -35.3 | 20.9 |
-| channel 3 | 61.25 | -20 | -34.2 | 19.8 |
-| channel 4 | 67.25 | -20 | -33.3 | 18.9 |
-| channel 5 | 77.25 | -20 | -31.6 | 17.2 |
-| channel 6 | 83.25 | -20 | -30.7 | 16.3 |
-| channel 7, wanted | 177.00 | -30 | -24.4 |  |
-| channel 8 | 181.25 | -20 | -14.9 | 0.5 |
-| channel 9 | 187.25 | -20 | -15.8 | 1.4 |
-| channel 10 | 193.25 | -20 | -16.8 | 2.4 |
-| channel 11 | 199.25 | -20 | -17.9 | 3.5 |
-| channel 12 | 205.25 | -20 | -18.9 | 4.5 |
-| channel 13 | 211.25 | -20 | -19.7 | 5.3 |
-| FM carrier | 98.00 | -10 | -18.4 | 14.0 |
+| channel 2 | 55.25 | -20 | -35.9 | 21.0 |
+| channel 3 | 61.25 | -20 | -34.9 | 20.0 |
+| channel 4 | 67.25 | -20 | -33.9 | 19.0 |
+| channel 5 | 77.25 | -20 | -32.3 | 17.4 |
+| channel 6 | 83.25 | -20 | -31.3 | 16.5 |
+| channel 7, wanted | 177.00 | -30 | -24.9 |  |
+| channel 8 | 181.25 | -20 | -15.3 | 0.4 |
+| channel 9 | 187.25 | -20 | -16.2 | 1.3 |
+| channel 10 | 193.25 | -20 | -17.3 | 2.4 |
+| channel 11 | 199.25 | -20 | -18.4 | 3.5 |
+| channel 12 | 205.25 | -20 | -19.4 | 4.5 |
+| channel 13 | 211.25 | -20 | -20.2 | 5.3 |
+| FM carrier | 98.00 | -10 | -19.1 | 14.2 |
 
-The model runs at code 11 (f0 176.89 MHz). The strongest third-order product inside the wanted channel lies at 175.25 MHz, 14.6 dB below the wanted tone at the output.
+The model runs at code 10 (f0 178.23 MHz). The strongest third-order product inside the wanted channel lies at 175.25 MHz, 12.8 dB below the wanted tone at the output.
 
 ## Plots
 
@@ -230,4 +251,10 @@ The model runs at code 11 (f0 176.89 MHz). The strongest third-order product ins
 
 ![Multi-channel output spectrum on the model](plots/spectrum.png)
 
-![The drawn core](plots/layout.png)
+![vhf_gyrator, the core](plots/layout_vhf_gyrator.png)
+
+![vhf_gm_in, the input transconductor](plots/layout_vhf_gm_in.png)
+
+![vhf_capbank, one bank](plots/layout_vhf_capbank.png)
+
+![vhf_bias with the power-down sequence](plots/layout_vhf_bias.png)

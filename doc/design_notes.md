@@ -511,7 +511,15 @@ two NMOS in series on p and n against a 1 uA pull-up, and sbl = AND(seatb, up) i
 of seatb at the holders' NOR gates. The plates are thus never let go from a latched
 line, so the plate ramp no longer has to outlast the latch and is now 0.34 pF, which
 takes about 0.2 us off the start-up at slow, where the whole run before read 1.996 us
-against 2 us with the bias extracted (its ramps carry 14 to 16% of wiring). From the release, code steps of 0 to 255 and 0 to 128 at 2 us after en read
+against 2 us with the bias extracted (its ramps carry 14 to 16% of wiring).
+
+The holding does not cure the case in full. With every leaf extracted the step after a
+10 us ramp reads 0.508 V at the hot crossing, against 0.507 V without it, because there
+the supply check lets the lines go at 0.81 V of supply: the lines are up, but V_K is far
+below its level, and the plates that are let go with it stay off V_K until the keepers
+bring them over. The row is met with 8 mV to spare. A supply check with a higher
+threshold would widen it, and the slow corner, which already releases at 1.43 V, sets
+how far it can go. From the release, code steps of 0 to 255 and 0 to 128 at 2 us after en read
 0.622 and 0.649 V at slow (hand run of the code_step bench, schematic), against 0.303 V
 before.
 
