@@ -71,16 +71,7 @@ lassign [vhfmeas::columns [vhfmeas::read_table [file join $folder nodes.txt] 10]
 set vdd [tcl::mathfunc::max {*}$release]
 set stretches [startups $times $cm_a $cm_b $vcm $release $output $tone $vdd]
 
-set lines {}
-foreach bank {a b} {
-    set columns [vhfmeas::columns [vhfmeas::read_table [file join $folder plates_$bank.txt] 32]]
-    set plate_times [lindex $columns 0]
-    set plates {}
-    foreach {unused values} $columns {
-        lappend plates $values
-    }
-    lappend lines [lrange $plates 0 7] [lrange $plates 8 15]
-}
+lassign [vhfmeas::read_plate_lines $folder] plate_times lines
 set plate_low [vhfmeas::off_plates_low $code $plate_times $lines [lindex $rises 0]]
 
 set figures {}

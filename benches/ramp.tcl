@@ -16,16 +16,7 @@ set start [lindex $times [lsearch -real -sorted -increasing -bisect $supply [exp
 set stop [lindex $times end]
 
 # plates from the start of the ramp
-set lines {}
-foreach bank {a b} {
-    set columns [vhfmeas::columns [vhfmeas::read_table [file join $folder plates_$bank.txt] 32]]
-    set plate_times [lindex $columns 0]
-    set plates {}
-    foreach {unused values} $columns {
-        lappend plates $values
-    }
-    lappend lines [lrange $plates 0 7] [lrange $plates 8 15]
-}
+lassign [vhfmeas::read_plate_lines $folder] plate_times lines
 set plate_low [vhfmeas::off_plates_low $code $plate_times $lines [lindex $plate_times 0]]
 
 # nodes from their first coming up to vcm

@@ -846,6 +846,27 @@ proc vhfmeas::off_plates_low {code times lines t_start} {
     return $lowest
 }
 
+# The plate records that a bench wrote for banks A and B (plates_a.txt, plates_b.txt in
+# folder, 16 records each, line p's bits 0 to 7 then line n's), as the sample times and
+# four lines of eight records for off_plates_low
+proc vhfmeas::read_plate_lines {folder} {
+    set lines {}
+    set times {}
+    foreach bank {a b} {
+        set columns [columns [read_table [file join $folder plates_$bank.txt] 32]]
+        if {$times ne "" && [lindex $columns 0] ne $times} {
+            error "vhfmeas: the plate records of the two banks have different times"
+        }
+        set times [lindex $columns 0]
+        set plates {}
+        foreach {unused values} $columns {
+            lappend plates $values
+        }
+        lappend lines [lrange $plates 0 7] [lrange $plates 8 15]
+    }
+    return [list $times $lines]
+}
+
 # Lowest level of several node records once each has first come up to the reference,
 # at or after t_start. A node has come up at its first sample no more than tolerance
 # below the reference's final value, which is the last sample of the reference.

@@ -766,4 +766,38 @@ test merge-fingers-4 {a netlist that ends inside a subcircuit fails} -body {
     vhfmeas::merge_fingers {{.subckt cell d g s b} {X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 w=5 l=0.5}}
 } -returnCodes error -match glob -result {*ends inside a subcircuit*}
 
+# Plate records of both banks
+
+proc write_plates {folder bank rows} {
+    set channel [open [file join $folder plates_$bank.txt] w]
+    foreach t $rows {
+        set line {}
+        for {set k 0} {$k < 16} {incr k} {
+            lappend line $t [expr {$k + 100 * ($bank eq "b") + $t}]
+        }
+        puts $channel [join $line " "]
+    }
+    close $channel
+}
+
+test read-plate-lines-1 {four lines of eight records, bank A's line p first and bank B's line n last} -setup {
+    set folder [makeDirectory plates_known]
+    write_plates $folder a {0 1}
+    write_plates $folder b {0 1}
+} -body {
+    lassign [vhfmeas::read_plate_lines $folder] times lines
+    list $times [llength $lines] [lindex $lines 0 0] [lindex $lines 1 0] [lindex $lines 3 7]
+} -cleanup {
+    removeDirectory plates_known
+} -result {{0 1} 4 {0 1} {8 9} {115 116}}
+
+test read-plate-lines-2 {a missing bank fails} -setup {
+    set folder [makeDirectory plates_missing]
+    write_plates $folder a {0 1}
+} -body {
+    vhfmeas::read_plate_lines $folder
+} -cleanup {
+    removeDirectory plates_missing
+} -returnCodes error -match glob -result {*plates_b.txt*}
+
 cleanupTests
