@@ -2,15 +2,8 @@
 
 namespace eval loads_draw {}
 
-proc loads_draw::snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc loads_draw::rect {layer x1 y1 x2 y2} {
-    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+interp alias {} loads_draw::snap {} geo::snap
+interp alias {} loads_draw::rect {} geo::rect
 
 # via1 with metal1 and metal2 landing pads
 proc loads_draw::via1 {x y} {

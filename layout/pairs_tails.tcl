@@ -3,18 +3,13 @@
 namespace eval pairs_tails {}
 
 # Coordinates go to Magic on the 5 nm internal grid
-proc pairs_tails::um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
+interp alias {} pairs_tails::um {} geo::um
 
 proc pairs_tails::round {value} {
     return [expr {round($value * 1000) / 1000.0}]
 }
 
-proc pairs_tails::rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+interp alias {} pairs_tails::rect {} geo::rect
 
 proc pairs_tails::via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]

@@ -1,21 +1,15 @@
 # vhf_gyrator core: the three block rows stacked and strapped in metal3
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here geometry.tcl]
 foreach block {pairs_tails loads cmfb_res} {
     source [file join $here $block.tcl]
 }
 set gds_out [file join [file dirname $here] build gds vhf_gyrator.gds]
 
 namespace eval core {}
-
-proc core::um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+interp alias {} core::um {} geo::um
+interp alias {} core::rect {} geo::rect
 
 # Metal3 strap at x from y1 to y2, 0.8 um wide
 proc core::strap {x y1 y2} {
