@@ -131,7 +131,11 @@ of wall time on 8 cores (1,413 s; nothing else ran on the machine). It draws the
 leaves, writes their LEF abstracts, extracts them and merges their parallel fingers,
 then runs the five configurations side by side: signoff reports 1,112 s for the filter's
 rows, 194 s for the reruns under its two circuit faults, and 3 to 6 minutes for each
-leaf's run. The tcltest cases take under a minute. An earlier run on 5fcb019, with R_deg
+leaf's run. The tcltest cases take under a minute. A second fresh-clone run on 9bd0b0d,
+which changes only documents, document generators, fault comments, one post script
+(same figures on the first run's records) and the core's geometry helpers (the same GDS
+record for record), passed in 21 minutes 16 seconds and gave every figure of the first
+to the last digit. An earlier run on 5fcb019, with R_deg
 at 1.32 um and a 0.5 ns step in the enable bench, took 36 minutes with hand runs sharing
 the machine. On 2 cores the same run should
 take about three times as long; that was not measured.
