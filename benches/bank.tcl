@@ -4,11 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require vhfmeas
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        error "bank: $name is not set; this bench runs under signoff"
-    }
-}
+vhfmeas::signoff_env bank {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 # the wire load that the schematic carried on each line before the bank was drawn

@@ -4,11 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require vhfmeas
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        error "bias: $name is not set; this bench runs under signoff"
-    }
-}
+vhfmeas::signoff_env bias {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
 set folder $env(SIGNOFF_DIR)
 
 # every output of vhf_bias, as the filter names it

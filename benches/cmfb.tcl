@@ -4,11 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require vhfmeas
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        error "cmfb: $name is not set; this bench runs under signoff"
-    }
-}
+vhfmeas::signoff_env cmfb {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
 set folder $env(SIGNOFF_DIR)
 
 set break [vhfmeas::write_probed $env(SIGNOFF_NETLIST) [file join $folder cells_probe.spice]]

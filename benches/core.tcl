@@ -6,11 +6,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require vhfmeas
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        error "core: $name is not set; this bench runs under signoff"
-    }
-}
+vhfmeas::signoff_env core {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
 set folder $env(SIGNOFF_DIR)
 
 set break [vhfmeas::write_probed $env(SIGNOFF_NETLIST) [file join $folder cells_probe.spice]]

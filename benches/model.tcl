@@ -4,11 +4,7 @@ package require vhfmeas
 package require vhfmodel
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        error "model: $name is not set; this bench runs under signoff"
-    }
-}
+vhfmeas::signoff_env model {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER}
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set pi [expr {acos(-1.0)}]

@@ -1061,6 +1061,16 @@ proc vhfmeas::merged_devices {groups} {
     return $devices
 }
 
+# Fails unless every environment variable in names is set, as signoff sets them for a
+# command bench
+proc vhfmeas::signoff_env {bench names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            error "$bench: $name is not set; this bench runs under signoff"
+        }
+    }
+}
+
 # Figures
 
 # Prints name = value pairs for a bench, each checked first, so a bad value prints

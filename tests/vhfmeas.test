@@ -800,4 +800,12 @@ test read-plate-lines-2 {a missing bank fails} -setup {
     removeDirectory plates_missing
 } -returnCodes error -match glob -result {*plates_b.txt*}
 
+test signoff-env-1 {a variable that signoff did not set fails, naming the bench} -body {
+    vhfmeas::signoff_env bank {NAPVHF_NOT_SET_ANYWHERE}
+} -returnCodes error -result {bank: NAPVHF_NOT_SET_ANYWHERE is not set; this bench runs under signoff}
+
+test signoff-env-2 {set variables pass} -body {
+    vhfmeas::signoff_env bank {PATH}
+} -result {}
+
 cleanupTests
