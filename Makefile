@@ -12,6 +12,8 @@ LEF      := $(DRAWN:%=build/lef/%.lef)
 EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 CONFIG   := signoff/napvhf.toml
 LEAVES   := $(DRAWN:%=signoff/%.toml)
+# the filter at the crossings of passives against transistors
+CROSSED  := signoff/napvhf_rc.toml
 
 .PHONY: all main netlists layout extracted check signoff crossings trace spectrum datasheet plot-tools clean
 
@@ -62,7 +64,7 @@ check: netlists
 
 signoff: netlists layout extracted
 	status=0; \
-	for config in $(LEAVES) $(CONFIG); do signoff run $$config || status=1; done; \
+	for config in $(LEAVES) $(CONFIG) $(CROSSED); do signoff run $$config || status=1; done; \
 	exit $$status
 
 # shortest benches at the two crossings of the specification's ranges, into doc/crossings.md
