@@ -382,3 +382,21 @@ The reviewer also ran, and found sound: low pulses on en of 120, 160, 220 and 40
 whose holder is the weakest for its capacitance), supply ramps of 1 and 10 us at fast and
 the hot crossing (lowest plate -0.047 V), and the ramp bench at fast, slow and the hot
 crossing.
+
+A later run held the tuning range at the other end of the temperature range and at the
+crossings of passives against transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Slow parts at 85 C reach 173.6 MHz; fast parts at -20 C 46.68 MHz.
+     - Misses tuning_top and tuning_bottom
+     - Node A's dummy 0.39 pF smaller, bank units 8.7% larger, keepers half as long.
+     - tuning_top_slow_85c, tuning_bottom_fast_m20c, napvhf_rc.

@@ -64,7 +64,7 @@ proc bank::tap_row {kind x1 x2 y} {
 }
 
 # One MIM row of a line: a single unit of side s, or an array of count units of
-# 22.98 um, turned so that the row runs outward from the capm edge at um and its
+# bit 4's side, turned so that the row runs outward from the capm edge at um and its
 # bottom-plate contact strip lies along the row's lower edge. Returns the row's
 # centre y of capm.
 proc bank::mim_row {side s count bottom} {
@@ -135,18 +135,21 @@ proc bank::switch {side nf fw ys} {
 proc bank::hold_keep {side fw ys wh line_y} {
     variable um
 
-    # keeper: pfet_01v8_lvt 5 um long, gate contact along its lower edge
-    set ku [expr {$um - 6.37}]
+    # keeper: pfet_01v8_lvt kl long, gate contact along its lower edge, its drain
+    # contact (outer end) 3.725 um inside the capm edge, under the well's island
+    set kl 2.5
+    set kend [expr {$kl / 2.0 + 0.145}]
+    set ku [expr {$um - 3.725 - $kend}]
     set yk [expr {$ys + $fw / 2.0 + 1.2}]
-    place [cell sky130_fd_pr__pfet_01v8_lvt w 0.42 l 5 nf 1 guard 0 topc 0 botc 1] [x $side $ku] $yk
+    place [cell sky130_fd_pr__pfet_01v8_lvt w 0.42 l $kl nf 1 guard 0 topc 0 botc 1] [x $side $ku] $yk
     # its gate bar onto the switch's upper gate bar
-    rect metal1 $side [expr {$ku - 2.48}] [expr {$ku + 2.48}] [expr {$ys + $fw / 2.0 + 0.16}] [expr {$yk - 0.235}]
+    rect metal1 $side [expr {$ku - $kl / 2.0 + 0.02}] [expr {$ku + $kl / 2.0 - 0.02}] [expr {$ys + $fw / 2.0 + 0.16}] [expr {$yk - 0.235}]
     set pad [expr {$yk + 0.18}]
     # drain (outer end) to the plate spine, source (inner end) to vk
-    via via1 $side [expr {$ku + 2.645}] $pad
-    rect metal2 $side [expr {$ku + 2.485}] [expr {$um - 1.6}] [expr {$pad - 0.16}] [expr {$pad + 0.16}]
+    via via1 $side [expr {$ku + $kend}] $pad
+    rect metal2 $side [expr {$ku + $kend - 0.16}] [expr {$um - 1.6}] [expr {$pad - 0.16}] [expr {$pad + 0.16}]
     via via2 $side [expr {$um - 1.8}] $pad
-    via via1 $side [expr {$ku - 2.645}] $pad
+    via via1 $side [expr {$ku - $kend}] $pad
 
     # well tap on the line's island
     set tap_y [expr {$yk + 1.15}]
@@ -180,7 +183,7 @@ proc bank::hold_keep {side fw ys wh line_y} {
     # gate contact down to the gate link
     set gate [expr {$yh - $wh / 2.0 - 0.37}]
     rect metal1 $side [expr {$hu - 0.145}] [expr {$hu + 0.145}] [expr {$gate - 0.23}] [expr {$yh - $wh / 2.0 - 0.005}]
-    return [list $pad $stub $gate [expr {$hu - 0.79}] [expr {$ku - 2.645}] $hu]
+    return [list $pad $stub $gate [expr {$hu - 0.79}] [expr {$ku - $kend}] $hu]
 }
 
 proc vhf_capbank {} {
@@ -190,15 +193,17 @@ proc vhf_capbank {} {
     # bits from the bottom: MIM side, units in a row, rows, switch fingers and
     # finger width per row, holder width (schematic sizes)
     set bits {
-        0 {5.63 1 1 2 1.8 0.42}
-        1 {8.03 1 1 2 3.6 0.42}
-        2 {11.42 1 1 4 3.6 0.42}
-        3 {16.21 1 1 8 3.6 0.42}
-        4 {22.98 1 1 16 3.6 1}
-        5 {22.98 2 1 16 3.6 2}
-        6 {22.98 2 2 16 3.6 4}
-        7 {22.98 2 4 16 3.6 8}
+        0 {5.88 1 1 2 1.8 0.42}
+        1 {8.37 1 1 2 3.6 0.42}
+        2 {11.9 1 1 4 3.6 0.42}
+        3 {16.9 1 1 8 3.6 0.42}
+        4 {23.96 1 1 16 3.6 1}
+        5 {23.96 2 1 16 3.6 2}
+        6 {23.96 2 2 16 3.6 4}
+        7 {23.96 2 4 16 3.6 8}
     }
+    # side of bit 4, the unit that bits 5 to 7 repeat
+    set unit [lindex [dict get $bits 4] 0]
 
     # channel tracks, left to right, as {net width}; each NOR sits under its pair
     set order {b7 h7 b6 h6 b5 h5 b4 h4 vk vss b3 h3 b2 h2 b1 h1 b0 h0}
@@ -209,7 +214,7 @@ proc vhf_capbank {} {
     }
     set channel [expr {$total / 2.0 + 0.2}]
     set um [expr {$channel + 0.5 + 12.8}]
-    set half [expr {$um + 2 * 24.58 - 1.2 + 0.6}]
+    set half [expr {$um + 2 * ($unit + 1.6) - 1.2 + 0.6}]
     set xc [expr {round($half * 100) / 100.0}]
     set width [expr {2 * $xc}]
 
@@ -455,7 +460,7 @@ proc vhf_capbank {} {
         [bank::x p $ou] [bank::x n $ou] $tail $yn $yp $yg]
 
     # Ports on metal in the top cell, in the schematic's order
-    set line_pin_u [expr {$um + 24.0}]
+    set line_pin_u [expr {$um + $unit + 1.02}]
     set pins [list \
         p metal3 [bank::x p $line_pin_u] [expr {$top - 1.0}] \
         n metal3 [bank::x n $line_pin_u] [expr {$top - 1.0}]]

@@ -183,16 +183,69 @@ set source "transistors, every leaf extracted"
 set tables(rows) [corner_table $rows value $source]
 set tables(leaves) [corner_table $leaf_rows leaf_value $source]
 
-# Hot crossing and mismatch
-set hot [list "| Row | Limit | Unit | Value | Status |" "|---|---|---|---|---|"]
+# Rows at other points of the ranges: those with conditions of their own in the filter's
+# configuration, and every row of the configuration at the crossings of passives against
+# transistors, from the same run
+set settings {
+    tt {tt 27 1.8 typical} slow {ss -20 1.62 high} fast {ff 85 1.98 low}
+    ff_rc_high {ff 85 1.62 high} ss_rc_low {ss -20 1.62 low}
+}
+proc conditions {where} {
+    global settings
+    set words [split $where]
+    set corner [lindex $words 0]
+    if {![dict exists $settings $corner]} {
+        error "datasheet: no settings for the corner $corner"
+    }
+    lassign [dict get $settings $corner] process temp vdd rc
+    foreach word [lrange $words 1 end] {
+        if {![regexp {^(temp|vdd)=(\S+)$} $word -> key number]} {
+            error "datasheet: cannot read the condition '$word' of '$where'"
+        }
+        set $key [expr {$number + 0}]
+    }
+    return "$process, $temp C, $vdd V, $rc R and C"
+}
+proc other_rows {rows arrayName} {
+    global pending
+    upvar $arrayName value
+    set lines {}
+    foreach row $rows {
+        set name [dict get $row name]
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        set keys [lsort [array names value "$name,*"]]
+        if {[llength $keys] == 0} {
+            error "datasheet: no value of $name in the run"
+        }
+        foreach key $keys {
+            set x $value($key)
+            set status [expr {[passes $row $x] ? "met" : "missed"}]
+            if {$status ne "met" && [string first ":spec:$name " $pending] >= 0} {
+                set status "$status, pending"
+            }
+            set where [string range $key [string length "$name,"] end]
+            lappend lines "| $name | [conditions $where] | [limit_text $row] | $unit | [number $x] | $status |"
+        }
+    }
+    return $lines
+}
+set hot [list "| Row | Conditions | Limit | Unit | Value | Status |" "|---|---|---|---|---|---|"]
+set at_rows {}
+foreach row $rows {
+    if {[dict exists $row at]} {
+        lappend at_rows $row
+    }
+}
+lappend hot {*}[other_rows $at_rows value]
+set rc_rows [read_rows [list [file join $run signoff napvhf_rc.toml]]]
+read_values [file join $run build signoff napvhf_rc spec values.csv] rc_value
+lappend hot {*}[other_rows $rc_rows rc_value]
+
+# Mismatch
 set mismatch [list "| Row | Limit | Unit | Samples | Lowest | Highest | Status |" "|---|---|---|---|---|---|---|"]
 foreach row $rows {
     set name [dict get $row name]
     set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-    if {[dict exists $row at]} {
-        set x $value($name,fast vdd=1.62)
-        lappend hot "| $name | [limit_text $row] | $unit | [number $x] | [expr {[passes $row $x] ? "met" : "missed"}] |"
-    }
     if {[dict exists $row samples]} {
         set samples {}
         foreach key [array names value "$name,tt sample *"] {

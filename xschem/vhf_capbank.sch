@@ -22,8 +22,8 @@ C {devices/ipin.sym} -300 740 0 0 {name=p13 lab=hold}
 C {devices/ipin.sym} -300 800 0 0 {name=p14 lab=seatb}
 C {devices/iopin.sym} -300 860 0 1 {name=p15 lab=vdd}
 C {devices/iopin.sym} -300 2250 0 1 {name=p12 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 200 1 0 {name=Cp0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
-T {1 x 66.9 fF} 165 178 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 200 1 0 {name=Cp0 model=cap_mim_m3_1 W=5.88 L=5.88 MF=1 spiceprefix=X}
+T {1 x 72.7 fF} 165 178 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 1 {name=Mps0
 L=0.15
 W=3.6
@@ -38,9 +38,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {263 ohm, RonC 20 ps at slow} 370 288 0 1 0.15 0.15 {}
+T {263 ohm, RonC 22 ps at slow} 370 288 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 140 0 1 {name=Mpk0
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -53,10 +53,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 465 125 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 465 125 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 143 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 450 1 0 {name=Cp1 model=cap_mim_m3_1 W=8.03 L=8.03 MF=1 spiceprefix=X}
-T {2 x 66.9 fF} 165 428 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 450 1 0 {name=Cp1 model=cap_mim_m3_1 W=8.37 L=8.37 MF=1 spiceprefix=X}
+T {2 x 72.7 fF} 165 428 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 510 0 1 {name=Mps1
 L=0.15
 W=7.2
@@ -71,9 +71,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {131 ohm, RonC 20 ps at slow} 370 538 0 1 0.15 0.15 {}
+T {131 ohm, RonC 22 ps at slow} 370 538 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 390 0 1 {name=Mpk1
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -86,10 +86,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 465 375 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 465 375 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 393 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 700 1 0 {name=Cp2 model=cap_mim_m3_1 W=11.42 L=11.42 MF=1 spiceprefix=X}
-T {4 x 66.9 fF} 165 678 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 700 1 0 {name=Cp2 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+T {4 x 72.7 fF} 165 678 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 760 0 1 {name=Mps2
 L=0.15
 W=14.4
@@ -104,9 +104,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {66 ohm, RonC 20 ps at slow} 370 788 0 1 0.15 0.15 {}
+T {66 ohm, RonC 22 ps at slow} 370 788 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 640 0 1 {name=Mpk2
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -119,10 +119,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 465 625 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 465 625 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 643 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 950 1 0 {name=Cp3 model=cap_mim_m3_1 W=16.21 L=16.21 MF=1 spiceprefix=X}
-T {8 x 66.9 fF} 165 928 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 950 1 0 {name=Cp3 model=cap_mim_m3_1 W=16.9 L=16.9 MF=1 spiceprefix=X}
+T {8 x 72.7 fF} 165 928 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1010 0 1 {name=Mps3
 L=0.15
 W=28.8
@@ -137,9 +137,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {33 ohm, RonC 20 ps at slow} 370 1038 0 1 0.15 0.15 {}
+T {33 ohm, RonC 22 ps at slow} 370 1038 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 890 0 1 {name=Mpk3
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -152,10 +152,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 465 875 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 465 875 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 893 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1200 1 0 {name=Cp4 model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-T {16 x 66.9 fF} 165 1178 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1200 1 0 {name=Cp4 model=cap_mim_m3_1 W=23.96 L=23.96 MF=1 spiceprefix=X}
+T {16 x 72.7 fF} 165 1178 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1260 0 1 {name=Mps4
 L=0.15
 W=57.6
@@ -170,9 +170,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {16 ohm, RonC 20 ps at slow} 370 1288 0 1 0.15 0.15 {}
+T {16 ohm, RonC 22 ps at slow} 370 1288 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1140 0 1 {name=Mpk4
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -185,10 +185,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 465 1125 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 465 1125 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 1143 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1450 1 0 {name=Cp5[1:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-T {32 x 66.9 fF} 165 1428 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1450 1 0 {name=Cp5[1:0] model=cap_mim_m3_1 W=23.96 L=23.96 MF=1 spiceprefix=X}
+T {32 x 72.7 fF} 165 1428 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1510 0 1 {name=Mps5
 L=0.15
 W=57.6
@@ -203,9 +203,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {16 ohm, RonC 40 ps at slow, less Coff at the top} 370 1538 0 1 0.15 0.15 {}
+T {16 ohm, RonC 43 ps at slow} 370 1538 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1390 0 1 {name=Mpk5
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -218,10 +218,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 465 1375 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 465 1375 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 1393 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1700 1 0 {name=Cp6[3:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-T {64 x 66.9 fF} 165 1678 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1700 1 0 {name=Cp6[3:0] model=cap_mim_m3_1 W=23.96 L=23.96 MF=1 spiceprefix=X}
+T {64 x 72.7 fF} 165 1678 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1760 0 1 {name=Mps6
 L=0.15
 W=115.2
@@ -236,9 +236,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {8.2 ohm, RonC 40 ps at slow} 370 1788 0 1 0.15 0.15 {}
+T {8.2 ohm, RonC 43 ps at slow} 370 1788 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1640 0 1 {name=Mpk6
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -251,10 +251,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 465 1625 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 465 1625 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 1643 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1950 1 0 {name=Cp7[7:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-T {128 x 66.9 fF} 165 1928 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1950 1 0 {name=Cp7[7:0] model=cap_mim_m3_1 W=23.96 L=23.96 MF=1 spiceprefix=X}
+T {128 x 72.7 fF} 165 1928 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2010 0 1 {name=Mps7
 L=0.15
 W=230.4
@@ -269,9 +269,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {4.1 ohm, RonC 40 ps at slow} 370 2038 0 1 0.15 0.15 {}
+T {4.1 ohm, RonC 43 ps at slow} 370 2038 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1890 0 1 {name=Mpk7
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -284,13 +284,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 465 1875 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 465 1875 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 465 1893 0 0 0.15 0.15 {}
-T {The kit draws MIM units of at most 30 um a side, so bits 5 to 7 are separate units of bit 4's size, each with its own mismatch.
+T {The kit draws MIM units of at most 30 um a side, so bits 5 to 7 are separate units of bit 4's size, each with its own mismatch. Their switches are half as wide a unit as bits 0 to 4, for less Coff at the top of the range.
 The drawn bank is extracted, so the plates and routes need no wire estimate here.} -300 2280 0 0 0.15 0.15 {}
 T {line n} 1020 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 200 1 0 {name=Cn0 model=cap_mim_m3_1 W=5.63 L=5.63 MF=1 spiceprefix=X}
-T {1 x 66.9 fF} 1165 178 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 200 1 0 {name=Cn0 model=cap_mim_m3_1 W=5.88 L=5.88 MF=1 spiceprefix=X}
+T {1 x 72.7 fF} 1165 178 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 260 0 1 {name=Mns0
 L=0.15
 W=3.6
@@ -305,9 +305,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {263 ohm, RonC 20 ps at slow} 1370 288 0 1 0.15 0.15 {}
+T {263 ohm, RonC 22 ps at slow} 1370 288 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 140 0 1 {name=Mnk0
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -320,10 +320,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 1465 125 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 1465 125 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 143 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 450 1 0 {name=Cn1 model=cap_mim_m3_1 W=8.03 L=8.03 MF=1 spiceprefix=X}
-T {2 x 66.9 fF} 1165 428 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 450 1 0 {name=Cn1 model=cap_mim_m3_1 W=8.37 L=8.37 MF=1 spiceprefix=X}
+T {2 x 72.7 fF} 1165 428 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 510 0 1 {name=Mns1
 L=0.15
 W=7.2
@@ -338,9 +338,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {131 ohm, RonC 20 ps at slow} 1370 538 0 1 0.15 0.15 {}
+T {131 ohm, RonC 22 ps at slow} 1370 538 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 390 0 1 {name=Mnk1
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -353,10 +353,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 1465 375 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 1465 375 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 393 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 700 1 0 {name=Cn2 model=cap_mim_m3_1 W=11.42 L=11.42 MF=1 spiceprefix=X}
-T {4 x 66.9 fF} 1165 678 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 700 1 0 {name=Cn2 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+T {4 x 72.7 fF} 1165 678 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 760 0 1 {name=Mns2
 L=0.15
 W=14.4
@@ -371,9 +371,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {66 ohm, RonC 20 ps at slow} 1370 788 0 1 0.15 0.15 {}
+T {66 ohm, RonC 22 ps at slow} 1370 788 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 640 0 1 {name=Mnk2
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -386,10 +386,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 1465 625 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 1465 625 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 643 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 950 1 0 {name=Cn3 model=cap_mim_m3_1 W=16.21 L=16.21 MF=1 spiceprefix=X}
-T {8 x 66.9 fF} 1165 928 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 950 1 0 {name=Cn3 model=cap_mim_m3_1 W=16.9 L=16.9 MF=1 spiceprefix=X}
+T {8 x 72.7 fF} 1165 928 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1010 0 1 {name=Mns3
 L=0.15
 W=28.8
@@ -404,9 +404,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {33 ohm, RonC 20 ps at slow} 1370 1038 0 1 0.15 0.15 {}
+T {33 ohm, RonC 22 ps at slow} 1370 1038 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 890 0 1 {name=Mnk3
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -419,10 +419,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 1465 875 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 1465 875 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 893 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1200 1 0 {name=Cn4 model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-T {16 x 66.9 fF} 1165 1178 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1200 1 0 {name=Cn4 model=cap_mim_m3_1 W=23.96 L=23.96 MF=1 spiceprefix=X}
+T {16 x 72.7 fF} 1165 1178 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1260 0 1 {name=Mns4
 L=0.15
 W=57.6
@@ -437,9 +437,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {16 ohm, RonC 20 ps at slow} 1370 1288 0 1 0.15 0.15 {}
+T {16 ohm, RonC 22 ps at slow} 1370 1288 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1140 0 1 {name=Mnk4
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -452,10 +452,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 1465 1125 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 1465 1125 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 1143 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1450 1 0 {name=Cn5[1:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-T {32 x 66.9 fF} 1165 1428 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1450 1 0 {name=Cn5[1:0] model=cap_mim_m3_1 W=23.96 L=23.96 MF=1 spiceprefix=X}
+T {32 x 72.7 fF} 1165 1428 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1510 0 1 {name=Mns5
 L=0.15
 W=57.6
@@ -470,9 +470,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {16 ohm, RonC 40 ps at slow, less Coff at the top} 1370 1538 0 1 0.15 0.15 {}
+T {16 ohm, RonC 43 ps at slow} 1370 1538 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1390 0 1 {name=Mnk5
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -485,10 +485,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 1465 1375 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 1465 1375 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 1393 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1700 1 0 {name=Cn6[3:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-T {64 x 66.9 fF} 1165 1678 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1700 1 0 {name=Cn6[3:0] model=cap_mim_m3_1 W=23.96 L=23.96 MF=1 spiceprefix=X}
+T {64 x 72.7 fF} 1165 1678 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1760 0 1 {name=Mns6
 L=0.15
 W=115.2
@@ -503,9 +503,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {8.2 ohm, RonC 40 ps at slow} 1370 1788 0 1 0.15 0.15 {}
+T {8.2 ohm, RonC 43 ps at slow} 1370 1788 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1640 0 1 {name=Mnk6
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -518,10 +518,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 1465 1625 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 1465 1625 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 1643 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1950 1 0 {name=Cn7[7:0] model=cap_mim_m3_1 W=22.98 L=22.98 MF=1 spiceprefix=X}
-T {128 x 66.9 fF} 1165 1928 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1950 1 0 {name=Cn7[7:0] model=cap_mim_m3_1 W=23.96 L=23.96 MF=1 spiceprefix=X}
+T {128 x 72.7 fF} 1165 1928 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 2010 0 1 {name=Mns7
 L=0.15
 W=230.4
@@ -536,9 +536,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {4.1 ohm, RonC 40 ps at slow} 1370 2038 0 1 0.15 0.15 {}
+T {4.1 ohm, RonC 43 ps at slow} 1370 2038 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1890 0 1 {name=Mnk7
-L=5
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -551,7 +551,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.2 Mohm at fast, off with the bit} 1465 1875 0 0 0.15 0.15 {}
+T {3 Mohm at fast, off with the bit} 1465 1875 0 0 0.15 0.15 {}
 T {nwell on the line raises |Vth|} 1465 1893 0 0 0.15 0.15 {}
 N 0 200 90 200 {lab=p}
 N 150 200 380 200 {lab=plate_p0}
@@ -881,7 +881,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds the line at vss until the bias is up; sinks the loads' 3 mA at 0.1 V} -120 2140 0 1 0.15 0.15 {}
+T {holds the line at vss until the bias is up; sinks the loads' 3 mA at 0.1 V} -150 2140 0 1 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2090 0 0 {name=Mnoff
 L=0.15
 W=12
@@ -896,7 +896,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {holds the line at vss until the bias is up; sinks the loads' 3 mA at 0.1 V} 880 2140 0 1 0.15 0.15 {}
+T {holds the line at vss until the bias is up; sinks the loads' 3 mA at 0.1 V} 870 2140 0 0 0.15 0.15 {}
 N -140 2060 0 2060 {lab=p}
 N -140 2090 -140 2120 {lab=vss}
 N -140 2120 -140 2250 {lab=vss}
@@ -907,7 +907,7 @@ N 860 2090 860 2120 {lab=vss}
 N 860 2120 860 2250 {lab=vss}
 N 780 2090 820 2090 {lab=hold}
 C {devices/lab_pin.sym} 780 2090 0 0 {name=l66 sig_type=std_logic lab=hold}
-C {sky130_fd_pr/nfet_01v8.sym} 240 260 0 0 {name=Mph0
+C {sky130_fd_pr/nfet_01v8.sym} 220 330 0 0 {name=Mph0
 L=0.15
 W=0.42
 nf=1
@@ -921,9 +921,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 260 200 260 230 {lab=plate_p0}
-C {devices/lab_pin.sym} 220 260 0 0 {name=lhp0 sig_type=std_logic lab=h0}
-C {sky130_fd_pr/nfet_01v8.sym} 240 510 0 0 {name=Mph1
+N 240 200 240 300 {lab=plate_p0}
+C {devices/lab_pin.sym} 200 330 0 0 {name=lhp0 sig_type=std_logic lab=h0}
+C {sky130_fd_pr/nfet_01v8.sym} 220 580 0 0 {name=Mph1
 L=0.15
 W=0.42
 nf=1
@@ -937,9 +937,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 260 450 260 480 {lab=plate_p1}
-C {devices/lab_pin.sym} 220 510 0 0 {name=lhp1 sig_type=std_logic lab=h1}
-C {sky130_fd_pr/nfet_01v8.sym} 240 760 0 0 {name=Mph2
+N 240 450 240 550 {lab=plate_p1}
+C {devices/lab_pin.sym} 200 580 0 0 {name=lhp1 sig_type=std_logic lab=h1}
+C {sky130_fd_pr/nfet_01v8.sym} 220 830 0 0 {name=Mph2
 L=0.15
 W=0.42
 nf=1
@@ -953,9 +953,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 260 700 260 730 {lab=plate_p2}
-C {devices/lab_pin.sym} 220 760 0 0 {name=lhp2 sig_type=std_logic lab=h2}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1010 0 0 {name=Mph3
+N 240 700 240 800 {lab=plate_p2}
+C {devices/lab_pin.sym} 200 830 0 0 {name=lhp2 sig_type=std_logic lab=h2}
+C {sky130_fd_pr/nfet_01v8.sym} 220 1080 0 0 {name=Mph3
 L=0.15
 W=0.42
 nf=1
@@ -969,9 +969,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 260 950 260 980 {lab=plate_p3}
-C {devices/lab_pin.sym} 220 1010 0 0 {name=lhp3 sig_type=std_logic lab=h3}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1260 0 0 {name=Mph4
+N 240 950 240 1050 {lab=plate_p3}
+C {devices/lab_pin.sym} 200 1080 0 0 {name=lhp3 sig_type=std_logic lab=h3}
+C {sky130_fd_pr/nfet_01v8.sym} 220 1330 0 0 {name=Mph4
 L=0.15
 W=1
 nf=1
@@ -985,9 +985,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 260 1200 260 1230 {lab=plate_p4}
-C {devices/lab_pin.sym} 220 1260 0 0 {name=lhp4 sig_type=std_logic lab=h4}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1510 0 0 {name=Mph5
+N 240 1200 240 1300 {lab=plate_p4}
+C {devices/lab_pin.sym} 200 1330 0 0 {name=lhp4 sig_type=std_logic lab=h4}
+C {sky130_fd_pr/nfet_01v8.sym} 220 1580 0 0 {name=Mph5
 L=0.15
 W=2
 nf=1
@@ -1001,9 +1001,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 260 1450 260 1480 {lab=plate_p5}
-C {devices/lab_pin.sym} 220 1510 0 0 {name=lhp5 sig_type=std_logic lab=h5}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1760 0 0 {name=Mph6
+N 240 1450 240 1550 {lab=plate_p5}
+C {devices/lab_pin.sym} 200 1580 0 0 {name=lhp5 sig_type=std_logic lab=h5}
+C {sky130_fd_pr/nfet_01v8.sym} 220 1830 0 0 {name=Mph6
 L=0.15
 W=4
 nf=1
@@ -1017,9 +1017,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 260 1700 260 1730 {lab=plate_p6}
-C {devices/lab_pin.sym} 220 1760 0 0 {name=lhp6 sig_type=std_logic lab=h6}
-C {sky130_fd_pr/nfet_01v8.sym} 240 2010 0 0 {name=Mph7
+N 240 1700 240 1800 {lab=plate_p6}
+C {devices/lab_pin.sym} 200 1830 0 0 {name=lhp6 sig_type=std_logic lab=h6}
+C {sky130_fd_pr/nfet_01v8.sym} 220 2080 0 0 {name=Mph7
 L=0.15
 W=8
 nf=1
@@ -1033,10 +1033,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 260 1950 260 1980 {lab=plate_p7}
-C {devices/lab_pin.sym} 220 2010 0 0 {name=lhp7 sig_type=std_logic lab=h7}
-T {plate to vss with en low, so no MIM keeps a charge in power-down; wider from bit 4 up, to hold the plate while its line comes down} 150 2110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 260 0 0 {name=Mnh0
+N 240 1950 240 2050 {lab=plate_p7}
+C {devices/lab_pin.sym} 200 2080 0 0 {name=lhp7 sig_type=std_logic lab=h7}
+T {plate to vss with en low, so no MIM keeps a charge in power-down; wider from bit 4 up, to hold the plate while its line comes down} 150 2165 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 330 0 0 {name=Mnh0
 L=0.15
 W=0.42
 nf=1
@@ -1050,9 +1050,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 200 1260 230 {lab=plate_n0}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=lhn0 sig_type=std_logic lab=h0}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 510 0 0 {name=Mnh1
+N 1240 200 1240 300 {lab=plate_n0}
+C {devices/lab_pin.sym} 1200 330 0 0 {name=lhn0 sig_type=std_logic lab=h0}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 580 0 0 {name=Mnh1
 L=0.15
 W=0.42
 nf=1
@@ -1066,9 +1066,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 450 1260 480 {lab=plate_n1}
-C {devices/lab_pin.sym} 1220 510 0 0 {name=lhn1 sig_type=std_logic lab=h1}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 760 0 0 {name=Mnh2
+N 1240 450 1240 550 {lab=plate_n1}
+C {devices/lab_pin.sym} 1200 580 0 0 {name=lhn1 sig_type=std_logic lab=h1}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 830 0 0 {name=Mnh2
 L=0.15
 W=0.42
 nf=1
@@ -1082,9 +1082,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 700 1260 730 {lab=plate_n2}
-C {devices/lab_pin.sym} 1220 760 0 0 {name=lhn2 sig_type=std_logic lab=h2}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1010 0 0 {name=Mnh3
+N 1240 700 1240 800 {lab=plate_n2}
+C {devices/lab_pin.sym} 1200 830 0 0 {name=lhn2 sig_type=std_logic lab=h2}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1080 0 0 {name=Mnh3
 L=0.15
 W=0.42
 nf=1
@@ -1098,9 +1098,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 950 1260 980 {lab=plate_n3}
-C {devices/lab_pin.sym} 1220 1010 0 0 {name=lhn3 sig_type=std_logic lab=h3}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1260 0 0 {name=Mnh4
+N 1240 950 1240 1050 {lab=plate_n3}
+C {devices/lab_pin.sym} 1200 1080 0 0 {name=lhn3 sig_type=std_logic lab=h3}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1330 0 0 {name=Mnh4
 L=0.15
 W=1
 nf=1
@@ -1114,9 +1114,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 1200 1260 1230 {lab=plate_n4}
-C {devices/lab_pin.sym} 1220 1260 0 0 {name=lhn4 sig_type=std_logic lab=h4}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1510 0 0 {name=Mnh5
+N 1240 1200 1240 1300 {lab=plate_n4}
+C {devices/lab_pin.sym} 1200 1330 0 0 {name=lhn4 sig_type=std_logic lab=h4}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1580 0 0 {name=Mnh5
 L=0.15
 W=2
 nf=1
@@ -1130,9 +1130,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 1450 1260 1480 {lab=plate_n5}
-C {devices/lab_pin.sym} 1220 1510 0 0 {name=lhn5 sig_type=std_logic lab=h5}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1760 0 0 {name=Mnh6
+N 1240 1450 1240 1550 {lab=plate_n5}
+C {devices/lab_pin.sym} 1200 1580 0 0 {name=lhn5 sig_type=std_logic lab=h5}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1830 0 0 {name=Mnh6
 L=0.15
 W=4
 nf=1
@@ -1146,9 +1146,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 1700 1260 1730 {lab=plate_n6}
-C {devices/lab_pin.sym} 1220 1760 0 0 {name=lhn6 sig_type=std_logic lab=h6}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 2010 0 0 {name=Mnh7
+N 1240 1700 1240 1800 {lab=plate_n6}
+C {devices/lab_pin.sym} 1200 1830 0 0 {name=lhn6 sig_type=std_logic lab=h6}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 2080 0 0 {name=Mnh7
 L=0.15
 W=8
 nf=1
@@ -1162,90 +1162,122 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1260 1950 1260 1980 {lab=plate_n7}
-C {devices/lab_pin.sym} 1220 2010 0 0 {name=lhn7 sig_type=std_logic lab=h7}
-T {plate to vss with en low, so no MIM keeps a charge in power-down; wider from bit 4 up, to hold the plate while its line comes down} 1150 2110 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 260 290 0 1 {name=lkp0 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 260 260 0 1 {name=lbp0 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 290 0 1 {name=lkn0 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1260 260 0 1 {name=lbn0 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 540 0 1 {name=lkp1 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 260 510 0 1 {name=lbp1 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 540 0 1 {name=lkn1 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1260 510 0 1 {name=lbn1 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 790 0 1 {name=lkp2 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 260 760 0 1 {name=lbp2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 790 0 1 {name=lkn2 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1260 760 0 1 {name=lbn2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 1040 0 1 {name=lkp3 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 260 1010 0 1 {name=lbp3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 1040 0 1 {name=lkn3 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1260 1010 0 1 {name=lbn3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 1290 0 1 {name=lkp4 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 260 1260 0 1 {name=lbp4 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 1290 0 1 {name=lkn4 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1260 1260 0 1 {name=lbn4 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 1540 0 1 {name=lkp5 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 260 1510 0 1 {name=lbp5 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 1540 0 1 {name=lkn5 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1260 1510 0 1 {name=lbn5 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 1790 0 1 {name=lkp6 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 260 1760 0 1 {name=lbp6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 1790 0 1 {name=lkn6 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1260 1760 0 1 {name=lbn6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 260 2040 0 1 {name=lkp7 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 260 2010 0 1 {name=lbp7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 2040 0 1 {name=lkn7 sig_type=std_logic lab=vk}
-C {devices/lab_pin.sym} 1260 2010 0 1 {name=lbn7 sig_type=std_logic lab=vss}
+N 1240 1950 1240 2050 {lab=plate_n7}
+C {devices/lab_pin.sym} 1200 2080 0 0 {name=lhn7 sig_type=std_logic lab=h7}
+T {plate to vss with en low, so no MIM keeps a charge in power-down; wider from bit 4 up, to hold the plate while its line comes down} 1150 2165 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 240 360 0 1 {name=lkp0 sig_type=std_logic lab=vk}
+N 240 330 305 330 {lab=vss}
+C {devices/lab_pin.sym} 305 330 0 1 {name=lbp0 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 360 0 1 {name=lkn0 sig_type=std_logic lab=vk}
+N 1240 330 1305 330 {lab=vss}
+C {devices/lab_pin.sym} 1305 330 0 1 {name=lbn0 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 610 0 1 {name=lkp1 sig_type=std_logic lab=vk}
+N 240 580 305 580 {lab=vss}
+C {devices/lab_pin.sym} 305 580 0 1 {name=lbp1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 610 0 1 {name=lkn1 sig_type=std_logic lab=vk}
+N 1240 580 1305 580 {lab=vss}
+C {devices/lab_pin.sym} 1305 580 0 1 {name=lbn1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 860 0 1 {name=lkp2 sig_type=std_logic lab=vk}
+N 240 830 305 830 {lab=vss}
+C {devices/lab_pin.sym} 305 830 0 1 {name=lbp2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 860 0 1 {name=lkn2 sig_type=std_logic lab=vk}
+N 1240 830 1305 830 {lab=vss}
+C {devices/lab_pin.sym} 1305 830 0 1 {name=lbn2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 1110 0 1 {name=lkp3 sig_type=std_logic lab=vk}
+N 240 1080 305 1080 {lab=vss}
+C {devices/lab_pin.sym} 305 1080 0 1 {name=lbp3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 1110 0 1 {name=lkn3 sig_type=std_logic lab=vk}
+N 1240 1080 1305 1080 {lab=vss}
+C {devices/lab_pin.sym} 1305 1080 0 1 {name=lbn3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 1360 0 1 {name=lkp4 sig_type=std_logic lab=vk}
+N 240 1330 305 1330 {lab=vss}
+C {devices/lab_pin.sym} 305 1330 0 1 {name=lbp4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 1360 0 1 {name=lkn4 sig_type=std_logic lab=vk}
+N 1240 1330 1305 1330 {lab=vss}
+C {devices/lab_pin.sym} 1305 1330 0 1 {name=lbn4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 1610 0 1 {name=lkp5 sig_type=std_logic lab=vk}
+N 240 1580 305 1580 {lab=vss}
+C {devices/lab_pin.sym} 305 1580 0 1 {name=lbp5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 1610 0 1 {name=lkn5 sig_type=std_logic lab=vk}
+N 1240 1580 1305 1580 {lab=vss}
+C {devices/lab_pin.sym} 1305 1580 0 1 {name=lbn5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 1860 0 1 {name=lkp6 sig_type=std_logic lab=vk}
+N 240 1830 305 1830 {lab=vss}
+C {devices/lab_pin.sym} 305 1830 0 1 {name=lbp6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 1860 0 1 {name=lkn6 sig_type=std_logic lab=vk}
+N 1240 1830 1305 1830 {lab=vss}
+C {devices/lab_pin.sym} 1305 1830 0 1 {name=lbn6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 2110 0 1 {name=lkp7 sig_type=std_logic lab=vk}
+N 240 2080 305 2080 {lab=vss}
+C {devices/lab_pin.sym} 305 2080 0 1 {name=lbp7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 2110 0 1 {name=lkn7 sig_type=std_logic lab=vk}
+N 1240 2080 1305 2080 {lab=vss}
+C {devices/lab_pin.sym} 1305 2080 0 1 {name=lbn7 sig_type=std_logic lab=vss}
 T {off-bit plate holders: on while sbl is low and the bit is off} -330 820 0 0 0.15 0.15 {}
 C {vhf_nor2.sym} -200 900 0 0 {name=xg7}
 C {devices/lab_pin.sym} -260 880 0 0 {name=lga7 sig_type=std_logic lab=b7}
 C {devices/lab_pin.sym} -260 920 0 0 {name=lgb7 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 900 0 1 {name=lgy7 sig_type=std_logic lab=h7}
-C {devices/lab_pin.sym} -200 840 3 0 {name=lgd7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 960 1 0 {name=lgs7 sig_type=std_logic lab=vss}
+N -200 840 -170 840 {lab=vdd}
+C {devices/lab_pin.sym} -170 840 0 1 {name=lgd7 sig_type=std_logic lab=vdd}
+N -200 960 -170 960 {lab=vss}
+C {devices/lab_pin.sym} -170 960 0 1 {name=lgs7 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1050 0 0 {name=xg6}
 C {devices/lab_pin.sym} -260 1030 0 0 {name=lga6 sig_type=std_logic lab=b6}
 C {devices/lab_pin.sym} -260 1070 0 0 {name=lgb6 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1050 0 1 {name=lgy6 sig_type=std_logic lab=h6}
-C {devices/lab_pin.sym} -200 990 3 0 {name=lgd6 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 1110 1 0 {name=lgs6 sig_type=std_logic lab=vss}
+N -200 990 -170 990 {lab=vdd}
+C {devices/lab_pin.sym} -170 990 0 1 {name=lgd6 sig_type=std_logic lab=vdd}
+N -200 1110 -170 1110 {lab=vss}
+C {devices/lab_pin.sym} -170 1110 0 1 {name=lgs6 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1200 0 0 {name=xg5}
 C {devices/lab_pin.sym} -260 1180 0 0 {name=lga5 sig_type=std_logic lab=b5}
 C {devices/lab_pin.sym} -260 1220 0 0 {name=lgb5 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1200 0 1 {name=lgy5 sig_type=std_logic lab=h5}
-C {devices/lab_pin.sym} -200 1140 3 0 {name=lgd5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 1260 1 0 {name=lgs5 sig_type=std_logic lab=vss}
+N -200 1140 -170 1140 {lab=vdd}
+C {devices/lab_pin.sym} -170 1140 0 1 {name=lgd5 sig_type=std_logic lab=vdd}
+N -200 1260 -170 1260 {lab=vss}
+C {devices/lab_pin.sym} -170 1260 0 1 {name=lgs5 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1350 0 0 {name=xg4}
 C {devices/lab_pin.sym} -260 1330 0 0 {name=lga4 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} -260 1370 0 0 {name=lgb4 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1350 0 1 {name=lgy4 sig_type=std_logic lab=h4}
-C {devices/lab_pin.sym} -200 1290 3 0 {name=lgd4 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 1410 1 0 {name=lgs4 sig_type=std_logic lab=vss}
+N -200 1290 -170 1290 {lab=vdd}
+C {devices/lab_pin.sym} -170 1290 0 1 {name=lgd4 sig_type=std_logic lab=vdd}
+N -200 1410 -170 1410 {lab=vss}
+C {devices/lab_pin.sym} -170 1410 0 1 {name=lgs4 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1500 0 0 {name=xg3}
 C {devices/lab_pin.sym} -260 1480 0 0 {name=lga3 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} -260 1520 0 0 {name=lgb3 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1500 0 1 {name=lgy3 sig_type=std_logic lab=h3}
-C {devices/lab_pin.sym} -200 1440 3 0 {name=lgd3 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 1560 1 0 {name=lgs3 sig_type=std_logic lab=vss}
+N -200 1440 -170 1440 {lab=vdd}
+C {devices/lab_pin.sym} -170 1440 0 1 {name=lgd3 sig_type=std_logic lab=vdd}
+N -200 1560 -170 1560 {lab=vss}
+C {devices/lab_pin.sym} -170 1560 0 1 {name=lgs3 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1650 0 0 {name=xg2}
 C {devices/lab_pin.sym} -260 1630 0 0 {name=lga2 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} -260 1670 0 0 {name=lgb2 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1650 0 1 {name=lgy2 sig_type=std_logic lab=h2}
-C {devices/lab_pin.sym} -200 1590 3 0 {name=lgd2 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 1710 1 0 {name=lgs2 sig_type=std_logic lab=vss}
+N -200 1590 -170 1590 {lab=vdd}
+C {devices/lab_pin.sym} -170 1590 0 1 {name=lgd2 sig_type=std_logic lab=vdd}
+N -200 1710 -170 1710 {lab=vss}
+C {devices/lab_pin.sym} -170 1710 0 1 {name=lgs2 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1800 0 0 {name=xg1}
 C {devices/lab_pin.sym} -260 1780 0 0 {name=lga1 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} -260 1820 0 0 {name=lgb1 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1800 0 1 {name=lgy1 sig_type=std_logic lab=h1}
-C {devices/lab_pin.sym} -200 1740 3 0 {name=lgd1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 1860 1 0 {name=lgs1 sig_type=std_logic lab=vss}
+N -200 1740 -170 1740 {lab=vdd}
+C {devices/lab_pin.sym} -170 1740 0 1 {name=lgd1 sig_type=std_logic lab=vdd}
+N -200 1860 -170 1860 {lab=vss}
+C {devices/lab_pin.sym} -170 1860 0 1 {name=lgs1 sig_type=std_logic lab=vss}
 C {vhf_nor2.sym} -200 1950 0 0 {name=xg0}
 C {devices/lab_pin.sym} -260 1930 0 0 {name=lga0 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} -260 1970 0 0 {name=lgb0 sig_type=std_logic lab=sbl}
 C {devices/lab_pin.sym} -140 1950 0 1 {name=lgy0 sig_type=std_logic lab=h0}
-C {devices/lab_pin.sym} -200 1890 3 0 {name=lgd0 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 2010 1 0 {name=lgs0 sig_type=std_logic lab=vss}
+N -200 1890 -170 1890 {lab=vdd}
+C {devices/lab_pin.sym} -170 1890 0 1 {name=lgd0 sig_type=std_logic lab=vdd}
+N -200 2010 -170 2010 {lab=vss}
+C {devices/lab_pin.sym} -170 2010 0 1 {name=lgs0 sig_type=std_logic lab=vss}
 T {plates held until both lines are up} -1180 840 0 0 0.2 0.2 {}
 T {about 1 uA} -1250 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1120 960 0 0 {name=Mdu

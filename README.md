@@ -4,7 +4,8 @@ napvhf is a tunable VHF tracking filter for a fully integrated TV tuner. It sits
 the tuner's LNA and its mixer and replaces the off-chip coils of the usual LC tracking
 filter with a fully differential gyrator-C bandpass on SKY130 at 1.8 V. One 8-bit code
 tunes it from 45 to 180 MHz at a Q near 4. The code drives two equal MIM banks, one on
-each gyrator node, so Ca equals Cb on every code and Q stays constant while f0 moves.
+each gyrator node, so every coded step adds the same capacitance to both nodes and Q
+stays constant while f0 moves.
 
 ```
              vhf_gm_in (G3)                 vhf_gyrator
@@ -120,7 +121,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws every drawn leaf with Magic into build/gds and its LEF abstract into build/lef (never committed) |
-| `make signoff` | the sign-off run of each drawn leaf, then the whole filter's |
+| `make signoff` | the sign-off run of each drawn leaf, then the whole filter's, then the filter's at the crossings of passives against transistors |
 | `make crossings` | the shortest benches at the two crossings, the hot crossing's Q over 16 mismatch samples, and the headroom tables, into doc/crossings.md and doc/headroom.md |
 | `make trace` | the output noise at 100 MHz by device group at tt, slow and fast, and each transconductor's third-order current at slow, into build/trace/trace.md |
 | `make spectrum` | the model bench at typical, then the model with VHF channels and an FM carrier, into build/spectrum |
@@ -167,7 +168,9 @@ refuses both.
 The project's sign-off is `signoff`, a tool this project needs but does not contain. It
 runs every bench of `signoff/napvhf.toml` at every corner and holds each figure to the
 locked limits in `signoff/napvhf.limits.toml`, and checks each drawn leaf through
-`signoff/LEAF.toml` and its locked `signoff/LEAF.limits.toml`. Its last line is the
+`signoff/LEAF.toml` and its locked `signoff/LEAF.limits.toml`.
+`signoff/napvhf_rc.toml` holds the tuning range where fast transistors meet high R and C
+and slow transistors low R and C, which the locked corners do not pair. signoff's last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While `signoff/pending` lists an open row the verdict is
 `SIGNOFF OPEN` or `SIGNOFF FAIL`, and no release is cut.
 
@@ -181,7 +184,7 @@ verdict, and only `SIGNOFF PASS` is signed off. While `signoff/pending` lists an
 | benches | one ngspice deck a bench, its Tcl post script, and the common surroundings |
 | tcl | vhfmeas, the measurement package (f0 and Q, tones, IIP3, NF, margins, settling) |
 | tests | tcltest cases, their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | the filter's configuration, one for each drawn leaf, the locked limits and the pending list |
+| signoff | the filter's configuration, its configuration at the crossings of passives against transistors, one for each drawn leaf, the locked limits and the pending list |
 | doc | design notes, the design review, and the generated crossing and headroom tables |
 
 ## Ports

@@ -12,24 +12,24 @@ no miss of the specification. The rows named _fast_1v62 are printed at the cross
 
 | Bench | Figures | Rows |
 |---|---|---|
-| startup | peak=7.8182e+07..1.1994e+08, startup_us=0.7362, idd_ma=11.07 | startup: met: 0.7362 us (at most 2) at cross_cold; supply_current: met: 11.07 mA (at most 12) at cross_cold |
-| cmfb | dc_gain_a_0_db=33.96, crossover_a_0_mhz=48.08, cm_a_0_v=1.053, dc_gain_a_255_db=33.96, crossover_a_255_mhz=10.52, cm_a_255_v=1.053, dc_gain_b_0_db=24.77, crossover_b_0_mhz=42.15, cm_b_0_v=1.018, dc_gain_b_255_db=24.77, crossover_b_255_mhz=8.481, cm_b_255_v=1.018, vcm_v=1.055, cm_offset_mv=37.17, phase_margin_a_deg=57.28, gain_margin_a_db=35.08, phase_margin_b_deg=81.52, gain_margin_b_db=38.93 | cmfb_a_phase_margin: met: 57.28 deg (at least 45) at cross_cold; cmfb_a_gain_margin: met: 35.08 dB (at least 10) at cross_cold; cmfb_b_phase_margin: met: 81.52 deg (at least 45) at cross_cold; cmfb_b_gain_margin: met: 38.93 dB (at least 10) at cross_cold; cmfb_a_phase_margin_fast_1v62: met: 57.28 deg (at least 45) at cross_cold vdd=1.62; cmfb_a_gain_margin_fast_1v62: met: 35.08 dB (at least 10) at cross_cold vdd=1.62; cmfb_b_phase_margin_fast_1v62: met: 81.52 deg (at least 45) at cross_cold vdd=1.62; cmfb_b_gain_margin_fast_1v62: met: 38.93 dB (at least 10) at cross_cold vdd=1.62; node_offset: met: 37.17 mV (at most 50) at cross_cold; node_offset_fast_1v62: met: 37.17 mV (at most 50) at cross_cold vdd=1.62 |
-| selectivity | peak=4.6201e+07..1.9914e+08, f0_45_mhz=46.07, gain_45_db=12.87, f0_100_mhz=99.62, gain_100_db=12.25, f0_180_mhz=179.3, gain_180_db=11.89, q_45=4.508, q_100=4.219, q_180=4.059, reject_3f0_db=21.02 | q_45: met: 4.508 (at least 3, at most 5.5) at cross_cold; q_100: met: 4.219 (at least 3, at most 5.5) at cross_cold; q_180: met: 4.059 (at least 3, at most 5.5) at cross_cold; reject_3f0: met: 21.02 dB (at least 17) at cross_cold; q_45_fast_1v62: met: 4.508 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_100_fast_1v62: met: 4.219 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_180_fast_1v62: met: 4.059 (at least 3, at most 5.5) at cross_cold vdd=1.62; reject_3f0_fast_1v62: met: 21.02 dB (at least 17) at cross_cold vdd=1.62 |
-| code_step | running_low_v=0.6785, running_settle_us=0.05146, release_255_low_v=0.6482, release_255_settle_us=0.07533, release_128_low_v=0.6746, release_128_settle_us=0.05237, ramp_255_low_v=0.6263, ramp_255_settle_us=0.07647, cm_low_v=0.6263, settle_us=0.07647 | code_step_low_cm: met: 0.6263 V (at least 0.5) at cross_cold; code_step_low_cm_fast_1v62: met: 0.6263 V (at least 0.5) at cross_cold vdd=1.62; code_step_settling: met: 0.07647 us (at most 1) at cross_cold |
-| enable | peak=7.8182e+07..1.1994e+08, startup_rise_us=1.243, startup_pulse_1ns_us=1.042, startup_pulse_4ns_us=1.042, startup_pulse_10ns_us=1.042, startup_pulse_30ns_us=1.042, startup_pulse_100ns_us=1.203, startup_restart_us=1.243, idd_off_ua=3.388, en_startup_us=1.243, plate_low_v=-0.0878, node_low_v=1.007 | enable_startup: met: 1.243 us (at most 2) at cross_cold; disabled_current: met: 3.388 uA (at most 10) at cross_cold; enable_plate_low: met: -0.0878 V (at least -0.2) at cross_cold; enable_node_low: met: 1.007 V (at least 0.5) at cross_cold; enable_startup_fast_1v62: met: 1.243 us (at most 2) at cross_cold vdd=1.62; disabled_current_fast_1v62: met: 3.388 uA (at most 10) at cross_cold vdd=1.62; enable_plate_low_fast_1v62: met: -0.0878 V (at least -0.2) at cross_cold vdd=1.62; enable_node_low_fast_1v62: met: 1.007 V (at least 0.5) at cross_cold vdd=1.62 |
-| noise | peak=7.8182e+07..1.1994e+08, nf_db=17.62 | nf: met: 17.62 dB (at most 20) at cross_cold; nf_stretch: missed: 17.62 dB (at most 16) at cross_cold |
-| linearity | peak=7.8182e+07..1.1994e+08, pin_dbm=-20.02, gain_db=12.06, iip3_dbm=-4.551 | iip3: met: -4.551 dBm (at least -5) at cross_cold; iip3_stretch: missed: -4.551 dBm (at least 0) at cross_cold |
+| startup | peak=7.4911e+07..1.1749e+08, startup_us=0.7362, idd_ma=11.07 | startup: met: 0.7362 us (at most 2) at cross_cold; supply_current: met: 11.07 mA (at most 12) at cross_cold |
+| cmfb | dc_gain_a_0_db=33.96, crossover_a_0_mhz=51.99, cm_a_0_v=1.053, dc_gain_a_255_db=33.96, crossover_a_255_mhz=10.02, cm_a_255_v=1.053, dc_gain_b_0_db=24.77, crossover_b_0_mhz=43.52, cm_b_0_v=1.018, dc_gain_b_255_db=24.77, crossover_b_255_mhz=7.997, cm_b_255_v=1.018, vcm_v=1.055, cm_offset_mv=37.17, phase_margin_a_deg=55.67, gain_margin_a_db=34.29, phase_margin_b_deg=80.63, gain_margin_b_db=38.92 | cmfb_a_phase_margin: met: 55.67 deg (at least 45) at cross_cold; cmfb_a_gain_margin: met: 34.29 dB (at least 10) at cross_cold; cmfb_b_phase_margin: met: 80.63 deg (at least 45) at cross_cold; cmfb_b_gain_margin: met: 38.92 dB (at least 10) at cross_cold; cmfb_a_phase_margin_fast_1v62: met: 55.67 deg (at least 45) at cross_cold vdd=1.62; cmfb_a_gain_margin_fast_1v62: met: 34.29 dB (at least 10) at cross_cold vdd=1.62; cmfb_b_phase_margin_fast_1v62: met: 80.63 deg (at least 45) at cross_cold vdd=1.62; cmfb_b_gain_margin_fast_1v62: met: 38.92 dB (at least 10) at cross_cold vdd=1.62; node_offset: met: 37.17 mV (at most 50) at cross_cold; node_offset_fast_1v62: met: 37.17 mV (at most 50) at cross_cold vdd=1.62 |
+| selectivity | peak=4.4628e+07..2.0477e+08, f0_45_mhz=44.84, gain_45_db=12.8, f0_100_mhz=99.45, gain_100_db=12.08, f0_180_mhz=179.6, gain_180_db=11.66, q_45=4.511, q_100=4.215, q_180=4.096, reject_3f0_db=21.01 | q_45: met: 4.511 (at least 3, at most 5.5) at cross_cold; q_100: met: 4.215 (at least 3, at most 5.5) at cross_cold; q_180: met: 4.096 (at least 3, at most 5.5) at cross_cold; reject_3f0: met: 21.01 dB (at least 17) at cross_cold; q_45_fast_1v62: met: 4.511 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_100_fast_1v62: met: 4.215 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_180_fast_1v62: met: 4.096 (at least 3, at most 5.5) at cross_cold vdd=1.62; reject_3f0_fast_1v62: met: 21.01 dB (at least 17) at cross_cold vdd=1.62 |
+| code_step | running_low_v=0.6741, running_settle_us=0.05445, release_255_low_v=0.6313, release_255_settle_us=0.07847, release_128_low_v=0.6633, release_128_settle_us=0.05514, ramp_255_low_v=0.6162, ramp_255_settle_us=0.07879, cm_low_v=0.6162, settle_us=0.07879 | code_step_low_cm: met: 0.6162 V (at least 0.5) at cross_cold; code_step_low_cm_fast_1v62: met: 0.6162 V (at least 0.5) at cross_cold vdd=1.62; code_step_settling: met: 0.07879 us (at most 1) at cross_cold |
+| enable | peak=7.4911e+07..1.1749e+08, startup_rise_us=1.245, startup_pulse_1ns_us=1.044, startup_pulse_4ns_us=1.044, startup_pulse_10ns_us=1.044, startup_pulse_30ns_us=1.044, startup_pulse_100ns_us=1.205, startup_restart_us=1.245, idd_off_ua=3.389, en_startup_us=1.245, plate_low_v=-0.09366, node_low_v=1.007 | enable_startup: met: 1.245 us (at most 2) at cross_cold; disabled_current: met: 3.389 uA (at most 10) at cross_cold; enable_plate_low: met: -0.09366 V (at least -0.2) at cross_cold; enable_node_low: met: 1.007 V (at least 0.5) at cross_cold; enable_startup_fast_1v62: met: 1.245 us (at most 2) at cross_cold vdd=1.62; disabled_current_fast_1v62: met: 3.389 uA (at most 10) at cross_cold vdd=1.62; enable_plate_low_fast_1v62: met: -0.09366 V (at least -0.2) at cross_cold vdd=1.62; enable_node_low_fast_1v62: met: 1.007 V (at least 0.5) at cross_cold vdd=1.62 |
+| noise | peak=7.4911e+07..1.1749e+08, nf_db=17.68 | nf: met: 17.68 dB (at most 20) at cross_cold; nf_stretch: missed: 17.68 dB (at most 16) at cross_cold |
+| linearity | peak=7.4911e+07..1.1749e+08, pin_dbm=-20.02, gain_db=11.89, iip3_dbm=-4.4 | iip3: met: -4.4 dBm (at least -5) at cross_cold; iip3_stretch: missed: -4.4 dBm (at least 0) at cross_cold |
 
 ## cross_hot (ff, 85 C, 1.62 V, R and C low)
 
 | Bench | Figures | Rows |
 |---|---|---|
-| startup | peak=7.4722e+07..1.1491e+08, startup_us=0.4015, idd_ma=12.42 | startup: met: 0.4015 us (at most 2) at cross_hot; supply_current: missed: 12.42 mA (at most 12) at cross_hot |
-| cmfb | dc_gain_a_0_db=26.42, crossover_a_0_mhz=43.09, cm_a_0_v=1.034, dc_gain_a_255_db=26.42, crossover_a_255_mhz=9.646, cm_a_255_v=1.034, dc_gain_b_0_db=18.75, crossover_b_0_mhz=38.87, cm_b_0_v=1.006, dc_gain_b_255_db=18.75, crossover_b_255_mhz=7.912, cm_b_255_v=1.006, vcm_v=1.014, cm_offset_mv=19.63, phase_margin_a_deg=53.68, gain_margin_a_db=34.16, phase_margin_b_deg=76.69, gain_margin_b_db=37.65 | cmfb_a_phase_margin: met: 53.68 deg (at least 45) at cross_hot; cmfb_a_gain_margin: met: 34.16 dB (at least 10) at cross_hot; cmfb_b_phase_margin: met: 76.69 deg (at least 45) at cross_hot; cmfb_b_gain_margin: met: 37.65 dB (at least 10) at cross_hot; cmfb_a_phase_margin_fast_1v62: met: 53.68 deg (at least 45) at cross_hot vdd=1.62; cmfb_a_gain_margin_fast_1v62: met: 34.16 dB (at least 10) at cross_hot vdd=1.62; cmfb_b_phase_margin_fast_1v62: met: 76.69 deg (at least 45) at cross_hot vdd=1.62; cmfb_b_gain_margin_fast_1v62: met: 37.65 dB (at least 10) at cross_hot vdd=1.62; node_offset: met: 19.63 mV (at most 50) at cross_hot; node_offset_fast_1v62: met: 19.63 mV (at most 50) at cross_hot vdd=1.62 |
-| selectivity | peak=4.4622e+07..1.9158e+08, f0_45_mhz=44.83, gain_45_db=10.98, f0_100_mhz=100.1, gain_100_db=10.54, f0_180_mhz=178.7, gain_180_db=10.45, q_45=3.751, q_100=3.582, q_180=3.56, reject_3f0_db=19.62 | q_45: met: 3.751 (at least 3, at most 5.5) at cross_hot; q_100: met: 3.582 (at least 3, at most 5.5) at cross_hot; q_180: met: 3.56 (at least 3, at most 5.5) at cross_hot; reject_3f0: met: 19.62 dB (at least 17) at cross_hot; q_45_fast_1v62: met: 3.751 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_100_fast_1v62: met: 3.582 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_180_fast_1v62: met: 3.56 (at least 3, at most 5.5) at cross_hot vdd=1.62; reject_3f0_fast_1v62: met: 19.62 dB (at least 17) at cross_hot vdd=1.62 |
-| code_step | running_low_v=0.7454, running_settle_us=0.04211, release_255_low_v=0.6749, release_255_settle_us=0.07081, release_128_low_v=0.7134, release_128_settle_us=0.04778, ramp_255_low_v=0.508, ramp_255_settle_us=0.07557, cm_low_v=0.508, settle_us=0.07557 | code_step_low_cm: met: 0.508 V (at least 0.5) at cross_hot; code_step_low_cm_fast_1v62: met: 0.508 V (at least 0.5) at cross_hot vdd=1.62; code_step_settling: met: 0.07557 us (at most 1) at cross_hot |
-| enable | peak=7.4722e+07..1.1491e+08, startup_rise_us=0.8775, startup_pulse_1ns_us=0.7578, startup_pulse_4ns_us=0.7578, startup_pulse_10ns_us=0.7578, startup_pulse_30ns_us=0.7578, startup_pulse_100ns_us=0.7578, startup_restart_us=0.8775, idd_off_ua=4.738, en_startup_us=0.8775, plate_low_v=-0.05172, node_low_v=0.9648 | enable_startup: met: 0.8775 us (at most 2) at cross_hot; disabled_current: met: 4.738 uA (at most 10) at cross_hot; enable_plate_low: met: -0.05172 V (at least -0.2) at cross_hot; enable_node_low: met: 0.9648 V (at least 0.5) at cross_hot; enable_startup_fast_1v62: met: 0.8775 us (at most 2) at cross_hot vdd=1.62; disabled_current_fast_1v62: met: 4.738 uA (at most 10) at cross_hot vdd=1.62; enable_plate_low_fast_1v62: met: -0.05172 V (at least -0.2) at cross_hot vdd=1.62; enable_node_low_fast_1v62: met: 0.9648 V (at least 0.5) at cross_hot vdd=1.62 |
-| noise | peak=7.4722e+07..1.1491e+08, nf_db=19.21 | nf: met: 19.21 dB (at most 20) at cross_hot; nf_stretch: missed: 19.21 dB (at most 16) at cross_hot |
+| startup | peak=7.1659e+07..1.1245e+08, startup_us=0.4015, idd_ma=12.42 | startup: met: 0.4015 us (at most 2) at cross_hot; supply_current: missed: 12.42 mA (at most 12) at cross_hot |
+| cmfb | dc_gain_a_0_db=26.42, crossover_a_0_mhz=46.39, cm_a_0_v=1.034, dc_gain_a_255_db=26.42, crossover_a_255_mhz=9.181, cm_a_255_v=1.034, dc_gain_b_0_db=18.75, crossover_b_0_mhz=40.32, cm_b_0_v=1.006, dc_gain_b_255_db=18.75, crossover_b_255_mhz=7.452, cm_b_255_v=1.006, vcm_v=1.014, cm_offset_mv=19.63, phase_margin_a_deg=52.02, gain_margin_a_db=33.44, phase_margin_b_deg=75.54, gain_margin_b_db=37.65 | cmfb_a_phase_margin: met: 52.02 deg (at least 45) at cross_hot; cmfb_a_gain_margin: met: 33.44 dB (at least 10) at cross_hot; cmfb_b_phase_margin: met: 75.54 deg (at least 45) at cross_hot; cmfb_b_gain_margin: met: 37.65 dB (at least 10) at cross_hot; cmfb_a_phase_margin_fast_1v62: met: 52.02 deg (at least 45) at cross_hot vdd=1.62; cmfb_a_gain_margin_fast_1v62: met: 33.44 dB (at least 10) at cross_hot vdd=1.62; cmfb_b_phase_margin_fast_1v62: met: 75.54 deg (at least 45) at cross_hot vdd=1.62; cmfb_b_gain_margin_fast_1v62: met: 37.65 dB (at least 10) at cross_hot vdd=1.62; node_offset: met: 19.63 mV (at most 50) at cross_hot; node_offset_fast_1v62: met: 19.63 mV (at most 50) at cross_hot vdd=1.62 |
+| selectivity | peak=4.3757e+07..1.9636e+08, f0_45_mhz=44.87, gain_45_db=10.88, f0_100_mhz=99.48, gain_100_db=10.36, f0_180_mhz=179.3, gain_180_db=10.21, q_45=3.741, q_100=3.58, q_180=3.591, reject_3f0_db=19.61 | q_45: met: 3.741 (at least 3, at most 5.5) at cross_hot; q_100: met: 3.58 (at least 3, at most 5.5) at cross_hot; q_180: met: 3.591 (at least 3, at most 5.5) at cross_hot; reject_3f0: met: 19.61 dB (at least 17) at cross_hot; q_45_fast_1v62: met: 3.741 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_100_fast_1v62: met: 3.58 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_180_fast_1v62: met: 3.591 (at least 3, at most 5.5) at cross_hot vdd=1.62; reject_3f0_fast_1v62: met: 19.61 dB (at least 17) at cross_hot vdd=1.62 |
+| code_step | running_low_v=0.7345, running_settle_us=0.04597, release_255_low_v=0.6623, release_255_settle_us=0.07383, release_128_low_v=0.6913, release_128_settle_us=0.05071, ramp_255_low_v=0.5587, ramp_255_settle_us=0.07636, cm_low_v=0.5587, settle_us=0.07636 | code_step_low_cm: met: 0.5587 V (at least 0.5) at cross_hot; code_step_low_cm_fast_1v62: met: 0.5587 V (at least 0.5) at cross_hot vdd=1.62; code_step_settling: met: 0.07636 us (at most 1) at cross_hot |
+| enable | peak=7.1659e+07..1.1245e+08, startup_rise_us=0.8831, startup_pulse_1ns_us=0.7627, startup_pulse_4ns_us=0.7627, startup_pulse_10ns_us=0.7627, startup_pulse_30ns_us=0.7627, startup_pulse_100ns_us=0.7627, startup_restart_us=0.8831, idd_off_ua=4.789, en_startup_us=0.8831, plate_low_v=-0.04808, node_low_v=0.9646 | enable_startup: met: 0.8831 us (at most 2) at cross_hot; disabled_current: met: 4.789 uA (at most 10) at cross_hot; enable_plate_low: met: -0.04808 V (at least -0.2) at cross_hot; enable_node_low: met: 0.9646 V (at least 0.5) at cross_hot; enable_startup_fast_1v62: met: 0.8831 us (at most 2) at cross_hot vdd=1.62; disabled_current_fast_1v62: met: 4.789 uA (at most 10) at cross_hot vdd=1.62; enable_plate_low_fast_1v62: met: -0.04808 V (at least -0.2) at cross_hot vdd=1.62; enable_node_low_fast_1v62: met: 0.9646 V (at least 0.5) at cross_hot vdd=1.62 |
+| noise | peak=7.1659e+07..1.1245e+08, nf_db=19.25 | nf: met: 19.25 dB (at most 20) at cross_hot; nf_stretch: missed: 19.25 dB (at most 16) at cross_hot |
 
 ## Targets at the hot crossing
 
@@ -38,7 +38,7 @@ typical only. The samples are signoff's fixed seeds at cross_hot, every leaf ext
 
 | Target | Bar | Figure | Verdict |
 |---|---|---|---|
-| Q at the code nearest 45 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.409 to 3.956 | met |
-| Q at the code nearest 100 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.26 to 3.774 | met |
-| Q at the code nearest 180 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.216 to 3.758 | met |
-| loop A's phase margin | at least 50 deg | 53.68 deg | met |
+| Q at the code nearest 45 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.401 to 3.943 | met |
+| Q at the code nearest 100 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.257 to 3.766 | met |
+| Q at the code nearest 180 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.242 to 3.793 | met |
+| loop A's phase margin | at least 50 deg | 52.02 deg | met |

@@ -670,3 +670,59 @@ more at code 0's f0), so that they run side by side, and CI runs the five
 configurations side by side too. The function bench takes its window from 2.8 us at a
 100 ps step, which reads the rejection at slow within 0.02 dB of 3 us at 50 ps (21.14
 against 21.12 dB, hand runs, schematic).
+
+# The range over temperature and the crossings of passives
+
+Hand runs here are `signoff sim` runs of one bench at one point, with every leaf
+extracted; the final figures are the README's, from the whole sign-off run.
+
+## Range missed by slow parts hot and by fast parts cold
+
+The tuning rows were held at tt, at slow (ss, -20 C) and at fast (ff, 85 C) only, and
+those corners pair each process with the temperature that partly cancels it: f0 falls
+with temperature at every process, because G falls with it (R_deg's body has a
+coefficient of +514 ppm/K and the pair's g_m falls with mobility). Slow parts at 85 C
+read 173.6 MHz at code 0 and fast parts at -20 C 46.68 MHz at code 255 (tuning bench).
+At the crossings of passives against transistors, ff with high R and C at 85 C read
+176.9 MHz at 1.62 V, and ss with low R and C at -20 C 46.50 MHz at 1.98 V. Over the
+specification's ranges f0 at code 0 spreads by 1.55 (173.6 to 269.1 MHz), so the ratio
+of f0 at code 0 to f0 at code 255 must be about 6.3 with 2% of margin at each end, and it
+was 5.76 at ff, -20 C. The rows napvhf:tuning_top_slow_85c and tuning_bottom_fast_m20c
+and the configuration napvhf_rc now hold those ends.
+
+Where the capacitance at code 0 sits (hand runs that removed or scaled one part of the
+extracted netlists at ss, 85 C): the bank's switches, off, carry about 0.33 pF a line,
+and the MIM bottom plates, which face the line, put 160 fF from each line to the
+substrate (9,600 um^2 of metal3); each is worth about 4.4% of f0 at the top. Both sit in
+series with nothing at code 0, so which plate faces the line does not matter there.
+
+Attempts:
+
+1. Narrower switches, for less Coff. Switches at 0.5 of their width lifted the top at
+   ss, 85 C from 173.6 to 181.3 MHz, but Q at the code nearest 100 MHz fell from 4.40 to
+   4.04 at typical and from 3.58 to 3.26 at the hot crossing, because the switches' loss
+   peaks at the middle codes; 0.35 of the width gave 183.8 MHz and 3.04 at the hot
+   crossing. Not taken.
+2. Node A's dummy from 26 to 22 um (0.39 pF less), and every bank unit 8.7% larger
+   (5.88 um in place of 5.63 um, bit 4 and the units of bits 5 to 7 23.96 um in place of
+   22.98 um). f0 goes as 1/sqrt(Ca Cb), so the smaller dummy lifted the top by 6.2% with Q
+   at the codes nearest 45, 100 and 180 MHz 0.6 to 1.7% higher at typical and unchanged at
+   the hot crossing; the larger units widen the span. The ends read 184.3 MHz at ss, 85 C
+   and 44.05 MHz at ff, -20 C, but code_step_low_cm at the hot crossing fell from 0.508
+   to 0.4945 V. In that case, a code step from 0 to 255 2 us after a 10 us supply ramp,
+   bank B lets its plates go while node B is still coming up with vcm, so its off plates
+   ride above V_K and the keepers, about 3 Mohm each at fast, bring them back only over
+   tens of microseconds; the larger units carry more of that charge onto the node.
+3. As 2, with the keepers at L = 2.5 um in place of 5 um, which halves their resistance
+   and so the time the plates take to come back to V_K. code_step_low_cm at the hot
+   crossing reads 0.559 V. The keepers stay above the plan's 1 Mohm at every corner (2.8
+   to 3.1 Mohm at fast, 25 Mohm at tt, operating points of the schematic), so by count
+   eight off bits add under 3 uS to a line, under 1% of 1/Q. Taken.
+
+With the redrawn bank (DRC and LVS clean, 39,410 um^2 in place of 36,990 um^2) the ends
+read 184.8 MHz at ss, 85 C, 43.99 MHz at ff, -20 C, 188.7 and 195.4 MHz at ff with high R
+and C (1.62 and 1.98 V), and 43.42 and 43.86 MHz at ss with low R and C (1.62 and 1.98
+V). The rows that the change could move, in hand runs: Q at the hot crossing 3.74, 3.58
+and 3.59, loop A's phase margin there 52.0 deg (53.7 before), IIP3 at slow -3.83 dBm
+(-3.88 before), the model's largest step 2.30% at tt, and NF 0.06 to 0.07 dB higher (19.46
+dB at fast), since node A now swings a little more than node B.
