@@ -366,8 +366,8 @@ hunted failing cases and confirmed them with short schematic runs of its own.
      - Each bank holds its off plates at V_K until both of its own lines are above an
        NMOS threshold as well as until seatb rises, so the plates are never let go
        from a latched line. The supply check still lets the lines go at 0.81 V of supply
-       there, before V_K has reached its level, so the row reads 0.508 V in the whole
-       run with every leaf extracted, 8 mV clear of its limit.
+       there, before V_K has reached its level; with the keepers of H1 the row reads
+       0.559 V in the whole run with every leaf extracted.
      - code_step_low_cm at every corner and code_step_low_cm_fast_1v62, with the step
        2 us after a 10 us supply ramp.
    * - G2

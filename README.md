@@ -26,14 +26,14 @@ leaf's views and its own row, from the run described after it.
 
 | Leaf | Schematic | Layout | DRC | LVS | In the filter | LEF | Own row, tt / slow / fast |
 |---|---|---|---|---|---|---|---|
-| vhf_gyrator | xschem | layout/vhf_gyrator.tcl | clean | match | extracted | judged | common-mode phase margin, at least 45: 64.5 / 71.7 / 56.43 deg |
-| vhf_gm_in | xschem | layout/vhf_gm_in.tcl | clean | match | extracted | judged | NF, at most 20: 19.28 / 19.05 / 19.39 dB |
-| vhf_capbank | xschem | layout/vhf_capbank.tcl | clean | match | extracted | judged | f0 at code 0, at least 180: 213.1 / 183.8 / 248.8 MHz |
-| vhf_bias | xschem | layout/vhf_bias.tcl | clean | match | extracted | judged | start-up, at most 2: 0.7881 / 1.344 / 0.4348 us |
+| vhf_gyrator | xschem | layout/vhf_gyrator.tcl | clean | match | extracted | judged | common-mode phase margin, at least 45: 60.99 / 68.3 / 52.81 deg |
+| vhf_gm_in | xschem | layout/vhf_gm_in.tcl | clean | match | extracted | judged | NF, at most 20: 19.37 / 19.16 / 19.46 dB |
+| vhf_capbank | xschem | layout/vhf_capbank.tcl | clean | match | extracted | judged | f0 at code 0, at least 180: 226.3 / 195.7 / 264.1 MHz |
+| vhf_bias | xschem | layout/vhf_bias.tcl | clean | match | extracted | judged | start-up, at most 2: 0.7886 / 1.344 / 0.4354 us |
 
 Every figure below comes from one whole `signoff run` of each configuration, made as CI
 makes it (a fresh clone with shared/ beside it, an empty HOME, `bash .ci/run`) on commit
-ca88a3a, and is taken from its `spec/values.csv`. All five configurations end in
+57854b7, and is taken from its `spec/values.csv`. All six configurations end in
 SIGNOFF PASS, and signoff/pending lists no row. doc/datasheet.md holds the same run's
 figures with plots, made by `make datasheet`. The corners are tt (27 C, 1.8 V), slow
 (ss, -20 C, 1.62 V, high R and C) and fast (ff, 85 C, 1.98 V, low R and C). A blank cell
@@ -41,60 +41,71 @@ is a corner the row is not held at. Mismatch rows take 16 fixed-seed samples at 
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| tuning_top | at least 180 MHz | 213.1 | 183.8 | 248.8 | met |
-| tuning_bottom | at most 45 MHz | 35.66 | 29.32 | 43.97 | met |
-| tuning_step | at most 6 % | 2.091 | 2.357 | 1.932 | met |
-| q_45 | 3 to 5.5 | 4.634 | 4.507 | 4.676 | met |
-| q_100 | 3 to 5.5 | 4.401 | 4.142 | 4.471 | met |
-| q_180 | 3 to 5.5 | 4.248 | 3.95 | 4.458 | met |
-| reject_3f0 | at least 17 dB | 21.38 | 20.85 | 21.53 | met |
-| iip3 | at least -5 dBm | -3.811 | -3.879 |  | met |
-| nf | at most 20 dB | 19.28 | 19.05 | 19.39 | met |
-| cmfb_a_phase_margin | at least 45 deg | 62.99 | 67.64 | 56.7 | met |
-| cmfb_a_gain_margin | at least 10 dB | 34.34 | 36.39 | 32.84 | met |
-| cmfb_b_phase_margin | at least 45 deg | 82.38 | 91.92 | 74 | met |
-| cmfb_b_gain_margin | at least 10 dB | 36.44 | 39.4 | 34.7 | met |
-| startup | at most 2 us | 0.5766 | 1.045 | 0.4231 | met |
+| tuning_top | at least 180 MHz | 226.3 | 195.7 | 264.1 | met |
+| tuning_bottom | at most 45 MHz | 33.55 | 27.61 | 41.38 | met |
+| tuning_step | at most 6 % | 2.319 | 2.469 | 2.185 | met |
+| q_45 | 3 to 5.5 | 4.654 | 4.505 | 4.664 | met |
+| q_100 | 3 to 5.5 | 4.414 | 4.15 | 4.467 | met |
+| q_180 | 3 to 5.5 | 4.312 | 4.025 | 4.516 | met |
+| reject_3f0 | at least 17 dB | 21.41 | 20.87 | 21.52 | met |
+| iip3 | at least -5 dBm | -3.723 | -3.832 |  | met |
+| nf | at most 20 dB | 19.37 | 19.16 | 19.46 | met |
+| cmfb_a_phase_margin | at least 45 deg | 61.19 | 65.9 | 55.01 | met |
+| cmfb_a_gain_margin | at least 10 dB | 33.44 | 35.43 | 32.01 | met |
+| cmfb_b_phase_margin | at least 45 deg | 81.72 | 91.26 | 73.39 | met |
+| cmfb_b_gain_margin | at least 10 dB | 36.44 | 39.39 | 34.71 | met |
+| startup | at most 2 us | 0.5771 | 1.046 | 0.4237 | met |
 | supply_current | at most 12 mA, tt only | 11.28 |  |  | met |
-| function_typical | at least 17 dB, tt only | 21.41 |  |  | met |
-| function | at least 17 dB | 21.41 | 20.88 | 21.55 | met |
-| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.464 to 4.773, 4.222 to 4.522, 4.046 to 4.384 | | | met |
-| model_f0 (model) | at most 3 % | 0.2256 | 0.2969 | 0.2277 | met |
+| function_typical | at least 17 dB, tt only | 21.44 |  |  | met |
+| function | at least 17 dB | 21.44 | 20.9 | 21.55 | met |
+| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.48 to 4.769, 4.237 to 4.537, 4.104 to 4.453 | | | met |
+| model_f0 (model) | at most 3 % | 0.2532 | 0.3352 | 0.2579 | met |
 
 Project rows (signoff/napvhf.toml). The hot crossing of the specification's ranges is
 the fast corner at 1.62 V (ff, 85 C, low R and C), so these rows are held there too.
 
 | Row | Limit | tt | slow | fast | fast at 1.62 V | Status |
 |---|---|---|---|---|---|---|
-| q_45, q_100, q_180 | 3 to 5.5 | | | | 3.751, 3.582, 3.56 | met |
-| reject_3f0 | at least 17 dB | | | | 19.62 | met |
-| function | at least 17 dB | | | | 19.64 | met |
-| cmfb_a phase and gain margin | 45 deg, 10 dB | | | | 53.68, 34.16 | met |
-| cmfb_b phase and gain margin | 45 deg, 10 dB | | | | 76.69, 37.65 | met |
+| q_45, q_100, q_180 | 3 to 5.5 | | | | 3.741, 3.58, 3.591 | met |
+| reject_3f0 | at least 17 dB | | | | 19.61 | met |
+| function | at least 17 dB | | | | 19.63 | met |
+| cmfb_a phase and gain margin | 45 deg, 10 dB | | | | 52.02, 33.44 | met |
+| cmfb_b phase and gain margin | 45 deg, 10 dB | | | | 75.54, 37.65 | met |
 | node_offset | at most 50 mV | 10.23 | 39.52 | 26.82 | 19.63 | met |
-| code_step_low_cm | at least 0.5 V | 0.6541 | 0.6136 | 0.611 | 0.508 | met |
-| code_step_settling | at most 1 us | 0.08116 | 0.09978 | 0.06513 |  | met |
-| enable_startup | at most 2 us | 1.197 | 1.69 | 0.8826 | 0.8775 | met |
-| disabled_current | at most 10 uA | 3.857 | 4.048 | 6.325 | 4.738 | met |
-| enable_plate_low | at least -0.2 V | -0.04481 | -0.03199 | -0.101 | -0.05172 | met |
-| enable_node_low | at least 0.5 V | 1.049 | 1.008 | 1.082 | 0.9648 | met |
-| enable_zero_startup | at most 2 us | 1.179 | 1.693 | 0.8822 | 0.8445 | met |
+| code_step_low_cm | at least 0.5 V | 0.6493 | 0.605 | 0.6741 | 0.5587 | met |
+| code_step_settling | at most 1 us | 0.08501 | 0.1028 | 0.06671 |  | met |
+| enable_startup | at most 2 us | 1.195 | 1.719 | 0.8819 | 0.8831 | met |
+| disabled_current | at most 10 uA | 3.857 | 4.049 | 6.371 | 4.789 | met |
+| enable_plate_low | at least -0.2 V | -0.04765 | -0.03421 | -0.09406 | -0.04808 | met |
+| enable_node_low | at least 0.5 V | 1.048 | 1.008 | 1.082 | 0.9646 | met |
+| enable_zero_startup | at most 2 us | 1.18 | 1.692 | 0.8774 | 0.8445 | met |
 | disabled_current_zero | at most 10 uA | 3.856 | 4.048 | 6.187 | 4.687 | met |
-| enable_zero_plate_low | at least -0.2 V | -0.06267 | -0.04371 | -0.1166 | -0.06118 | met |
-| enable_zero_node_low | at least 0.5 V | 1.047 | 1.007 | 1.082 | 0.9646 | met |
-| ramp_plate_low | at least -0.2 V | -0.02999 | -0.009319 | -0.02225 | -0.01714 | met |
-| ramp_node_low | at least 0.5 V | 0.8995 | 0.9887 | 1.082 | 0.9645 | met |
+| enable_zero_plate_low | at least -0.2 V | -0.0662 | -0.04654 | -0.1213 | -0.06454 | met |
+| enable_zero_node_low | at least 0.5 V | 1.048 | 1.007 | 1.082 | 0.9645 | met |
+| ramp_plate_low | at least -0.2 V | -0.02828 | -0.008915 | -0.02753 | -0.02079 | met |
+| ramp_node_low | at least 0.5 V | 0.8996 | 0.9884 | 1.082 | 0.9645 | met |
 | ramp_startup | at most 2 us | 0 | 0 | 0 | 0 | met |
 | node_offset with mismatch | at most 50 mV | 5.36 to 26.29 | | | | met |
-| model_q_lowest (model, 256 codes) | at least 3 | 4.2 | 3.966 | 4.335 | | met |
-| model_q_highest (model, 256 codes) | at most 5.5 | 4.725 | 4.665 | 4.687 | | met |
-| model_step (model, 256 codes) | at most 6 % | 2.042 | 2.226 | 1.839 | | met |
+| model_q_lowest (model, 256 codes) | at least 3 | 4.244 | 4.015 | 4.338 | | met |
+| model_q_highest (model, 256 codes) | at most 5.5 | 4.744 | 4.687 | 4.702 | | met |
+| model_step (model, 256 codes) | at most 6 % | 2.298 | 2.5 | 2.086 | | met |
 
-The stretch rows gate nothing: IIP3 of 0 dBm is missed at tt and slow (-3.81 and -3.88
+The ends of the range are also held at the other end of the temperature range, where
+the corners leave them (project rows), and at the crossings of passives against
+transistors (signoff/napvhf_rc.toml, from the same CI run):
+
+| Row | Limit | Conditions | Value | Status |
+|---|---|---|---|---|
+| tuning_top_slow_85c | at least 180 MHz | ss, high R and C, 1.62 V, 85 C | 184.8 | met |
+| tuning_bottom_fast_m20c | at most 45 MHz | ff, low R and C, 1.98 V, -20 C | 43.99 | met |
+| tuning_top_ff_rc_high | at least 180 MHz | ff, high R and C, 85 C, 1.62 and 1.98 V | 188.7, 195.4 | met |
+| tuning_bottom_ss_rc_low | at most 45 MHz | ss, low R and C, -20 C, 1.62 and 1.98 V | 43.42, 43.86 | met |
+
+The stretch rows gate nothing: IIP3 of 0 dBm is missed at tt and slow (-3.72 and -3.83
 dBm) and NF of 16 dB at every corner. The model rows hold the real-number model with its
 parameters from the transistors at each corner (see below). The planted faults are all
-caught: the reversed bank bus by q_180, which falls to 2.88 at fast; bank A's MSB tied to
-b6 by model_step, which rises to 138 to 149% over the three corners; a unit of the core's
+caught: the reversed bank bus by q_180, which falls to 2.83 at fast; bank A's MSB tied to
+b6 by model_step, which rises to 158 to 171% over the three corners; a unit of the core's
 pair row typed as the wrong device, and bit 7's lowest row of the bank drawn on bit 6,
 both by LVS in their leaves' own runs. The enable benches (enable at the code nearest
 100 MHz, enable_zero at code 0) raise en with the supply up, pulse it low for 1, 4, 10,
@@ -127,19 +138,17 @@ Other targets:
 | `make spectrum` | the model bench at typical, then the model with VHF channels and an FM carrier, into build/spectrum |
 | `make datasheet RUN=DIR` | doc/datasheet.md and doc/plots from the whole sign-off run in the clone DIR and the spectrum; installs gnuplot and ImageMagick if they are missing |
 
-The whole .ci/run on a fresh clone of ca88a3a, as CI runs it, took 23 minutes 33 seconds
-of wall time on 8 cores (1,413 s; nothing else ran on the machine). It draws the four
+The whole .ci/run on a fresh clone of 57854b7, as CI runs it, took 12 minutes 37 seconds
+of wall time on 8 cores (757 s; nothing else ran on the machine). It draws the four
 leaves, writes their LEF abstracts, extracts them and merges their parallel fingers,
-then runs the five configurations side by side: signoff reports 1,112 s for the filter's
-rows, 194 s for the reruns under its two circuit faults, and 3 to 6 minutes for each
-leaf's run. The tcltest cases take under a minute. A second fresh-clone run on 9bd0b0d,
-which changes only documents, document generators, fault comments, one post script
-(same figures on the first run's records) and the core's geometry helpers (the same GDS
-record for record), passed in 21 minutes 16 seconds and gave every figure of the first
-to the last digit. An earlier run on 5fcb019, with R_deg
-at 1.32 um and a 0.5 ns step in the enable bench, took 36 minutes with hand runs sharing
-the machine. On 2 cores the same run should
-take about three times as long; that was not measured.
+then runs the six configurations side by side: signoff reports 570 s for the filter's
+rows, 121 s for the reruns under its two circuit faults, 287 s for the four tuning runs
+at the crossings of passives against transistors, and 2 to 4 minutes for each leaf's
+run. The tcltest cases take under a minute. The two fresh-clone runs before this change,
+on ca88a3a and 9bd0b0d, took 23 min 33 s and 21 min 16 s on a machine of the same kind
+(1,112 s then for the filter's rows); why this run took little more than half as long
+was not looked into. On 2 cores the run should take about three times as long; that was
+not measured.
 
 ## The drawn leaves
 
