@@ -725,4 +725,6 @@ and C (1.62 and 1.98 V), and 43.42 and 43.86 MHz at ss with low R and C (1.62 an
 V). The rows that the change could move, in hand runs: Q at the hot crossing 3.74, 3.58
 and 3.59, loop A's phase margin there 52.0 deg (53.7 before), IIP3 at slow -3.83 dBm
 (-3.88 before), the model's largest step 2.30% at tt, and NF 0.06 to 0.07 dB higher (19.46
-dB at fast), since node A now swings a little more than node B.
+dB at fast), since node A now swings a little more than node B. In the whole run of
+57854b7 NF reads 19.37, 19.16 and 19.46 dB at tt, slow and fast, 0.07 to 0.11 dB above
+the run of ca88a3a.
