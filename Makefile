@@ -11,6 +11,8 @@ LAYOUT   := $(DRAWN:%=build/gds/%.gds)
 LEF      := $(DRAWN:%=build/lef/%.lef)
 EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 CONFIG   := signoff/napvhf.toml
+# the leaves as both filter configurations list them
+CELLS_TOML := signoff/napvhf.cells.toml
 LEAVES   := $(DRAWN:%=signoff/%.toml)
 # the filter at the crossings of passives against transistors
 CROSSED  := signoff/napvhf_rc.toml
@@ -49,7 +51,7 @@ extracted: $(EXTRACTED)
 build/extracted/%.merged.spice: build/gds/%.gds build/netlists/%.spice scripts/merge_extracted.tcl tcl/vhfmeas.tcl
 	@mkdir -p $(@D)
 	rm -f $@ build/extracted/$*.spice
-	sed '/^extracted = /d' $(CONFIG) > build/extracted/extract.toml
+	{ echo 'include = "signoff/napvhf.limits.toml"'; sed '/^extracted = /d' $(CELLS_TOML); } > build/extracted/extract.toml
 	signoff extract build/extracted/extract.toml $*
 	tclsh scripts/merge_extracted.tcl build/extracted/$*.spice $@
 

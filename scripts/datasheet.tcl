@@ -43,15 +43,15 @@ if {[exec git -C $run status --porcelain --untracked-files=no] ne ""} {
 set run_name "the whole sign-off run of commit $commit"
 set spectrum_commit [string trim [read_file [file join $spectrum commit.txt]]]
 
-# Rows of a configuration: every [[spec]] table as a dict of its keys
-proc read_rows {paths} {
+# Tables of a configuration, every [[spec]] (or other) table as a dict of its keys
+proc read_rows {paths {table spec}} {
     set rows {}
     foreach path $paths {
         set inside 0
         foreach line [split [read_file $path] \n] {
             set line [string trim $line]
             if {[string index $line 0] eq "\["} {
-                set inside [expr {$line eq "\[\[spec\]\]"}]
+                set inside [expr {$line eq "\[\[$table\]\]"}]
                 if {$inside} {
                     lappend rows {}
                 }
@@ -186,9 +186,18 @@ set tables(leaves) [corner_table $leaf_rows leaf_value $source]
 # Rows at other points of the ranges: those with conditions of their own in the filter's
 # configuration, and every row of the configuration at the crossings of passives against
 # transistors, from the same run
-set settings {
-    tt {tt 27 1.8 typical} slow {ss -20 1.62 high} fast {ff 85 1.98 low}
-    ff_rc_high {ff 85 1.62 high} ss_rc_low {ss -20 1.62 low}
+set settings {}
+foreach corner [read_rows [list [file join $run signoff napvhf.limits.toml] \
+        [file join $run signoff napvhf_rc.toml]] corner] {
+    set passives typical
+    if {[dict exists $corner res]} {
+        set passives [dict get $corner res]
+        if {[dict get $corner cap] ne $passives} {
+            error "datasheet: the corner [dict get $corner name] pairs res and cap of two kinds"
+        }
+    }
+    dict set settings [dict get $corner name] [list [dict get $corner process] \
+        [dict get $corner temp] [dict get $corner vdd] $passives]
 }
 proc conditions {where} {
     global settings
