@@ -727,4 +727,7 @@ and 3.59, loop A's phase margin there 52.0 deg (53.7 before), IIP3 at slow -3.83
 (-3.88 before), the model's largest step 2.30% at tt, and NF 0.06 to 0.07 dB higher (19.46
 dB at fast), since node A now swings a little more than node B. In the whole run of
 57854b7 NF reads 19.37, 19.16 and 19.46 dB at tt, slow and fast, 0.07 to 0.11 dB above
-the run of ca88a3a.
+the run of ca88a3a. At 85 C, where no row holds NF yet, it rose from 20.62 to 20.74 dB
+with slow transistors and from 20.13 to 20.22 dB with typical (noise bench, hand runs
+of the circuits before and after), so that miss, in signoff/pending as nf_85c, grew by
+0.12 and 0.09 dB.
