@@ -149,8 +149,10 @@ at the crossings of passives against transistors, and 2 to 4 minutes for each le
 run. The tcltest cases take under a minute. The two fresh-clone runs before this change,
 on ca88a3a and 9bd0b0d, took 23 min 33 s and 21 min 16 s on a machine of the same kind
 (1,112 s then for the filter's rows); why this run took little more than half as long
-was not looked into. On 2 cores the run should take about three times as long; that was
-not measured.
+was not looked into. A second fresh-clone run on 4f7708d, after the filter's two
+configurations took their leaves from one list, passed in 670 s with every value of both
+filter configurations the same as on 57854b7. On 2 cores the run should take about three
+times as long; that was not measured.
 
 ## The drawn leaves
 
