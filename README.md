@@ -36,7 +36,7 @@ makes it (a fresh clone with shared/ beside it, an empty HOME, `bash .ci/run`) o
 57854b7, and is taken from its `spec/values.csv`. All six configurations end in
 SIGNOFF PASS. No row holds NF at 85 C yet, where it is above 20 dB with slow and
 typical transistors (20.74 and 20.22 dB, hand runs of the noise bench, every leaf
-extracted); signoff/pending lists it as nf_85c. doc/datasheet.md holds the same run's
+extracted); signoff/pending lists it under the rows nf_supply_temp and nf_rc. doc/datasheet.md holds the same run's
 figures with plots, made by `make datasheet`. The corners are tt (27 C, 1.8 V), slow
 (ss, -20 C, 1.62 V, high R and C) and fast (ff, 85 C, 1.98 V, low R and C). A blank cell
 is a corner the row is not held at. Mismatch rows take 16 fixed-seed samples at typical.
