@@ -23,7 +23,7 @@ let load_gm2_v = vdd - node_b_v - @m.xdut.xgyrator.x2.xm5.msky130_fd_pr__pfet_01
 let load_gm_in_v = vdd - node_b_v - @m.xdut.xinput.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let tail_gm1_v = v(xdut.xgyrator.x1.srcp) - @m.xdut.xgyrator.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_gm2_v = v(xdut.xgyrator.x2.srcp) - @m.xdut.xgyrator.x2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_gm_in_v = v(xdut.xinput.srcp) - @m.xdut.xinput.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_gm_in_v = v(xdut.xinput.ctail) - @m.xdut.xinput.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_cmfb_v = v(xdut.xgyrator.x3.srcs) - @m.xdut.xgyrator.x3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 print vcm_v node_a_v node_b_v idd_ma tail_ma load_gm1_v control_gm1_v load_gm2_v load_gm_in_v tail_gm1_v tail_gm2_v tail_gm_in_v tail_cmfb_v
 * vhf_bias mirrors and references, switches and the en inverter aside

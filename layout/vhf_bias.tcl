@@ -86,7 +86,7 @@ set bias::devices {
 set bias::resistors {
     RB    122.9 vss  sb
     Rtcm  5.2   tcm  vss
-    Rtcmi 12.5  tcmi vss
+    Rtcmi 14.5  tcmi vss
     Rbot  35    vbot vcm
     Rtop  100   vcm  vtop
     Rst   93    sc   dn
@@ -154,7 +154,7 @@ proc bias::rows {} {
         [list n vss tap {res RB nd 2 30.725 4} tap] \
         [list p vdd tap {mos Mpref 4 50} tap {mos Mpref 4 50} tap] \
         [list p vtop tap {mos Mft 4 50} tap {mos Mft 4 50} tap] \
-        [list r - {res Rtcm 1p41 1 5.2 1} {res Rtcmi 1p41 1 12.5 1} {res Rbot 0p35 0.35 17.5 2} \
+        [list r - {res Rtcm 1p41 1 5.2 1} {res Rtcmi 1p41 1 14.5 1} {res Rbot 0p35 0.35 17.5 2} \
             {res Rtop 0p35 0.35 50 2} {res Rst 0p35 0.35 46.5 2} {res Rx 0p35 0.35 46.5 4}]]
     return [list \
         [list core_lower 1 core [list [list n vss {*}$core]]] \

@@ -166,23 +166,23 @@ proc vhf_gm_in {} {
     # device sizes as in the schematic (um); fingers are split into units
     set size {
         pair_w 180 pair_l 0.5
-        tail_w 200 tail_l 1
-        load_w 1592 load_l 4
-        rdeg_w 5.73 rdeg_l 3.2
+        tail_w 400 tail_l 1
+        load_w 1561.6 load_l 4
+        rdeg_w 5.73 rdeg_l 0.72
         bias_w 0.35 bias_l 36
         mim_w 50 mim_l 50
     }
     dict with size {}
 
-    # four units a device: pair units of 4 fingers, tail units of 2; eight
-    # load units a side of 4 fingers, the two loads of a side merged. An even
+    # four pair units a device of 4 fingers; the one tail in eight units of 2;
+    # eight load units a side of 4 fingers, the two loads of a side merged. An even
     # count keeps every drain stripe between two gates, which matches the
     # schematic's junctions and gives the least drain metal beside the gates.
     set pair_nf 4
     set tail_nf 2
     set load_nf 4
     set pair_fw [expr {$pair_w / (4.0 * $pair_nf)}]
-    set tail_fw [expr {$tail_w / (4.0 * $tail_nf)}]
+    set tail_fw [expr {$tail_w / (8.0 * $tail_nf)}]
     set load_fw [expr {$load_w / (8.0 * $load_nf)}]
     set pitch [expr {$pair_l + 0.29}]
     set tail_pitch [expr {$tail_l + 0.29}]
@@ -195,7 +195,7 @@ proc vhf_gm_in {} {
         guard 0 topc 1 botc 0 viagate 0]
     set tail_cell [gm_in::cell sky130_fd_pr__nfet_01v8 w $tail_fw l $tail_l nf $tail_nf \
         guard 0 topc 0 botc 1 viagate 0]
-    set rdeg_cell [gm_in::cell sky130_fd_pr__res_high_po_5p73 w $rdeg_w l $rdeg_l nx 3 guard 0]
+    set rdeg_cell [gm_in::cell sky130_fd_pr__res_high_po_5p73 w $rdeg_w l $rdeg_l nx 2 guard 0]
     set bias_cell [gm_in::cell sky130_fd_pr__res_high_po_0p35 w $bias_w l $bias_l nx 1 guard 0]
     set mim_cell [gm_in::cell sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l]
     set load_cell [gm_in::cell sky130_fd_pr__pfet_01v8_lvt w $load_fw l $load_l nf $load_nf \
@@ -229,7 +229,9 @@ proc vhf_gm_in {} {
     set tail_gate_y [expr {$tail_bottom - 0.275}]
     set tail_ring_top [expr {$tail_y + $tail_half + 0.285 + 0.5 + 0.085}]
     set track_w 0.8
-    set source_1 [expr {$tail_ring_top + 0.085 + 0.6 + $track_w / 2.0}]
+    # the tail's track lowest, then the two source tracks
+    set ctail_y [expr {$tail_ring_top + 0.085 + 0.6 + $track_w / 2.0}]
+    set source_1 [expr {$ctail_y + 1.4}]
     set source_2 [expr {$source_1 + 1.4}]
     set pair_ring_bottom [expr {$source_2 + $track_w / 2.0 + 0.6 + 0.085}]
     set pair_half [expr {$pair_fw / 2.0}]
@@ -246,11 +248,10 @@ proc vhf_gm_in {} {
     set drain_2 [expr {$drain_1 + 4.0}]
     set load_base [expr {$drain_2 + 0.5 + 1.1}]
 
-    # nets of the pair and tail units; the right half takes the other track of each pair
+    # nets of the pair units; the right half takes the other track of each pair
     set pair_nets [dict create \
         P {drain outn gate gatep source srcp} \
         N {drain outp gate gaten source srcn}]
-    set tail_nets [dict create P srcp N srcn]
     set track(left) [dict create srcp $source_1 srcn $source_2 gatep $gate_1 gaten $gate_2 \
         outn $drain_1 outp $drain_2]
     set track(right) [dict create srcn $source_1 srcp $source_2 gaten $gate_1 gatep $gate_2 \
@@ -258,7 +259,6 @@ proc vhf_gm_in {} {
 
     # common-centroid orders, the right half the mirror of the left with p and n swapped
     set pair_order {P N N P N P P N}
-    set tail_order {P N N P N P P N}
 
     # Pair row
     set unit_pitch [expr {6 * $pitch}]
@@ -302,32 +302,31 @@ proc vhf_gm_in {} {
             [expr {max($x, $ring_x)}] [expr {$pair_gate_y + 0.115}]
     }
 
-    # Tail row, split about R_deg
+    # Tail row, split about R_deg: eight units of the one tail, drains on the ctail track
     set tail_gap 7.0
     set tail_unit [expr {4 * $pitch}]
     set vbn_y [gm_in::middle $vbn_bus]
     set vss_y [gm_in::middle $vss_bus]
-    set count [dict create]
     for {set i 0} {$i < 8} {incr i} {
-        set device [lindex $tail_order $i]
         if {$i < 4} {
-            set side left
             set x [expr {$xc - $tail_gap - (4 - $i) * $tail_unit}]
         } else {
-            set side right
             set x [expr {$xc + $tail_gap + ($i - 3) * $tail_unit}]
         }
-        dict incr count $device
-        set name [expr {$device eq "P" ? "M3" : "M4"}]
-        gm_in::place $tail_cell "${name}_u[dict get $count $device]" $x $tail_y
+        gm_in::place $tail_cell "M3_u[expr {$i + 1}]" $x $tail_y
         gm_in::gate_bar [expr {$x - $tail_pitch + 0.145}] [expr {$x + $tail_pitch - 0.145}] $tail_gate_y
         gm_in::gate_pad $x $tail_gate_y
         gm_in::drop $x $tail_gate_y $vbn_y
-        gm_in::drop $x [expr {$tail_top - 0.1}] [dict get $track($side) [dict get $tail_nets $device]]
+        gm_in::drop $x [expr {$tail_top - 0.1}] $ctail_y
         foreach k {-1 1} {
             gm_in::drop [expr {$x + $k * $tail_pitch}] [expr {$tail_bottom + 0.1}] $vss_y
         }
     }
+    set ctail_reach [expr {$tail_gap + 4 * $tail_unit + 0.5}]
+    geo::rect metal2 [expr {$xc - $ctail_reach}] [expr {$ctail_y - $track_w / 2.0}] \
+        [expr {$xc + $ctail_reach}] [expr {$ctail_y + $track_w / 2.0}]
+    geo::square metal2 [expr {$xc - $ctail_reach + 0.6}] $ctail_y 0.2 0.2
+    label ctail c metal2
 
     # tail dummies at the row ends and on both sides of R_deg
     set dummies [list outer_left [expr {$xc - $tail_gap - 5 * $tail_unit}] inner_left [expr {$xc - $tail_gap}] \
@@ -343,21 +342,32 @@ proc vhf_gm_in {} {
         }
     }
 
-    # R_deg across the centre line between two dummy bars: srcp on the left
-    # head, srcn on the right, each up to the lower source track of its half
+    # R_deg as two bars across the centre line, one a side of the tail: the upper
+    # bar from srcp (left head) to ctail, the lower from ctail to srcn (right head).
+    # Each source head rises in metal3 to its source track's left or right half
+    # (srcp joins the twist's metal3 riser); each ctail head jogs out in metal2
+    # and rises to the ctail track.
     gm_in::place $rdeg_cell rdeg $xc $tail_y 90
-    set head_x 2.6
+    set head_x [expr {($rdeg_l - 0.16) / 2.0 + 1.08}]
+    set bar_dy [expr {($rdeg_w + 0.48) / 2.0}]
     foreach k {-1 1} {
-        set x [expr {$xc + $k * $head_x}]
-        geo::via1 $x $tail_y
-        geo::rect metal2 [expr {$x - 0.2}] $tail_y [expr {$x + 0.2}] $source_1
-        # dummy bars' heads to the inner tail dummies' stripes
-        set stripe_x [expr {$xc + $k * ($tail_gap - $tail_pitch)}]
-        foreach dy {-6.21 6.21} {
-            set y [expr {$tail_y + $dy}]
-            geo::rect metal1 [expr {min($x, $stripe_x) - 0.115}] [expr {$y - 0.3}] \
-                [expr {max($x, $stripe_x) + 0.115}] [expr {$y + 0.3}]
+        # k = -1: upper bar, srcp on the left; k = 1: lower bar, srcn on the right
+        set y_bar [expr {$tail_y - $k * $bar_dy}]
+        set x_source [expr {$xc + $k * $head_x}]
+        set x_tail [expr {$xc - $k * $head_x}]
+        geo::via1 $x_source $y_bar
+        geo::via2 $x_source $y_bar
+        geo::rect metal3 [expr {$x_source - 0.2 - ($k < 0 ? 0.14 : 0)}] [expr {$y_bar - 0.2}] \
+            [expr {$x_source + 0.2}] [expr {$source_1 + 0.2}]
+        # on the left the twist's own via2 lands srcp on its track
+        if {$k > 0} {
+            geo::via2 $x_source $source_1
         }
+        geo::via1 $x_tail $y_bar
+        set x_riser [expr {$xc - $k * 3.5}]
+        geo::rect metal2 [expr {min($x_tail, $x_riser) - 0.2}] [expr {$y_bar - 0.2}] \
+            [expr {max($x_tail, $x_riser) + 0.2}] [expr {$y_bar + 0.2}]
+        geo::rect metal2 [expr {$x_riser - 0.2}] [expr {$y_bar - 0.2}] [expr {$x_riser + 0.2}] $ctail_y
     }
 
     # source, gate and drain tracks, each pair twisted at the centre line; the

@@ -303,7 +303,8 @@ L=5.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {tail vdsat replica, about 0.18 V at typical. 4.5 um left loop A 44.9 degrees of phase at the hot crossing} 1750 1075 0 1 0.2 0.2 {}
+T {tail vdsat replica, 0.18 V at typical;
+4.5 um left loop A 44.9 degrees hot} 1750 1062 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1030 0 0 {name=Ccm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {0.8 pF, quiet vcm} 2115 1075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 750 0 0 {name=Mpcmi
@@ -334,11 +335,11 @@ spiceprefix=X
 T {replica at 12.5 uA/um, denser than the pair, so vcm errs high} 1190 928 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1030 0 1 {name=Rtcmi
 W=1
-L=12.5
+L=14.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {tail V_DS replica, 0.45 V, so the tails keep 0.33 V at slow} 1190 1075 0 1 0.2 0.2 {}
+T {lifts vcmi: gm_in's tail and Mpcmi both keep 57 mV or more when hot} 1190 1075 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1030 0 0 {name=Ccmi model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {0.8 pF, quiet vcmi} 1415 1075 0 0 0.2 0.2 {}
 T {vk} 2740 590 0 0 0.2 0.2 {}

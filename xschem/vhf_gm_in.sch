@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {degenerated lvt pair, split tails, loads fixed from vhf_bias, AC-coupled input} -1100 -620 0 0 0.25 0.25 {}
+T {degenerated lvt pair, one tail at the centre of R_deg, loads fixed from vhf_bias, AC-coupled input} -1100 -620 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1100 -520 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1100 180 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -1100 -120 0 0 {name=p3 lab=inp}
@@ -62,10 +62,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {matched to M1} 320 -92 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -350 80 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} -20 80 0 0 {name=M3
 L=1
-W=200
-nf=20
+W=400
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -76,29 +76,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {1:32 of the vbn diode, 1.5 mA} -320 108 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 350 80 0 1 {name=M4
-L=1
-W=200
-nf=20
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {matched to M3} 320 108 0 1 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -20 3 0 {name=R3
+T {1:64 of the vbn diode, both sides' 3 mA: one tail, so its noise is common mode} 10 108 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -165 -20 3 0 {name=R3
 W=5.73
-L=3.2
+L=0.72
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {R_deg 253 ohm, G3 = 1.25 G, trades IIP3 for NF} 10 10 0 0 0.15 0.15 {}
+T {half of R_deg, 110 ohm; 220 ohm in all sets G_in, traded for NF against IIP3} -340 62 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 165 -20 3 0 {name=R4
+W=5.73
+L=0.72
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {matched to R3} 150 62 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -350 -420 0 0 {name=M5
 L=4
 W=800
@@ -113,7 +105,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {half of the tail, 800/400 of the vpb diode, L = 4 for output resistance} -320 -392 0 0 0.15 0.15 {}
+T {half of a side, 800/400 of the vpb diode, L = 4 for output resistance} -320 -392 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -420 0 1 {name=M6
 L=4
 W=800
@@ -131,7 +123,7 @@ spiceprefix=X
 T {matched to M5} 320 -392 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -670 -420 0 0 {name=M7
 L=4
-W=792
+W=761.6
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,10 +135,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {other half, 1% short so node B sits within 38 mV of vcm at every corner} -640 -392 0 0 0.15 0.15 {}
+T {other half, 4.8% short so node B sits within 34 mV of vcm at every corner} -640 -392 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 670 -420 0 1 {name=M8
 L=4
-W=792
+W=761.6
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,9 +155,7 @@ N -1100 -520 -650 -520 {lab=vdd}
 N -650 -520 -330 -520 {lab=vdd}
 N -330 -520 330 -520 {lab=vdd}
 N 330 -520 650 -520 {lab=vdd}
-N -1100 180 -330 180 {lab=vss}
-N -330 180 0 180 {lab=vss}
-N 0 180 330 180 {lab=vss}
+N -1100 180 0 180 {lab=vss}
 N -330 -450 -330 -520 {lab=vdd}
 N -330 -420 -330 -450 {lab=vdd}
 N -650 -450 -650 -520 {lab=vdd}
@@ -178,11 +168,8 @@ N -650 -280 -330 -280 {lab=outn}
 N -330 -120 -210 -120 {lab=vss}
 C {devices/lab_pin.sym} -210 -120 0 1 {name=l1 sig_type=std_logic lab=vss}
 N -330 -90 -330 -20 {lab=srcp}
-N -330 -20 -330 50 {lab=srcp}
-N -330 -20 -30 -20 {lab=srcp}
-C {devices/lab_wire.sym} -200 -20 0 0 {name=l2 sig_type=std_logic lab=srcp}
-N -330 80 -330 110 {lab=vss}
-N -330 110 -330 180 {lab=vss}
+N -330 -20 -195 -20 {lab=srcp}
+C {devices/lab_wire.sym} -270 -20 0 0 {name=l2 sig_type=std_logic lab=srcp}
 N -1100 -120 -980 -120 {lab=inp}
 N -920 -120 -790 -120 {lab=gatep}
 N -790 -120 -370 -120 {lab=gatep}
@@ -200,11 +187,8 @@ N 650 -280 330 -280 {lab=outp}
 N 330 -120 210 -120 {lab=vss}
 C {devices/lab_pin.sym} 210 -120 0 0 {name=l7 sig_type=std_logic lab=vss}
 N 330 -90 330 -20 {lab=srcn}
-N 330 -20 330 50 {lab=srcn}
-N 330 -20 30 -20 {lab=srcn}
-C {devices/lab_wire.sym} 200 -20 0 0 {name=l8 sig_type=std_logic lab=srcn}
-N 330 80 330 110 {lab=vss}
-N 330 110 330 180 {lab=vss}
+N 330 -20 195 -20 {lab=srcn}
+C {devices/lab_wire.sym} 270 -20 0 0 {name=l8 sig_type=std_logic lab=srcn}
 N 1100 -120 980 -120 {lab=inn}
 N 920 -120 790 -120 {lab=gaten}
 N 790 -120 370 -120 {lab=gaten}
@@ -214,11 +198,16 @@ N -1100 -420 -690 -420 {lab=vpb}
 C {devices/lab_pin.sym} -370 -420 0 0 {name=l13 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 370 -420 0 1 {name=l14 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 690 -420 0 1 {name=l15 sig_type=std_logic lab=vpb}
-N -1100 80 -370 80 {lab=vbn}
-C {devices/lab_pin.sym} 370 80 0 1 {name=l16 sig_type=std_logic lab=vbn}
+N -1100 80 -40 80 {lab=vbn}
 N -790 -60 -790 20 {lab=vcmi}
 N -790 20 -1100 20 {lab=vcmi}
 N 790 -60 790 20 {lab=vcmi}
 N 790 20 880 20 {lab=vcmi}
 C {devices/lab_pin.sym} 880 20 0 1 {name=l17 sig_type=std_logic lab=vcmi}
-N 0 0 0 180 {lab=vss}
+N -135 -20 135 -20 {lab=ctail}
+N 0 -20 0 50 {lab=ctail}
+C {devices/lab_wire.sym} -70 -20 0 0 {name=l18 sig_type=std_logic lab=ctail}
+N 0 80 0 110 {lab=vss}
+N 0 110 0 180 {lab=vss}
+C {devices/lab_pin.sym} -165 0 1 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 165 0 1 1 {name=l20 sig_type=std_logic lab=vss}

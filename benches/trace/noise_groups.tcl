@@ -23,9 +23,9 @@ if {[dict size $devices] < 100 || ![regexp -line {^onoise_spectrum = (\S+)$} $te
 
 set groups {
     gyrator_tails   {^xdut\.xgyrator\.x[12]\.xm[34]$}
-    gm_in_tails     {^xdut\.xinput\.xm[34]$}
+    gm_in_tails     {^xdut\.xinput\.xm3$}
     loads           {^xdut\.(xinput\.xm[5-8]|xgyrator\.x[12]\.xm([5-9]|10))$}
-    degeneration    {^xdut\.(xinput\.xr3|xgyrator\.x[12]\.xr[14])$}
+    degeneration    {^xdut\.(xinput\.xr[34]|xgyrator\.x[12]\.xr[14])$}
     pairs           {^xdut\.(xinput|xgyrator\.x[12])\.xm[12]$}
     source          {^rsource[pn]$}
     r_q             {^xdut\.xgyrator\.xr[12]$}
