@@ -400,3 +400,20 @@ crossings of passives against transistors.
      - Misses tuning_top and tuning_bottom
      - Node A's dummy 0.39 pF smaller, bank units 8.7% larger, keepers half as long.
      - tuning_top_slow_85c, tuning_bottom_fast_m20c, napvhf_rc.
+
+A later run held NF at every crossing of supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H2
+     - NF 20.97 dB at slow, 85 C, 1.98 V; 20.29 dB at typical, 85 C.
+     - Misses nf
+     - gm_in's tail made one, at R_deg's centre; vcmi 0.06 V higher; R_deg 220 ohm.
+     - nf_supply_temp, nf_rc.

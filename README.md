@@ -116,7 +116,7 @@ both banks' plates being let go and a tone at f0 within 1 dB of its final level.
 ramp bench raises the supply over 100 us with en tied high, and the code_step bench
 steps the code while running, 2 us after en rises, and 2 us after a 10 us supply ramp.
 The crossing runs are in doc/crossings.md and the bias currents and headroom in
-doc/headroom.md, from `make crossings` (see those files for their commit).
+doc/headroom.md, from `make crossings` on 8d8243e.
 
 ## Getting started
 
@@ -167,7 +167,7 @@ signoff/napvhf.toml.
 | Leaf | Script | Matching | Own row |
 |---|---|---|---|
 | vhf_gyrator | layout/vhf_gyrator.tcl with cmfb_res, pairs_tails and loads | gm1's and gm2's pairs, tails and loads in common-centroid rows with dummies; R_deg and R_Q interdigitated | both common-mode loops of the core alone, each node line loaded by kit MIMs equal to the bank at codes 0 and 255 |
-| vhf_gm_in | layout/vhf_gm_in.tcl | pair and split tails common-centroid with dummies, loads in two common-centroid rows, the two sides mirrored | the filter's NF at 100 MHz |
+| vhf_gm_in | layout/vhf_gm_in.tcl | pair common-centroid and the one tail in eight units with dummies about R_deg's two bars, loads in two common-centroid rows, the two sides mirrored | the filter's NF at 100 MHz |
 | vhf_capbank | layout/vhf_capbank.tcl | the p and n lines mirrored about a channel of code lines; each bit's switch, keeper and holder beside its MIM rows; one cell for both banks | the filter's f0 at code 0, the top of the range |
 | vhf_bias | layout/vhf_bias.tcl | the core pair (1 to 8) common-centroid with dummies; every pg mirror in one row with dummies; R_B and the release delay apart | every bias output settled after a supply ramp |
 
@@ -182,8 +182,8 @@ The project's sign-off is `signoff`, a tool this project needs but does not cont
 runs every bench of `signoff/napvhf.toml` at every corner and holds each figure to the
 locked limits in `signoff/napvhf.limits.toml`, and checks each drawn leaf through
 `signoff/LEAF.toml` and its locked `signoff/LEAF.limits.toml`.
-`signoff/napvhf_rc.toml` holds the tuning range where fast transistors meet high R and C
-and slow transistors low R and C, which the locked corners do not pair. signoff's last line is the
+`signoff/napvhf_rc.toml` holds the tuning range and NF where fast transistors meet high R
+and C and slow transistors low R and C, which the locked corners do not pair. signoff's last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While `signoff/pending` lists an open row the verdict is
 `SIGNOFF OPEN` or `SIGNOFF FAIL`, and no release is cut.
 

@@ -12,24 +12,24 @@ no miss of the specification. The rows named _fast_1v62 are printed at the cross
 
 | Bench | Figures | Rows |
 |---|---|---|
-| startup | peak=7.4911e+07..1.1749e+08, startup_us=0.7362, idd_ma=11.07 | startup: met: 0.7362 us (at most 2) at cross_cold; supply_current: met: 11.07 mA (at most 12) at cross_cold |
-| cmfb | dc_gain_a_0_db=33.96, crossover_a_0_mhz=51.99, cm_a_0_v=1.053, dc_gain_a_255_db=33.96, crossover_a_255_mhz=10.02, cm_a_255_v=1.053, dc_gain_b_0_db=24.77, crossover_b_0_mhz=43.52, cm_b_0_v=1.018, dc_gain_b_255_db=24.77, crossover_b_255_mhz=7.997, cm_b_255_v=1.018, vcm_v=1.055, cm_offset_mv=37.17, phase_margin_a_deg=55.67, gain_margin_a_db=34.29, phase_margin_b_deg=80.63, gain_margin_b_db=38.92 | cmfb_a_phase_margin: met: 55.67 deg (at least 45) at cross_cold; cmfb_a_gain_margin: met: 34.29 dB (at least 10) at cross_cold; cmfb_b_phase_margin: met: 80.63 deg (at least 45) at cross_cold; cmfb_b_gain_margin: met: 38.92 dB (at least 10) at cross_cold; cmfb_a_phase_margin_fast_1v62: met: 55.67 deg (at least 45) at cross_cold vdd=1.62; cmfb_a_gain_margin_fast_1v62: met: 34.29 dB (at least 10) at cross_cold vdd=1.62; cmfb_b_phase_margin_fast_1v62: met: 80.63 deg (at least 45) at cross_cold vdd=1.62; cmfb_b_gain_margin_fast_1v62: met: 38.92 dB (at least 10) at cross_cold vdd=1.62; node_offset: met: 37.17 mV (at most 50) at cross_cold; node_offset_fast_1v62: met: 37.17 mV (at most 50) at cross_cold vdd=1.62 |
-| selectivity | peak=4.4628e+07..2.0477e+08, f0_45_mhz=44.84, gain_45_db=12.8, f0_100_mhz=99.45, gain_100_db=12.08, f0_180_mhz=179.6, gain_180_db=11.66, q_45=4.511, q_100=4.215, q_180=4.096, reject_3f0_db=21.01 | q_45: met: 4.511 (at least 3, at most 5.5) at cross_cold; q_100: met: 4.215 (at least 3, at most 5.5) at cross_cold; q_180: met: 4.096 (at least 3, at most 5.5) at cross_cold; reject_3f0: met: 21.01 dB (at least 17) at cross_cold; q_45_fast_1v62: met: 4.511 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_100_fast_1v62: met: 4.215 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_180_fast_1v62: met: 4.096 (at least 3, at most 5.5) at cross_cold vdd=1.62; reject_3f0_fast_1v62: met: 21.01 dB (at least 17) at cross_cold vdd=1.62 |
-| code_step | running_low_v=0.6741, running_settle_us=0.05445, release_255_low_v=0.6313, release_255_settle_us=0.07847, release_128_low_v=0.6633, release_128_settle_us=0.05514, ramp_255_low_v=0.6162, ramp_255_settle_us=0.07879, cm_low_v=0.6162, settle_us=0.07879 | code_step_low_cm: met: 0.6162 V (at least 0.5) at cross_cold; code_step_low_cm_fast_1v62: met: 0.6162 V (at least 0.5) at cross_cold vdd=1.62; code_step_settling: met: 0.07879 us (at most 1) at cross_cold |
-| enable | peak=7.4911e+07..1.1749e+08, startup_rise_us=1.245, startup_pulse_1ns_us=1.044, startup_pulse_4ns_us=1.044, startup_pulse_10ns_us=1.044, startup_pulse_30ns_us=1.044, startup_pulse_100ns_us=1.205, startup_restart_us=1.245, idd_off_ua=3.389, en_startup_us=1.245, plate_low_v=-0.09366, node_low_v=1.007 | enable_startup: met: 1.245 us (at most 2) at cross_cold; disabled_current: met: 3.389 uA (at most 10) at cross_cold; enable_plate_low: met: -0.09366 V (at least -0.2) at cross_cold; enable_node_low: met: 1.007 V (at least 0.5) at cross_cold; enable_startup_fast_1v62: met: 1.245 us (at most 2) at cross_cold vdd=1.62; disabled_current_fast_1v62: met: 3.389 uA (at most 10) at cross_cold vdd=1.62; enable_plate_low_fast_1v62: met: -0.09366 V (at least -0.2) at cross_cold vdd=1.62; enable_node_low_fast_1v62: met: 1.007 V (at least 0.5) at cross_cold vdd=1.62 |
-| noise | peak=7.4911e+07..1.1749e+08, nf_db=17.68 | nf: met: 17.68 dB (at most 20) at cross_cold; nf_stretch: missed: 17.68 dB (at most 16) at cross_cold |
-| linearity | peak=7.4911e+07..1.1749e+08, pin_dbm=-20.02, gain_db=11.89, iip3_dbm=-4.4 | iip3: met: -4.4 dBm (at least -5) at cross_cold; iip3_stretch: missed: -4.4 dBm (at least 0) at cross_cold |
+| startup | peak=7.49e+07..1.1751e+08, startup_us=0.7198, idd_ma=11 | startup: met: 0.7198 us (at most 2) at cross_cold; supply_current: met: 11 mA (at most 12) at cross_cold |
+| cmfb | dc_gain_a_0_db=33.14, crossover_a_0_mhz=52.07, cm_a_0_v=1.051, dc_gain_a_255_db=33.14, crossover_a_255_mhz=10.01, cm_a_255_v=1.051, dc_gain_b_0_db=23.97, crossover_b_0_mhz=44.32, cm_b_0_v=1.024, dc_gain_b_255_db=23.98, crossover_b_255_mhz=8.196, cm_b_255_v=1.024, vcm_v=1.055, cm_offset_mv=31.8, phase_margin_a_deg=56.56, gain_margin_a_db=34.23, phase_margin_b_deg=79.18, gain_margin_b_db=38.33 | cmfb_a_phase_margin: met: 56.56 deg (at least 45) at cross_cold; cmfb_a_gain_margin: met: 34.23 dB (at least 10) at cross_cold; cmfb_b_phase_margin: met: 79.18 deg (at least 45) at cross_cold; cmfb_b_gain_margin: met: 38.33 dB (at least 10) at cross_cold; cmfb_a_phase_margin_fast_1v62: met: 56.56 deg (at least 45) at cross_cold vdd=1.62; cmfb_a_gain_margin_fast_1v62: met: 34.23 dB (at least 10) at cross_cold vdd=1.62; cmfb_b_phase_margin_fast_1v62: met: 79.18 deg (at least 45) at cross_cold vdd=1.62; cmfb_b_gain_margin_fast_1v62: met: 38.33 dB (at least 10) at cross_cold vdd=1.62; node_offset: met: 31.8 mV (at most 50) at cross_cold; node_offset_fast_1v62: met: 31.8 mV (at most 50) at cross_cold vdd=1.62 |
+| selectivity | peak=4.4611e+07..2.049e+08, f0_45_mhz=44.83, gain_45_db=13.11, f0_100_mhz=99.46, gain_100_db=12.4, f0_180_mhz=179.7, gain_180_db=12, q_45=4.466, q_100=4.177, q_180=4.064, reject_3f0_db=20.94 | q_45: met: 4.466 (at least 3, at most 5.5) at cross_cold; q_100: met: 4.177 (at least 3, at most 5.5) at cross_cold; q_180: met: 4.064 (at least 3, at most 5.5) at cross_cold; reject_3f0: met: 20.94 dB (at least 17) at cross_cold; q_45_fast_1v62: met: 4.466 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_100_fast_1v62: met: 4.177 (at least 3, at most 5.5) at cross_cold vdd=1.62; q_180_fast_1v62: met: 4.064 (at least 3, at most 5.5) at cross_cold vdd=1.62; reject_3f0_fast_1v62: met: 20.94 dB (at least 17) at cross_cold vdd=1.62 |
+| code_step | running_low_v=0.6772, running_settle_us=0.05245, release_255_low_v=0.6303, release_255_settle_us=0.0765, release_128_low_v=0.6622, release_128_settle_us=0.05316, ramp_255_low_v=0.6164, ramp_255_settle_us=0.07712, cm_low_v=0.6164, settle_us=0.07712 | code_step_low_cm: met: 0.6164 V (at least 0.5) at cross_cold; code_step_low_cm_fast_1v62: met: 0.6164 V (at least 0.5) at cross_cold vdd=1.62; code_step_settling: met: 0.07712 us (at most 1) at cross_cold |
+| enable | peak=7.49e+07..1.1751e+08, startup_rise_us=1.245, startup_pulse_1ns_us=1.044, startup_pulse_4ns_us=1.044, startup_pulse_10ns_us=1.044, startup_pulse_30ns_us=1.044, startup_pulse_100ns_us=1.205, startup_restart_us=1.245, idd_off_ua=3.388, en_startup_us=1.245, plate_low_v=-0.08993, node_low_v=1.006 | enable_startup: met: 1.245 us (at most 2) at cross_cold; disabled_current: met: 3.388 uA (at most 10) at cross_cold; enable_plate_low: met: -0.08993 V (at least -0.2) at cross_cold; enable_node_low: met: 1.006 V (at least 0.5) at cross_cold; enable_startup_fast_1v62: met: 1.245 us (at most 2) at cross_cold vdd=1.62; disabled_current_fast_1v62: met: 3.388 uA (at most 10) at cross_cold vdd=1.62; enable_plate_low_fast_1v62: met: -0.08993 V (at least -0.2) at cross_cold vdd=1.62; enable_node_low_fast_1v62: met: 1.006 V (at least 0.5) at cross_cold vdd=1.62 |
+| noise | peak=7.49e+07..1.1751e+08, nf_db=16.62 | nf: met: 16.62 dB (at most 20) at cross_cold; nf_stretch: missed: 16.62 dB (at most 16) at cross_cold; nf_supply_temp: met: 18.41 dB (at most 20) at cross_cold temp=85 vdd=1.98; 4 values from 16.62 to 18.41 |
+| linearity | peak=7.49e+07..1.1751e+08, pin_dbm=-20.02, gain_db=12.19, iip3_dbm=-4.77 | iip3: met: -4.77 dBm (at least -5) at cross_cold; iip3_stretch: missed: -4.77 dBm (at least 0) at cross_cold |
 
 ## cross_hot (ff, 85 C, 1.62 V, R and C low)
 
 | Bench | Figures | Rows |
 |---|---|---|
-| startup | peak=7.1659e+07..1.1245e+08, startup_us=0.4015, idd_ma=12.42 | startup: met: 0.4015 us (at most 2) at cross_hot; supply_current: missed: 12.42 mA (at most 12) at cross_hot |
-| cmfb | dc_gain_a_0_db=26.42, crossover_a_0_mhz=46.39, cm_a_0_v=1.034, dc_gain_a_255_db=26.42, crossover_a_255_mhz=9.181, cm_a_255_v=1.034, dc_gain_b_0_db=18.75, crossover_b_0_mhz=40.32, cm_b_0_v=1.006, dc_gain_b_255_db=18.75, crossover_b_255_mhz=7.452, cm_b_255_v=1.006, vcm_v=1.014, cm_offset_mv=19.63, phase_margin_a_deg=52.02, gain_margin_a_db=33.44, phase_margin_b_deg=75.54, gain_margin_b_db=37.65 | cmfb_a_phase_margin: met: 52.02 deg (at least 45) at cross_hot; cmfb_a_gain_margin: met: 33.44 dB (at least 10) at cross_hot; cmfb_b_phase_margin: met: 75.54 deg (at least 45) at cross_hot; cmfb_b_gain_margin: met: 37.65 dB (at least 10) at cross_hot; cmfb_a_phase_margin_fast_1v62: met: 52.02 deg (at least 45) at cross_hot vdd=1.62; cmfb_a_gain_margin_fast_1v62: met: 33.44 dB (at least 10) at cross_hot vdd=1.62; cmfb_b_phase_margin_fast_1v62: met: 75.54 deg (at least 45) at cross_hot vdd=1.62; cmfb_b_gain_margin_fast_1v62: met: 37.65 dB (at least 10) at cross_hot vdd=1.62; node_offset: met: 19.63 mV (at most 50) at cross_hot; node_offset_fast_1v62: met: 19.63 mV (at most 50) at cross_hot vdd=1.62 |
-| selectivity | peak=4.3757e+07..1.9636e+08, f0_45_mhz=44.87, gain_45_db=10.88, f0_100_mhz=99.48, gain_100_db=10.36, f0_180_mhz=179.3, gain_180_db=10.21, q_45=3.741, q_100=3.58, q_180=3.591, reject_3f0_db=19.61 | q_45: met: 3.741 (at least 3, at most 5.5) at cross_hot; q_100: met: 3.58 (at least 3, at most 5.5) at cross_hot; q_180: met: 3.591 (at least 3, at most 5.5) at cross_hot; reject_3f0: met: 19.61 dB (at least 17) at cross_hot; q_45_fast_1v62: met: 3.741 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_100_fast_1v62: met: 3.58 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_180_fast_1v62: met: 3.591 (at least 3, at most 5.5) at cross_hot vdd=1.62; reject_3f0_fast_1v62: met: 19.61 dB (at least 17) at cross_hot vdd=1.62 |
-| code_step | running_low_v=0.7345, running_settle_us=0.04597, release_255_low_v=0.6623, release_255_settle_us=0.07383, release_128_low_v=0.6913, release_128_settle_us=0.05071, ramp_255_low_v=0.5587, ramp_255_settle_us=0.07636, cm_low_v=0.5587, settle_us=0.07636 | code_step_low_cm: met: 0.5587 V (at least 0.5) at cross_hot; code_step_low_cm_fast_1v62: met: 0.5587 V (at least 0.5) at cross_hot vdd=1.62; code_step_settling: met: 0.07636 us (at most 1) at cross_hot |
-| enable | peak=7.1659e+07..1.1245e+08, startup_rise_us=0.8831, startup_pulse_1ns_us=0.7627, startup_pulse_4ns_us=0.7627, startup_pulse_10ns_us=0.7627, startup_pulse_30ns_us=0.7627, startup_pulse_100ns_us=0.7627, startup_restart_us=0.8831, idd_off_ua=4.789, en_startup_us=0.8831, plate_low_v=-0.04808, node_low_v=0.9646 | enable_startup: met: 0.8831 us (at most 2) at cross_hot; disabled_current: met: 4.789 uA (at most 10) at cross_hot; enable_plate_low: met: -0.04808 V (at least -0.2) at cross_hot; enable_node_low: met: 0.9646 V (at least 0.5) at cross_hot; enable_startup_fast_1v62: met: 0.8831 us (at most 2) at cross_hot vdd=1.62; disabled_current_fast_1v62: met: 4.789 uA (at most 10) at cross_hot vdd=1.62; enable_plate_low_fast_1v62: met: -0.04808 V (at least -0.2) at cross_hot vdd=1.62; enable_node_low_fast_1v62: met: 0.9646 V (at least 0.5) at cross_hot vdd=1.62 |
-| noise | peak=7.1659e+07..1.1245e+08, nf_db=19.25 | nf: met: 19.25 dB (at most 20) at cross_hot; nf_stretch: missed: 19.25 dB (at most 16) at cross_hot |
+| startup | peak=7.1591e+07..1.1235e+08, startup_us=0.3536, idd_ma=12.33 | startup: met: 0.3536 us (at most 2) at cross_hot; supply_current: missed: 12.33 mA (at most 12) at cross_hot |
+| cmfb | dc_gain_a_0_db=25.82, crossover_a_0_mhz=46.49, cm_a_0_v=1.032, dc_gain_a_255_db=25.82, crossover_a_255_mhz=9.173, cm_a_255_v=1.032, dc_gain_b_0_db=17.48, crossover_b_0_mhz=40.44, cm_b_0_v=1.014, dc_gain_b_255_db=17.49, crossover_b_255_mhz=7.579, cm_b_255_v=1.014, vcm_v=1.014, cm_offset_mv=17.09, phase_margin_a_deg=53.56, gain_margin_a_db=33.42, phase_margin_b_deg=76.18, gain_margin_b_db=37.17 | cmfb_a_phase_margin: met: 53.56 deg (at least 45) at cross_hot; cmfb_a_gain_margin: met: 33.42 dB (at least 10) at cross_hot; cmfb_b_phase_margin: met: 76.18 deg (at least 45) at cross_hot; cmfb_b_gain_margin: met: 37.17 dB (at least 10) at cross_hot; cmfb_a_phase_margin_fast_1v62: met: 53.56 deg (at least 45) at cross_hot vdd=1.62; cmfb_a_gain_margin_fast_1v62: met: 33.42 dB (at least 10) at cross_hot vdd=1.62; cmfb_b_phase_margin_fast_1v62: met: 76.18 deg (at least 45) at cross_hot vdd=1.62; cmfb_b_gain_margin_fast_1v62: met: 37.17 dB (at least 10) at cross_hot vdd=1.62; node_offset: met: 17.09 mV (at most 50) at cross_hot; node_offset_fast_1v62: met: 17.09 mV (at most 50) at cross_hot vdd=1.62 |
+| selectivity | peak=4.3719e+07..1.9627e+08, f0_45_mhz=44.83, gain_45_db=11.13, f0_100_mhz=100.2, gain_100_db=10.61, f0_180_mhz=179.2, gain_180_db=10.49, q_45=3.658, q_100=3.502, q_180=3.522, reject_3f0_db=19.43 | q_45: met: 3.658 (at least 3, at most 5.5) at cross_hot; q_100: met: 3.502 (at least 3, at most 5.5) at cross_hot; q_180: met: 3.522 (at least 3, at most 5.5) at cross_hot; reject_3f0: met: 19.43 dB (at least 17) at cross_hot; q_45_fast_1v62: met: 3.658 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_100_fast_1v62: met: 3.502 (at least 3, at most 5.5) at cross_hot vdd=1.62; q_180_fast_1v62: met: 3.522 (at least 3, at most 5.5) at cross_hot vdd=1.62; reject_3f0_fast_1v62: met: 19.43 dB (at least 17) at cross_hot vdd=1.62 |
+| code_step | running_low_v=0.742, running_settle_us=0.04299, release_255_low_v=0.6574, release_255_settle_us=0.07074, release_128_low_v=0.6868, release_128_settle_us=0.04871, ramp_255_low_v=0.5801, ramp_255_settle_us=0.07277, cm_low_v=0.5801, settle_us=0.07277 | code_step_low_cm: met: 0.5801 V (at least 0.5) at cross_hot; code_step_low_cm_fast_1v62: met: 0.5801 V (at least 0.5) at cross_hot vdd=1.62; code_step_settling: met: 0.07277 us (at most 1) at cross_hot |
+| enable | peak=7.1591e+07..1.1235e+08, startup_rise_us=0.8763, startup_pulse_1ns_us=0.7568, startup_pulse_4ns_us=0.7568, startup_pulse_10ns_us=0.7568, startup_pulse_30ns_us=0.7568, startup_pulse_100ns_us=0.7568, startup_restart_us=0.8763, idd_off_ua=4.754, en_startup_us=0.8763, plate_low_v=-0.04811, node_low_v=0.8916 | enable_startup: met: 0.8763 us (at most 2) at cross_hot; disabled_current: met: 4.754 uA (at most 10) at cross_hot; enable_plate_low: met: -0.04811 V (at least -0.2) at cross_hot; enable_node_low: met: 0.8916 V (at least 0.5) at cross_hot; enable_startup_fast_1v62: met: 0.8763 us (at most 2) at cross_hot vdd=1.62; disabled_current_fast_1v62: met: 4.754 uA (at most 10) at cross_hot vdd=1.62; enable_plate_low_fast_1v62: met: -0.04811 V (at least -0.2) at cross_hot vdd=1.62; enable_node_low_fast_1v62: met: 0.8916 V (at least 0.5) at cross_hot vdd=1.62 |
+| noise | peak=7.1591e+07..1.1235e+08, nf_db=18.21 | nf: met: 18.21 dB (at most 20) at cross_hot; nf_stretch: missed: 18.21 dB (at most 16) at cross_hot; nf_supply_temp: met: 18.36 dB (at most 20) at cross_hot temp=85 vdd=1.98; 4 values from 16.59 to 18.36 |
 
 ## Targets at the hot crossing
 
@@ -38,7 +38,7 @@ typical only. The samples are signoff's fixed seeds at cross_hot, every leaf ext
 
 | Target | Bar | Figure | Verdict |
 |---|---|---|---|
-| Q at the code nearest 45 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.401 to 3.943 | met |
-| Q at the code nearest 100 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.257 to 3.766 | met |
-| Q at the code nearest 180 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.242 to 3.793 | met |
-| loop A's phase margin | at least 50 deg | 52.02 deg | met |
+| Q at the code nearest 45 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.302 to 3.851 | met |
+| Q at the code nearest 100 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.168 to 3.695 | met |
+| Q at the code nearest 180 MHz, 16 fixed-seed mismatch samples | at least 3 | 3.158 to 3.733 | met |
+| loop A's phase margin | at least 50 deg | 53.56 deg | met |

@@ -731,3 +731,68 @@ the run of ca88a3a. At 85 C, where no row holds NF yet, it rose from 20.62 to 20
 with slow transistors and from 20.13 to 20.22 dB with typical (noise bench, hand runs
 of the circuits before and after), so that miss, in signoff/pending as nf_85c, grew by
 0.12 and 0.09 dB.
+
+# Noise over the supply and temperature ranges
+
+The rows napvhf:nf_supply_temp (tt, slow and fast transistors) and napvhf_rc:nf_rc (the
+crossings of passives against transistors) hold NF at every crossing of 1.62 to 1.98 V
+and -20 to 85 C.
+
+## NF above 20 dB at 85 C
+
+On the circuit of 783357c six of the twenty-four points missed (noise bench, signoff sim,
+every leaf extracted): 20.74 and 20.97 dB at ss with high R and C, 85 C, 1.62 and 1.98 V;
+20.07 and 20.29 dB at tt, 85 C; 20.74 and 20.93 dB at ff with high R and C, 85 C. From
+-20 to 85 C NF rose by 1.6 dB at slow, about what kT alone gives (1.5 dB): the devices'
+noise grows with the temperature while the input transconductance G_in falls, and the
+0.6 dB of margin at the project's corners was not enough. At 1.98 V the bias runs more
+current, so the loads make more noise and NF is 0.2 dB higher than at 1.62 V.
+
+The output noise at ss, 85 C split as: the gyrator cells' split tails 35%, gm_in's split
+tails 16%, the gyrator's loads 13%, the gyrator's R_deg 8.6%, gm_in's loads 8.5%, gm_in's
+R_deg 4.2% (.noise contributions of the extracted netlists). A split tail's noise reaches
+the output through R_deg, so it counts as a differential current; one tail at the centre
+of R_deg carries the same current with its noise in common mode.
+
+Attempts, each against the worst point and IIP3 at slow (hand runs, every leaf
+extracted, edited netlists):
+
+1. gm_in with one tail at the centre of R_deg (two bars of 110 ohm), vcmi as it was.
+   20.45 dB at ss, 85 C, 1.98 V, where 0.52 dB better was planned: the tail now sits I
+   R_deg/2 (0.2 V) below the sources, kept 0.02 V over vdsat, carried 5% less current, and
+   the gain fell 0.46 dB.
+2. As 1, with vcmi 0.13 V higher (Rtcmi 17 um in place of 12.5 um). The tail keeps 0.12 to
+   0.22 V over vdsat and the pair 0.25 to 0.47 V (schematic operating points over the
+   corners and crossings). 20.45 dB, with IIP3 at slow -3.54 dBm (-3.83 before): the
+   dynamic range grew by 0.8 dB, not yet as NF.
+3. As 2, with a quarter of each gyrator tail moved to its cell's R_deg centre (the
+   gyrator's headroom allows no more: the moved quarter keeps 0.04 V over vdsat at ss,
+   85 C, and half of each tail would sit at vdsat). 19.97 dB, but with R_deg of gm_in at
+   237 ohm IIP3 at slow fell to -4.30 dBm, no better a trade than R_deg of gm_in alone
+   (4), and f0 fell 1.7% at ss, 85 C, because the split tails' output conductance, high
+   there, adds to the degeneration. Not taken.
+4. As 2, with R_deg of gm_in lowered for more G_in: 237, 228 and 220 ohm gave 20.10,
+   19.91 and 19.69 dB against IIP3 at slow of -3.9, -4.09 and -4.32 dBm. 220 ohm (two
+   bars 5.73 x 0.72 um) is taken.
+5. As 4 with 220 ohm, but vcmi lifted less (Rtcmi 14.5 um, about 0.06 V): with 17 um the
+   pg mirror that feeds vcmi (Mpcmi) kept only 22 mV over vdsat at the hot crossing and
+   none at ss, 85 C, 1.62 V, since every pg mirror has the same vdsat (0.28 V there) and
+   vcmi had come within 0.30 V of vdd. With 14.5 um Mpcmi keeps 58 and 83 mV and the
+   common tail 93 and 73 mV at those two points (schematic operating points). NF is
+   unchanged (19.68 dB at the worst point), and IIP3 at slow reads -4.42 dBm. Taken.
+
+The common tail, at its lower V_DS, carries about 2% less current than the split tails
+did, while gm_in's loads stayed fixed from vpb, so node B sat 20 to 30 mV higher over the
+corners (57 mV above vcm at fast, headroom bench), its loads lost that much headroom, and
+Q at the hot crossing fell to 3.57, 3.43 and 3.45, with 3.08 the lowest over 16 mismatch
+samples there. gm_in's second load pair is now 761.6 um (792 um before), 4.8% short of
+the first, which puts node B within 34 mV of vcm at tt, slow, fast and both crossings
+again.
+
+With gm_in redrawn (the tail's eight units on a ctail track below the source tracks,
+each bar's source head rising in metal3, DRC and LVS clean, 30,269 um^2) and Rtcmi
+redrawn, hand runs of every leaf extracted read: NF 19.68 dB at slow, 85 C, 1.98 V (the
+worst point) and 19.61 dB at ff with high R and C, 85 C, 1.98 V; 17.90 and 18.36 dB at
+slow and fast; IIP3 -4.12 and -4.34 dBm at tt and slow; Q at the hot crossing 3.66, 3.50
+and 3.52 (3.74, 3.58 and 3.59 before); node_offset 28.4 mV at fast. The whole run is in
+the README.
