@@ -27,86 +27,93 @@ leaf's views and its own row, from the run described after it.
 | Leaf | Schematic | Layout | DRC | LVS | In the filter | LEF | Own row, tt / slow / fast |
 |---|---|---|---|---|---|---|---|
 | vhf_gyrator | xschem | layout/vhf_gyrator.tcl | clean | match | extracted | judged | common-mode phase margin, at least 45: 60.99 / 68.3 / 52.81 deg |
-| vhf_gm_in | xschem | layout/vhf_gm_in.tcl | clean | match | extracted | judged | NF, at most 20: 19.37 / 19.16 / 19.46 dB |
-| vhf_capbank | xschem | layout/vhf_capbank.tcl | clean | match | extracted | judged | f0 at code 0, at least 180: 226.3 / 195.7 / 264.1 MHz |
-| vhf_bias | xschem | layout/vhf_bias.tcl | clean | match | extracted | judged | start-up, at most 2: 0.7886 / 1.344 / 0.4354 us |
+| vhf_gm_in | xschem | layout/vhf_gm_in.tcl | clean | match | extracted | judged | NF, at most 20: 18.17 / 17.9 / 18.36 dB |
+| vhf_capbank | xschem | layout/vhf_capbank.tcl | clean | match | extracted | judged | f0 at code 0, at least 180: 226.7 / 196 / 264.5 MHz |
+| vhf_bias | xschem | layout/vhf_bias.tcl | clean | match | extracted | judged | start-up, at most 2: 0.7884 / 1.344 / 0.4349 us |
 
 Every figure below comes from one whole `signoff run` of each configuration, made as CI
 makes it (a fresh clone with shared/ beside it, an empty HOME, `bash .ci/run`) on commit
-57854b7, and is taken from its `spec/values.csv`. All six configurations end in
-SIGNOFF PASS. No row holds NF at 85 C yet, where it is above 20 dB with slow and
-typical transistors (20.74 and 20.22 dB, hand runs of the noise bench, every leaf
-extracted); signoff/pending lists it under the rows nf_supply_temp and nf_rc. doc/datasheet.md holds the same run's
+311e75c, and is taken from its `spec/values.csv`. All six configurations end in
+SIGNOFF PASS, and signoff/pending is empty. doc/datasheet.md holds the same run's
 figures with plots, made by `make datasheet`. The corners are tt (27 C, 1.8 V), slow
 (ss, -20 C, 1.62 V, high R and C) and fast (ff, 85 C, 1.98 V, low R and C). A blank cell
 is a corner the row is not held at. Mismatch rows take 16 fixed-seed samples at typical.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| tuning_top | at least 180 MHz | 226.3 | 195.7 | 264.1 | met |
-| tuning_bottom | at most 45 MHz | 33.55 | 27.61 | 41.38 | met |
-| tuning_step | at most 6 % | 2.319 | 2.469 | 2.185 | met |
-| q_45 | 3 to 5.5 | 4.654 | 4.505 | 4.664 | met |
-| q_100 | 3 to 5.5 | 4.414 | 4.15 | 4.467 | met |
-| q_180 | 3 to 5.5 | 4.312 | 4.025 | 4.516 | met |
-| reject_3f0 | at least 17 dB | 21.41 | 20.87 | 21.52 | met |
-| iip3 | at least -5 dBm | -3.723 | -3.832 |  | met |
-| nf | at most 20 dB | 19.37 | 19.16 | 19.46 | met |
-| cmfb_a_phase_margin | at least 45 deg | 61.19 | 65.9 | 55.01 | met |
-| cmfb_a_gain_margin | at least 10 dB | 33.44 | 35.43 | 32.01 | met |
-| cmfb_b_phase_margin | at least 45 deg | 81.72 | 91.26 | 73.39 | met |
-| cmfb_b_gain_margin | at least 10 dB | 36.44 | 39.39 | 34.71 | met |
-| startup | at most 2 us | 0.5771 | 1.046 | 0.4237 | met |
-| supply_current | at most 12 mA, tt only | 11.28 |  |  | met |
-| function_typical | at least 17 dB, tt only | 21.44 |  |  | met |
-| function | at least 17 dB | 21.44 | 20.9 | 21.55 | met |
-| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.48 to 4.769, 4.237 to 4.537, 4.104 to 4.453 | | | met |
-| model_f0 (model) | at most 3 % | 0.2532 | 0.3352 | 0.2579 | met |
+| tuning_top | at least 180 MHz | 226.7 | 196 | 264.5 | met |
+| tuning_bottom | at most 45 MHz | 33.56 | 27.62 | 41.4 | met |
+| tuning_step | at most 6 % | 2.315 | 2.454 | 2.212 | met |
+| q_45 | 3 to 5.5 | 4.586 | 4.456 | 4.576 | met |
+| q_100 | 3 to 5.5 | 4.354 | 4.109 | 4.388 | met |
+| q_180 | 3 to 5.5 | 4.256 | 3.987 | 4.436 | met |
+| reject_3f0 | at least 17 dB | 21.3 | 20.79 | 21.37 | met |
+| iip3 | at least -5 dBm | -4.116 | -4.343 |  | met |
+| nf | at most 20 dB | 18.17 | 17.9 | 18.36 | met |
+| cmfb_a_phase_margin | at least 45 deg | 61.32 | 66.14 | 55.22 | met |
+| cmfb_a_gain_margin | at least 10 dB | 33.36 | 35.34 | 31.94 | met |
+| cmfb_b_phase_margin | at least 45 deg | 80.83 | 89.84 | 72.8 | met |
+| cmfb_b_gain_margin | at least 10 dB | 36.23 | 39.04 | 34.51 | met |
+| startup | at most 2 us | 0.571 | 1.033 | 0.4232 | met |
+| supply_current | at most 12 mA, tt only | 11.22 |  |  | met |
+| function_typical | at least 17 dB, tt only | 21.33 |  |  | met |
+| function | at least 17 dB | 21.33 | 20.82 | 21.4 | met |
+| q_45, q_100, q_180 with mismatch | 3 to 5.5 | 4.399 to 4.691, 4.169 to 4.473, 4.036 to 4.398 | | | met |
+| model_f0 (model) | at most 3 % | 0.256 | 0.3363 | 0.26 | met |
 
 Project rows (signoff/napvhf.toml). The hot crossing of the specification's ranges is
 the fast corner at 1.62 V (ff, 85 C, low R and C), so these rows are held there too.
 
 | Row | Limit | tt | slow | fast | fast at 1.62 V | Status |
 |---|---|---|---|---|---|---|
-| q_45, q_100, q_180 | 3 to 5.5 | | | | 3.741, 3.58, 3.591 | met |
-| reject_3f0 | at least 17 dB | | | | 19.61 | met |
-| function | at least 17 dB | | | | 19.63 | met |
-| cmfb_a phase and gain margin | 45 deg, 10 dB | | | | 52.02, 33.44 | met |
-| cmfb_b phase and gain margin | 45 deg, 10 dB | | | | 75.54, 37.65 | met |
-| node_offset | at most 50 mV | 10.23 | 39.52 | 26.82 | 19.63 | met |
-| code_step_low_cm | at least 0.5 V | 0.6493 | 0.605 | 0.6741 | 0.5587 | met |
-| code_step_settling | at most 1 us | 0.08501 | 0.1028 | 0.06671 |  | met |
-| enable_startup | at most 2 us | 1.195 | 1.719 | 0.8819 | 0.8831 | met |
-| disabled_current | at most 10 uA | 3.857 | 4.049 | 6.371 | 4.789 | met |
-| enable_plate_low | at least -0.2 V | -0.04765 | -0.03421 | -0.09406 | -0.04808 | met |
-| enable_node_low | at least 0.5 V | 1.048 | 1.008 | 1.082 | 0.9646 | met |
-| enable_zero_startup | at most 2 us | 1.18 | 1.692 | 0.8774 | 0.8445 | met |
-| disabled_current_zero | at most 10 uA | 3.856 | 4.048 | 6.187 | 4.687 | met |
-| enable_zero_plate_low | at least -0.2 V | -0.0662 | -0.04654 | -0.1213 | -0.06454 | met |
-| enable_zero_node_low | at least 0.5 V | 1.048 | 1.007 | 1.082 | 0.9645 | met |
-| ramp_plate_low | at least -0.2 V | -0.02828 | -0.008915 | -0.02753 | -0.02079 | met |
-| ramp_node_low | at least 0.5 V | 0.8996 | 0.9884 | 1.082 | 0.9645 | met |
+| q_45, q_100, q_180 | 3 to 5.5 | | | | 3.658, 3.502, 3.522 | met |
+| reject_3f0 | at least 17 dB | | | | 19.43 | met |
+| function | at least 17 dB | | | | 19.45 | met |
+| cmfb_a phase and gain margin | 45 deg, 10 dB | | | | 53.56, 33.42 | met |
+| cmfb_b phase and gain margin | 45 deg, 10 dB | | | | 76.18, 37.17 | met |
+| node_offset | at most 50 mV | 10.14 | 38.04 | 28.38 | 17.09 | met |
+| code_step_low_cm | at least 0.5 V | 0.6375 | 0.6059 | 0.685 | 0.5801 | met |
+| code_step_settling | at most 1 us | 0.08495 | 0.1021 | 0.06678 |  | met |
+| enable_startup | at most 2 us | 1.194 | 1.717 | 0.8813 | 0.8763 | met |
+| disabled_current | at most 10 uA | 3.857 | 4.048 | 6.361 | 4.754 | met |
+| enable_plate_low | at least -0.2 V | -0.04758 | -0.03419 | -0.09399 | -0.04811 | met |
+| enable_node_low | at least 0.5 V | 1.048 | 1.007 | 1.082 | 0.8916 | met |
+| enable_zero_startup | at most 2 us | 1.177 | 1.71 | 0.8759 | 0.8448 | met |
+| disabled_current_zero | at most 10 uA | 3.856 | 4.048 | 6.176 | 4.677 | met |
+| enable_zero_plate_low | at least -0.2 V | -0.06608 | -0.04653 | -0.1212 | -0.06439 | met |
+| enable_zero_node_low | at least 0.5 V | 1.048 | 1.007 | 1.082 | 0.9646 | met |
+| ramp_plate_low | at least -0.2 V | -0.02755 | -0.008856 | -0.02707 | -0.02051 | met |
+| ramp_node_low | at least 0.5 V | 0.8248 | 0.9868 | 1.082 | 0.9645 | met |
 | ramp_startup | at most 2 us | 0 | 0 | 0 | 0 | met |
-| node_offset with mismatch | at most 50 mV | 5.36 to 26.29 | | | | met |
-| model_q_lowest (model, 256 codes) | at least 3 | 4.244 | 4.015 | 4.338 | | met |
-| model_q_highest (model, 256 codes) | at most 5.5 | 4.744 | 4.687 | 4.702 | | met |
-| model_step (model, 256 codes) | at most 6 % | 2.298 | 2.5 | 2.086 | | met |
+| node_offset with mismatch | at most 50 mV | 6.09 to 22.4 | | | | met |
+| model_q_lowest (model, 256 codes) | at least 3 | 4.188 | 3.978 | 4.264 | | met |
+| model_q_highest (model, 256 codes) | at most 5.5 | 4.674 | 4.634 | 4.614 | | met |
+| model_step (model, 256 codes) | at most 6 % | 2.3 | 2.503 | 2.089 | | met |
 
 The ends of the range are also held at the other end of the temperature range, where
 the corners leave them (project rows), and at the crossings of passives against
-transistors (signoff/napvhf_rc.toml, from the same CI run):
+transistors (signoff/napvhf_rc.toml); NF is held at every crossing of 1.62 to 1.98 V and
+-20 to 85 C with each corner's transistors and passives (nf_supply_temp) and at both
+crossings of passives against transistors (nf_rc). From the same CI run:
 
 | Row | Limit | Conditions | Value | Status |
 |---|---|---|---|---|
 | tuning_top_slow_85c | at least 180 MHz | ss, high R and C, 1.62 V, 85 C | 184.8 | met |
-| tuning_bottom_fast_m20c | at most 45 MHz | ff, low R and C, 1.98 V, -20 C | 43.99 | met |
-| tuning_top_ff_rc_high | at least 180 MHz | ff, high R and C, 85 C, 1.62 and 1.98 V | 188.7, 195.4 | met |
-| tuning_bottom_ss_rc_low | at most 45 MHz | ss, low R and C, -20 C, 1.62 and 1.98 V | 43.42, 43.86 | met |
+| tuning_bottom_fast_m20c | at most 45 MHz | ff, low R and C, 1.98 V, -20 C | 44 | met |
+| tuning_top_ff_rc_high | at least 180 MHz | ff, high R and C, 85 C, 1.62 and 1.98 V | 189, 195.7 | met |
+| tuning_bottom_ss_rc_low | at most 45 MHz | ss, low R and C, -20 C, 1.62 and 1.98 V | 43.41, 43.87 | met |
+| nf_supply_temp | at most 20 dB | tt, 85 C, 1.62 and 1.98 V | 18.89, 19.07 | met |
+| nf_supply_temp | at most 20 dB | ss, high R and C, 85 C, 1.62 and 1.98 V | 19.49, 19.68 | met |
+| nf_supply_temp | at most 20 dB | ff, low R and C, 85 C, 1.62 and 1.98 V | 18.21, 18.36 | met |
+| nf_supply_temp | at most 20 dB | each corner at -20 C, 1.62 and 1.98 V | 16.59 to 18.11 | met |
+| nf_rc | at most 20 dB | ff, high R and C, 85 C, 1.62 and 1.98 V | 19.44, 19.61 | met |
+| nf_rc | at most 20 dB | ss, low R and C, 85 C, 1.62 and 1.98 V | 18.19, 18.41 | met |
+| nf_rc | at most 20 dB | both crossings at -20 C, 1.62 and 1.98 V | 16.62 to 18.04 | met |
 
-The stretch rows gate nothing: IIP3 of 0 dBm is missed at tt and slow (-3.72 and -3.83
+The stretch rows gate nothing: IIP3 of 0 dBm is missed at tt and slow (-4.12 and -4.34
 dBm) and NF of 16 dB at every corner. The model rows hold the real-number model with its
 parameters from the transistors at each corner (see below). The planted faults are all
-caught: the reversed bank bus by q_180, which falls to 2.83 at fast; bank A's MSB tied to
+caught: the reversed bank bus by q_180, which falls to 2.77 at fast; bank A's MSB tied to
 b6 by model_step, which rises to 158 to 171% over the three corners; a unit of the core's
 pair row typed as the wrong device, and bit 7's lowest row of the bank drawn on bit 6,
 both by LVS in their leaves' own runs. The enable benches (enable at the code nearest
@@ -140,19 +147,17 @@ Other targets:
 | `make spectrum` | the model bench at typical, then the model with VHF channels and an FM carrier, into build/spectrum |
 | `make datasheet RUN=DIR` | doc/datasheet.md and doc/plots from the whole sign-off run in the clone DIR and the spectrum; installs gnuplot and ImageMagick if they are missing |
 
-The whole .ci/run on a fresh clone of 57854b7, as CI runs it, took 12 minutes 37 seconds
-of wall time on 8 cores (757 s; nothing else ran on the machine). It draws the four
+The whole .ci/run on a fresh clone of 311e75c, as CI runs it, took 10 minutes 24 seconds
+of wall time on 8 cores (624 s; nothing else ran on the machine). It draws the four
 leaves, writes their LEF abstracts, extracts them and merges their parallel fingers,
-then runs the six configurations side by side: signoff reports 570 s for the filter's
-rows, 121 s for the reruns under its two circuit faults, 287 s for the four tuning runs
-at the crossings of passives against transistors, and 2 to 4 minutes for each leaf's
-run. The tcltest cases take under a minute. The two fresh-clone runs before this change,
-on ca88a3a and 9bd0b0d, took 23 min 33 s and 21 min 16 s on a machine of the same kind
-(1,112 s then for the filter's rows); why this run took little more than half as long
-was not looked into. A second fresh-clone run on 4f7708d, after the filter's two
-configurations took their leaves from one list, passed in 670 s with every value of both
-filter configurations the same as on 57854b7. On 2 cores the run should take about three
-times as long; that was not measured.
+then runs the six configurations side by side: signoff reports 467 s for the filter's
+rows, 106 s for the reruns under its two circuit faults, 251 s for the four tuning runs
+and eight noise runs at the crossings of passives against transistors, and 2 to 4
+minutes for each leaf's run. The tcltest cases take under a minute. Earlier fresh-clone
+runs took 757 s on 57854b7 and 670 s on 4f7708d, and 23 min 33 s and 21 min 16 s on
+ca88a3a and 9bd0b0d on a machine of the same kind (1,112 s then for the filter's rows);
+why the later runs take about half as long was not looked into. On 2 cores the run
+should take about three times as long; that was not measured.
 
 ## The drawn leaves
 

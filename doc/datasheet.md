@@ -59,7 +59,7 @@ outputs.
 
 ## Performance
 
-Every figure in these tables comes from the whole sign-off run of commit 57854b7 (CI's own run on a fresh clone) and says
+Every figure in these tables comes from the whole sign-off run of commit 311e75c (CI's own run on a fresh clone) and says
 whether it was simulated on the transistors or on the model. On the transistors every
 leaf (vhf_bias, vhf_gm_in, vhf_gyrator and both banks) is its extracted layout,
 capacitance only, under the hand-written top level. A stretch row gates nothing, and
@@ -67,43 +67,43 @@ capacitance only, under the hand-written top level. A stretch row gates nothing,
 
 | Row | Limit | Unit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|---|
-| tuning_top | at least 180 | MHz | 226.3 | 195.7 | 264.1 | transistors, every leaf extracted | met |
-| tuning_bottom | at most 45 | MHz | 33.55 | 27.61 | 41.38 | transistors, every leaf extracted | met |
-| tuning_step | at most 6 | % | 2.319 | 2.469 | 2.185 | transistors, every leaf extracted | met |
-| q_45 | at least 3, at most 5.5 |  | 4.654 | 4.505 | 4.664 | transistors, every leaf extracted | met |
-| q_100 | at least 3, at most 5.5 |  | 4.414 | 4.15 | 4.467 | transistors, every leaf extracted | met |
-| q_180 | at least 3, at most 5.5 |  | 4.312 | 4.025 | 4.516 | transistors, every leaf extracted | met |
-| reject_3f0 | at least 17 | dB | 21.41 | 20.87 | 21.52 | transistors, every leaf extracted | met |
-| iip3 | at least -5 | dBm | -3.723 | -3.832 | not held | transistors, every leaf extracted | met |
-| iip3_stretch | at least 0 | dBm | -3.723 | -3.832 | not held | transistors, every leaf extracted | stretch, missed at tt, slow |
-| nf | at most 20 | dB | 19.37 | 19.16 | 19.46 | transistors, every leaf extracted | met |
-| nf_stretch | at most 16 | dB | 19.37 | 19.16 | 19.46 | transistors, every leaf extracted | stretch, missed at tt, slow, fast |
-| cmfb_a_phase_margin | at least 45 | deg | 61.19 | 65.9 | 55.01 | transistors, every leaf extracted | met |
-| cmfb_a_gain_margin | at least 10 | dB | 33.44 | 35.43 | 32.01 | transistors, every leaf extracted | met |
-| cmfb_b_phase_margin | at least 45 | deg | 81.72 | 91.26 | 73.39 | transistors, every leaf extracted | met |
-| cmfb_b_gain_margin | at least 10 | dB | 36.44 | 39.39 | 34.71 | transistors, every leaf extracted | met |
-| startup | at most 2 | us | 0.5771 | 1.046 | 0.4237 | transistors, every leaf extracted | met |
-| supply_current | at most 12 | mA | 11.28 | not held | not held | transistors, every leaf extracted | met |
-| function_typical | at least 17 | dB | 21.44 | not held | not held | transistors, every leaf extracted | met |
-| function | at least 17 | dB | 21.44 | 20.9 | 21.55 | transistors, every leaf extracted | met |
-| model_f0 | at most 3 | % | 0.2532 | 0.3352 | 0.2579 | model | met |
-| code_step_low_cm | at least 0.5 | V | 0.6493 | 0.605 | 0.6741 | transistors, every leaf extracted | met |
-| code_step_settling | at most 1 | us | 0.08501 | 0.1028 | 0.06671 | transistors, every leaf extracted | met |
-| enable_startup | at most 2 | us | 1.195 | 1.719 | 0.8819 | transistors, every leaf extracted | met |
-| disabled_current | at most 10 | uA | 3.857 | 4.049 | 6.371 | transistors, every leaf extracted | met |
-| enable_plate_low | at least -0.2 | V | -0.04765 | -0.03421 | -0.09406 | transistors, every leaf extracted | met |
-| enable_node_low | at least 0.5 | V | 1.048 | 1.008 | 1.082 | transistors, every leaf extracted | met |
-| enable_zero_startup | at most 2 | us | 1.18 | 1.692 | 0.8774 | transistors, every leaf extracted | met |
-| disabled_current_zero | at most 10 | uA | 3.856 | 4.048 | 6.187 | transistors, every leaf extracted | met |
-| enable_zero_plate_low | at least -0.2 | V | -0.0662 | -0.04654 | -0.1213 | transistors, every leaf extracted | met |
+| tuning_top | at least 180 | MHz | 226.7 | 196 | 264.5 | transistors, every leaf extracted | met |
+| tuning_bottom | at most 45 | MHz | 33.56 | 27.62 | 41.4 | transistors, every leaf extracted | met |
+| tuning_step | at most 6 | % | 2.315 | 2.454 | 2.212 | transistors, every leaf extracted | met |
+| q_45 | at least 3, at most 5.5 |  | 4.586 | 4.456 | 4.576 | transistors, every leaf extracted | met |
+| q_100 | at least 3, at most 5.5 |  | 4.354 | 4.109 | 4.388 | transistors, every leaf extracted | met |
+| q_180 | at least 3, at most 5.5 |  | 4.256 | 3.987 | 4.436 | transistors, every leaf extracted | met |
+| reject_3f0 | at least 17 | dB | 21.3 | 20.79 | 21.37 | transistors, every leaf extracted | met |
+| iip3 | at least -5 | dBm | -4.116 | -4.343 | not held | transistors, every leaf extracted | met |
+| iip3_stretch | at least 0 | dBm | -4.116 | -4.343 | not held | transistors, every leaf extracted | stretch, missed at tt, slow |
+| nf | at most 20 | dB | 18.17 | 17.9 | 18.36 | transistors, every leaf extracted | met |
+| nf_stretch | at most 16 | dB | 18.17 | 17.9 | 18.36 | transistors, every leaf extracted | stretch, missed at tt, slow, fast |
+| cmfb_a_phase_margin | at least 45 | deg | 61.32 | 66.14 | 55.22 | transistors, every leaf extracted | met |
+| cmfb_a_gain_margin | at least 10 | dB | 33.36 | 35.34 | 31.94 | transistors, every leaf extracted | met |
+| cmfb_b_phase_margin | at least 45 | deg | 80.83 | 89.84 | 72.8 | transistors, every leaf extracted | met |
+| cmfb_b_gain_margin | at least 10 | dB | 36.23 | 39.04 | 34.51 | transistors, every leaf extracted | met |
+| startup | at most 2 | us | 0.571 | 1.033 | 0.4232 | transistors, every leaf extracted | met |
+| supply_current | at most 12 | mA | 11.22 | not held | not held | transistors, every leaf extracted | met |
+| function_typical | at least 17 | dB | 21.33 | not held | not held | transistors, every leaf extracted | met |
+| function | at least 17 | dB | 21.33 | 20.82 | 21.4 | transistors, every leaf extracted | met |
+| model_f0 | at most 3 | % | 0.256 | 0.3363 | 0.26 | model | met |
+| code_step_low_cm | at least 0.5 | V | 0.6375 | 0.6059 | 0.685 | transistors, every leaf extracted | met |
+| code_step_settling | at most 1 | us | 0.08495 | 0.1021 | 0.06678 | transistors, every leaf extracted | met |
+| enable_startup | at most 2 | us | 1.194 | 1.717 | 0.8813 | transistors, every leaf extracted | met |
+| disabled_current | at most 10 | uA | 3.857 | 4.048 | 6.361 | transistors, every leaf extracted | met |
+| enable_plate_low | at least -0.2 | V | -0.04758 | -0.03419 | -0.09399 | transistors, every leaf extracted | met |
+| enable_node_low | at least 0.5 | V | 1.048 | 1.007 | 1.082 | transistors, every leaf extracted | met |
+| enable_zero_startup | at most 2 | us | 1.177 | 1.71 | 0.8759 | transistors, every leaf extracted | met |
+| disabled_current_zero | at most 10 | uA | 3.856 | 4.048 | 6.176 | transistors, every leaf extracted | met |
+| enable_zero_plate_low | at least -0.2 | V | -0.06608 | -0.04653 | -0.1212 | transistors, every leaf extracted | met |
 | enable_zero_node_low | at least 0.5 | V | 1.048 | 1.007 | 1.082 | transistors, every leaf extracted | met |
-| ramp_plate_low | at least -0.2 | V | -0.02828 | -0.008915 | -0.02753 | transistors, every leaf extracted | met |
-| ramp_node_low | at least 0.5 | V | 0.8996 | 0.9884 | 1.082 | transistors, every leaf extracted | met |
+| ramp_plate_low | at least -0.2 | V | -0.02755 | -0.008856 | -0.02707 | transistors, every leaf extracted | met |
+| ramp_node_low | at least 0.5 | V | 0.8248 | 0.9868 | 1.082 | transistors, every leaf extracted | met |
 | ramp_startup | at most 2 | us | 0 | 0 | 0 | transistors, every leaf extracted | met |
-| node_offset | at most 50 | mV | 10.23 | 39.52 | 26.82 | transistors, every leaf extracted | met |
-| model_q_lowest | at least 3 |  | 4.244 | 4.015 | 4.338 | model | met |
-| model_q_highest | at most 5.5 |  | 4.744 | 4.687 | 4.702 | model | met |
-| model_step | at most 6 | % | 2.298 | 2.5 | 2.086 | model | met |
+| node_offset | at most 50 | mV | 10.14 | 38.04 | 28.38 | transistors, every leaf extracted | met |
+| model_q_lowest | at least 3 |  | 4.188 | 3.978 | 4.264 | model | met |
+| model_q_highest | at most 5.5 |  | 4.674 | 4.634 | 4.614 | model | met |
+| model_step | at most 6 | % | 2.3 | 2.503 | 2.089 | model | met |
 
 Rows held at other points of the specification's ranges, on the transistors with every
 leaf extracted, in the same run: the hot crossing (the fast corner at the lowest supply),
@@ -112,43 +112,63 @@ passives against transistors (signoff/napvhf_rc.toml):
 
 | Row | Conditions | Limit | Unit | Value | Status |
 |---|---|---|---|---|---|
-| code_step_low_cm_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 0.5 | V | 0.5587 | met |
+| code_step_low_cm_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 0.5 | V | 0.5801 | met |
 | tuning_top_slow_85c | ss, 85 C, 1.62 V, high R and C | at least 180 | MHz | 184.8 | met |
-| tuning_bottom_fast_m20c | ff, -20 C, 1.98 V, low R and C | at most 45 | MHz | 43.99 | met |
-| q_45_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 3, at most 5.5 |  | 3.741 | met |
-| q_100_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 3, at most 5.5 |  | 3.58 | met |
-| q_180_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 3, at most 5.5 |  | 3.591 | met |
-| reject_3f0_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 17 | dB | 19.61 | met |
-| function_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 17 | dB | 19.63 | met |
-| cmfb_a_phase_margin_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 45 | deg | 52.02 | met |
-| cmfb_a_gain_margin_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 10 | dB | 33.44 | met |
-| cmfb_b_phase_margin_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 45 | deg | 75.54 | met |
-| cmfb_b_gain_margin_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 10 | dB | 37.65 | met |
-| enable_startup_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 2 | us | 0.8831 | met |
-| disabled_current_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 10 | uA | 4.789 | met |
-| enable_plate_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least -0.2 | V | -0.04808 | met |
-| enable_node_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 0.5 | V | 0.9646 | met |
-| enable_zero_startup_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 2 | us | 0.8445 | met |
-| disabled_current_zero_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 10 | uA | 4.687 | met |
-| enable_zero_plate_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least -0.2 | V | -0.06454 | met |
-| enable_zero_node_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 0.5 | V | 0.9645 | met |
-| ramp_plate_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least -0.2 | V | -0.02079 | met |
+| tuning_bottom_fast_m20c | ff, -20 C, 1.98 V, low R and C | at most 45 | MHz | 44 | met |
+| nf_supply_temp | ff, -20 C, 1.62 V, low R and C | at most 20 | dB | 16.59 | met |
+| nf_supply_temp | ff, -20 C, 1.98 V, low R and C | at most 20 | dB | 16.78 | met |
+| nf_supply_temp | ff, 85 C, 1.62 V, low R and C | at most 20 | dB | 18.21 | met |
+| nf_supply_temp | ff, 85 C, 1.98 V, low R and C | at most 20 | dB | 18.36 | met |
+| nf_supply_temp | ss, -20 C, 1.62 V, high R and C | at most 20 | dB | 17.9 | met |
+| nf_supply_temp | ss, -20 C, 1.98 V, high R and C | at most 20 | dB | 18.11 | met |
+| nf_supply_temp | ss, 85 C, 1.62 V, high R and C | at most 20 | dB | 19.49 | met |
+| nf_supply_temp | ss, 85 C, 1.98 V, high R and C | at most 20 | dB | 19.68 | met |
+| nf_supply_temp | tt, -20 C, 1.62 V, typical R and C | at most 20 | dB | 17.3 | met |
+| nf_supply_temp | tt, -20 C, 1.98 V, typical R and C | at most 20 | dB | 17.5 | met |
+| nf_supply_temp | tt, 85 C, 1.62 V, typical R and C | at most 20 | dB | 18.89 | met |
+| nf_supply_temp | tt, 85 C, 1.98 V, typical R and C | at most 20 | dB | 19.07 | met |
+| q_45_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 3, at most 5.5 |  | 3.658 | met |
+| q_100_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 3, at most 5.5 |  | 3.502 | met |
+| q_180_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 3, at most 5.5 |  | 3.522 | met |
+| reject_3f0_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 17 | dB | 19.43 | met |
+| function_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 17 | dB | 19.45 | met |
+| cmfb_a_phase_margin_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 45 | deg | 53.56 | met |
+| cmfb_a_gain_margin_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 10 | dB | 33.42 | met |
+| cmfb_b_phase_margin_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 45 | deg | 76.18 | met |
+| cmfb_b_gain_margin_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 10 | dB | 37.17 | met |
+| enable_startup_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 2 | us | 0.8763 | met |
+| disabled_current_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 10 | uA | 4.754 | met |
+| enable_plate_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least -0.2 | V | -0.04811 | met |
+| enable_node_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 0.5 | V | 0.8916 | met |
+| enable_zero_startup_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 2 | us | 0.8448 | met |
+| disabled_current_zero_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 10 | uA | 4.677 | met |
+| enable_zero_plate_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least -0.2 | V | -0.06439 | met |
+| enable_zero_node_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 0.5 | V | 0.9646 | met |
+| ramp_plate_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least -0.2 | V | -0.02051 | met |
 | ramp_node_low_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at least 0.5 | V | 0.9645 | met |
 | ramp_startup_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 2 | us | 0 | met |
-| node_offset_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 50 | mV | 19.63 | met |
-| tuning_top_ff_rc_high | ff, 85 C, 1.62 V, high R and C | at least 180 | MHz | 188.7 | met |
-| tuning_top_ff_rc_high | ff, 85 C, 1.98 V, high R and C | at least 180 | MHz | 195.4 | met |
-| tuning_bottom_ss_rc_low | ss, -20 C, 1.62 V, low R and C | at most 45 | MHz | 43.42 | met |
-| tuning_bottom_ss_rc_low | ss, -20 C, 1.98 V, low R and C | at most 45 | MHz | 43.86 | met |
+| node_offset_fast_1v62 | ff, 85 C, 1.62 V, low R and C | at most 50 | mV | 17.09 | met |
+| tuning_top_ff_rc_high | ff, 85 C, 1.62 V, high R and C | at least 180 | MHz | 189 | met |
+| tuning_top_ff_rc_high | ff, 85 C, 1.98 V, high R and C | at least 180 | MHz | 195.7 | met |
+| tuning_bottom_ss_rc_low | ss, -20 C, 1.62 V, low R and C | at most 45 | MHz | 43.41 | met |
+| tuning_bottom_ss_rc_low | ss, -20 C, 1.98 V, low R and C | at most 45 | MHz | 43.87 | met |
+| nf_rc | ff, -20 C, 1.62 V, high R and C | at most 20 | dB | 17.86 | met |
+| nf_rc | ff, -20 C, 1.98 V, high R and C | at most 20 | dB | 18.04 | met |
+| nf_rc | ff, 85 C, 1.62 V, high R and C | at most 20 | dB | 19.44 | met |
+| nf_rc | ff, 85 C, 1.98 V, high R and C | at most 20 | dB | 19.61 | met |
+| nf_rc | ss, -20 C, 1.62 V, low R and C | at most 20 | dB | 16.62 | met |
+| nf_rc | ss, -20 C, 1.98 V, low R and C | at most 20 | dB | 16.84 | met |
+| nf_rc | ss, 85 C, 1.62 V, low R and C | at most 20 | dB | 18.19 | met |
+| nf_rc | ss, 85 C, 1.98 V, low R and C | at most 20 | dB | 18.41 | met |
 
 Fixed-seed mismatch, 16 samples at typical, on the transistors with every leaf extracted:
 
 | Row | Limit | Unit | Samples | Lowest | Highest | Status |
 |---|---|---|---|---|---|---|
-| q_45_mismatch | at least 3, at most 5.5 |  | 16 | 4.48 | 4.769 | met |
-| q_100_mismatch | at least 3, at most 5.5 |  | 16 | 4.237 | 4.537 | met |
-| q_180_mismatch | at least 3, at most 5.5 |  | 16 | 4.104 | 4.453 | met |
-| node_offset_mismatch | at most 50 | mV | 16 | 5.36 | 26.29 | met |
+| q_45_mismatch | at least 3, at most 5.5 |  | 16 | 4.399 | 4.691 | met |
+| q_100_mismatch | at least 3, at most 5.5 |  | 16 | 4.169 | 4.473 | met |
+| q_180_mismatch | at least 3, at most 5.5 |  | 16 | 4.036 | 4.398 | met |
+| node_offset_mismatch | at most 50 | mV | 16 | 6.09 | 22.4 | met |
 
 Each drawn leaf has its own row, with DRC and LVS clean and its LEF abstract judged.
 The core's row is its common-mode loops alone, loaded as by the bank; the others
@@ -157,20 +177,20 @@ simulate the whole filter with every leaf extracted:
 | Row | Limit | Unit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|---|
 | core_cmfb_phase_margin | at least 45 | deg | 60.99 | 68.3 | 52.81 | transistors, core extracted | met |
-| gm_in_nf | at most 20 | dB | 19.37 | 19.16 | 19.46 | transistors, every leaf extracted | met |
-| bank_top | at least 180 | MHz | 226.3 | 195.7 | 264.1 | transistors, every leaf extracted | met |
-| bias_startup | at most 2 | us | 0.7886 | 1.344 | 0.4354 | transistors, every leaf extracted | met |
+| gm_in_nf | at most 20 | dB | 18.17 | 17.9 | 18.36 | transistors, every leaf extracted | met |
+| bank_top | at least 180 | MHz | 226.7 | 196 | 264.5 | transistors, every leaf extracted | met |
+| bias_startup | at most 2 | us | 0.7884 | 1.344 | 0.4349 | transistors, every leaf extracted | met |
 
 Supply current at every corner, from the start-up and enable benches:
 
 | Corner | Supply current, en high (mA) | Supply current, en low (uA) |
 |---|---|---|
-| tt | 11.28 | 3.857 |
-| slow | 9.081 | 4.049 |
-| fast | 13.65 | 6.371 |
+| tt | 11.22 | 3.857 |
+| slow | 9.026 | 4.048 |
+| fast | 13.57 | 6.361 |
 
 The cold crossing (ss, -20 C, 1.62 V, low R and C) is no corner of the filter's
-configuration, and signoff/napvhf_rc.toml holds only the tuning range there, so the
+configuration, and signoff/napvhf_rc.toml holds only the tuning range and NF there, so the
 shortest benches were run there and at the hot crossing by `make crossings`, on the
 transistors with every leaf extracted. The table below is taken from its report,
 doc/crossings.md, made on the netlists of the same commit as this run. At a crossing
@@ -179,27 +199,28 @@ typical only, and the stretch rows appear too.
 
 | Row | Unit | Cold crossing | Hot crossing |
 |---|---|---|---|
-| q_45 |  | 4.511 | 3.741 |
-| q_100 |  | 4.215 | 3.58 |
-| q_180 |  | 4.096 | 3.591 |
-| reject_3f0 | dB | 21.01 | 19.61 |
-| iip3 | dBm | -4.4 | not run |
-| iip3_stretch | dBm | -4.4, missed | not run |
-| nf | dB | 17.68 | 19.25 |
-| nf_stretch | dB | 17.68, missed | 19.25, missed |
-| cmfb_a_phase_margin | deg | 55.67 | 52.02 |
-| cmfb_a_gain_margin | dB | 34.29 | 33.44 |
-| cmfb_b_phase_margin | deg | 80.63 | 75.54 |
-| cmfb_b_gain_margin | dB | 38.92 | 37.65 |
-| startup | us | 0.7362 | 0.4015 |
-| supply_current | mA | 11.07 | 12.42, missed |
-| code_step_low_cm | V | 0.6162 | 0.5587 |
-| code_step_settling | us | 0.07879 | 0.07636 |
-| enable_startup | us | 1.245 | 0.8831 |
-| disabled_current | uA | 3.389 | 4.789 |
-| enable_plate_low | V | -0.09366 | -0.04808 |
-| enable_node_low | V | 1.007 | 0.9646 |
-| node_offset | mV | 37.17 | 19.63 |
+| q_45 |  | 4.466 | 3.658 |
+| q_100 |  | 4.177 | 3.502 |
+| q_180 |  | 4.064 | 3.522 |
+| reject_3f0 | dB | 20.94 | 19.43 |
+| iip3 | dBm | -4.77 | not run |
+| iip3_stretch | dBm | -4.77, missed | not run |
+| nf | dB | 16.62 | 18.21 |
+| nf_stretch | dB | 16.62, missed | 18.21, missed |
+| cmfb_a_phase_margin | deg | 56.56 | 53.56 |
+| cmfb_a_gain_margin | dB | 34.23 | 33.42 |
+| cmfb_b_phase_margin | deg | 79.18 | 76.18 |
+| cmfb_b_gain_margin | dB | 38.33 | 37.17 |
+| startup | us | 0.7198 | 0.3536 |
+| supply_current | mA | 11 | 12.33, missed |
+| code_step_low_cm | V | 0.6164 | 0.5801 |
+| code_step_settling | us | 0.07712 | 0.07277 |
+| enable_startup | us | 1.245 | 0.8763 |
+| disabled_current | uA | 3.388 | 4.754 |
+| enable_plate_low | V | -0.08993 | -0.04811 |
+| enable_node_low | V | 1.006 | 0.8916 |
+| nf_supply_temp | dB | 18.41 | 18.36 |
+| node_offset | mV | 31.8 | 17.09 |
 
 ## The model
 
@@ -215,15 +236,15 @@ it with the transistors at the code nearest 100 MHz.
 
 | Corner | Code | f0, transistors (MHz) | f0, model (MHz) | f0 error (%) | Q, transistors | Q, model | Q over all codes | Largest step (%) | IIP3, transistors (dBm) | IIP3, model (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 56 | 100.2 | 100.4 | 0.2532 | 4.414 | 4.425 | 4.244 to 4.744 | 2.298 | -3.723 | -1.274 |
-| slow | 40 | 99.88 | 100.2 | 0.3352 | 4.15 | 4.162 | 4.015 to 4.687 | 2.5 | -3.832 | 1.191 |
-| fast | 78 | 99.6 | 99.86 | 0.2579 | 4.467 | 4.477 | 4.338 to 4.702 | 2.086 | not held | -1.296 |
+| tt | 56 | 100.2 | 100.5 | 0.256 | 4.354 | 4.364 | 4.188 to 4.674 | 2.3 | -4.116 | -1.607 |
+| slow | 40 | 99.97 | 100.3 | 0.3363 | 4.109 | 4.121 | 3.978 to 4.634 | 2.503 | -4.343 | 0.6568 |
+| fast | 78 | 99.67 | 99.93 | 0.26 | 4.388 | 4.397 | 4.264 to 4.614 | 2.089 | not held | -1.56 |
 
 The model's IIP3 comes from a cubic fit of each cell around its bias. The transistors
 make third-order products that such a fit leaves out, so the model reads high by the
 margin in the table, and the linearity rows stay on the transistors.
 
-A multi-channel spectrum is `make spectrum`: the model at typical, from a model run of commit 57854b7,
+A multi-channel spectrum is `make spectrum`: the model at typical, from a model run of commit 311e75c,
 is tuned to the VHF-high channel at 177 MHz with a tone in each 6 MHz channel of VHF
 and an FM carrier at 98 MHz. With Q near 4 the passband at 177 MHz is about 45 MHz
 wide, so the channels next to the wanted one are hardly rejected, while the lower VHF
@@ -231,21 +252,21 @@ channels and the FM band are.
 
 | Tone | Frequency (MHz) | Input (dBm) | Output (dBV) | Rejection (dB) |
 |---|---|---|---|---|
-| channel 2 | 55.25 | -20 | -36.3 | 21.2 |
-| channel 3 | 61.25 | -20 | -35.3 | 20.1 |
-| channel 4 | 67.25 | -20 | -34.3 | 19.2 |
-| channel 5 | 77.25 | -20 | -32.7 | 17.5 |
-| channel 6 | 83.25 | -20 | -31.7 | 16.6 |
-| channel 7, wanted | 177.00 | -30 | -25.1 |  |
-| channel 8 | 181.25 | -20 | -15.6 | 0.4 |
-| channel 9 | 187.25 | -20 | -16.4 | 1.3 |
-| channel 10 | 193.25 | -20 | -17.5 | 2.4 |
-| channel 11 | 199.25 | -20 | -18.7 | 3.5 |
-| channel 12 | 205.25 | -20 | -19.7 | 4.5 |
-| channel 13 | 211.25 | -20 | -20.5 | 5.4 |
-| FM carrier | 98.00 | -10 | -19.5 | 14.3 |
+| channel 2 | 55.25 | -20 | -35.7 | 20.8 |
+| channel 3 | 61.25 | -20 | -34.6 | 19.8 |
+| channel 4 | 67.25 | -20 | -33.6 | 18.8 |
+| channel 5 | 77.25 | -20 | -32.0 | 17.1 |
+| channel 6 | 83.25 | -20 | -31.0 | 16.2 |
+| channel 7, wanted | 177.00 | -30 | -24.8 |  |
+| channel 8 | 181.25 | -20 | -15.5 | 0.6 |
+| channel 9 | 187.25 | -20 | -16.5 | 1.7 |
+| channel 10 | 193.25 | -20 | -17.7 | 2.8 |
+| channel 11 | 199.25 | -20 | -18.8 | 4.0 |
+| channel 12 | 205.25 | -20 | -19.8 | 4.9 |
+| channel 13 | 211.25 | -20 | -20.6 | 5.8 |
+| FM carrier | 98.00 | -10 | -18.7 | 13.9 |
 
-The model runs at code 12 (f0 178.35 MHz). The strongest third-order product inside the wanted channel lies at 175.25 MHz, 12.8 dB below the wanted tone at the output.
+The model runs at code 13 (f0 175.44 MHz). The strongest third-order product inside the wanted channel lies at 175.25 MHz, 13.4 dB below the wanted tone at the output.
 
 ## Plots
 
