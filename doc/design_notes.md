@@ -754,17 +754,18 @@ R_deg 4.2% (.noise contributions of the extracted netlists). A split tail's nois
 the output through R_deg, so it counts as a differential current; one tail at the centre
 of R_deg carries the same current with its noise in common mode.
 
-Attempts, each against the worst point and IIP3 at slow (hand runs, every leaf
-extracted, edited netlists):
+Attempts, each against the worst point and IIP3 at slow (hand runs of the circuit of
+783357c with its extracted netlists edited, every leaf extracted):
 
 1. gm_in with one tail at the centre of R_deg (two bars of 110 ohm), vcmi as it was.
-   20.45 dB at ss, 85 C, 1.98 V, where 0.52 dB better was planned: the tail now sits I
-   R_deg/2 (0.2 V) below the sources, kept 0.02 V over vdsat, carried 5% less current, and
-   the gain fell 0.46 dB.
+   20.33 dB at ss, 85 C, 1.62 V and 20.46 dB at 1.98 V, where the tails' 16% share
+   promised 0.76 dB less: the tail now sits I R_deg/2 (0.2 V) below the sources and kept
+   0.02 V over vdsat at 1.62 V, its current fell 5%, and the gain from the pins fell
+   0.63 dB, which lifts the rest of the noise referred to the input.
 2. As 1, with vcmi 0.13 V higher (Rtcmi 17 um in place of 12.5 um). The tail keeps 0.12 to
    0.22 V over vdsat and the pair 0.25 to 0.47 V (schematic operating points over the
-   corners and crossings). 20.45 dB, with IIP3 at slow -3.54 dBm (-3.83 before): the
-   dynamic range grew by 0.8 dB, not yet as NF.
+   corners and crossings). 20.25 and 20.45 dB, with the gain still 0.46 dB lower, but IIP3
+   at slow -3.54 dBm (-3.83 before): the dynamic range grew by 0.8 dB, not yet as NF.
 3. As 2, with a quarter of each gyrator tail moved to its cell's R_deg centre (the
    gyrator's headroom allows no more: the moved quarter keeps 0.04 V over vdsat at ss,
    85 C, and half of each tail would sit at vdsat). 19.97 dB, but with R_deg of gm_in at
@@ -791,7 +792,7 @@ again.
 
 With gm_in redrawn (the tail's eight units on a ctail track below the source tracks,
 each bar's source head rising in metal3, DRC and LVS clean, 30,269 um^2) and Rtcmi
-redrawn, hand runs of every leaf extracted read: NF 19.68 dB at slow, 85 C, 1.98 V (the
+redrawn, hand runs of 8d8243e with every leaf extracted read: NF 19.68 dB at slow, 85 C, 1.98 V (the
 worst point) and 19.61 dB at ff with high R and C, 85 C, 1.98 V; 17.90 and 18.36 dB at
 slow and fast; IIP3 -4.12 and -4.34 dBm at tt and slow; Q at the hot crossing 3.66, 3.50
 and 3.52 (3.74, 3.58 and 3.59 before); node_offset 28.4 mV at fast. The whole run is in
