@@ -357,12 +357,15 @@ proc vhf_gm_in {} {
         set x_tail [expr {$xc - $k * $head_x}]
         geo::via1 $x_source $y_bar
         geo::via2 $x_source $y_bar
-        geo::rect metal3 [expr {$x_source - 0.2 - ($k < 0 ? 0.14 : 0)}] [expr {$y_bar - 0.2}] \
-            [expr {$x_source + 0.2}] [expr {$source_1 + 0.2}]
-        # on the left the twist's own via2 lands srcp on its track
-        if {$k > 0} {
+        if {$k < 0} {
+            # srcp's riser widens onto the twist's metal3 riser (xc - 1.7 to xc - 1.3),
+            # whose via2 lands it on its track
+            set x_left [expr {min($x_source - 0.2, $xc - 1.7)}]
+        } else {
+            set x_left [expr {$x_source - 0.2}]
             geo::via2 $x_source $source_1
         }
+        geo::rect metal3 $x_left [expr {$y_bar - 0.2}] [expr {$x_source + 0.2}] [expr {$source_1 + 0.2}]
         geo::via1 $x_tail $y_bar
         set x_riser [expr {$xc - $k * 3.5}]
         geo::rect metal2 [expr {min($x_tail, $x_riser) - 0.2}] [expr {$y_bar - 0.2}] \

@@ -202,7 +202,7 @@ verdict, and only `SIGNOFF PASS` is signed off. While `signoff/pending` lists an
 | benches | one ngspice deck a bench, its Tcl post script, and the common surroundings |
 | tcl | vhfmeas, the measurement package (f0 and Q, tones, IIP3, NF, margins, settling) |
 | tests | tcltest cases, their inputs in tests/cases and the planted faults in tests/faults |
-| signoff | the filter's configuration, its configuration at the crossings of passives against transistors and the list of leaves that both include, one configuration for each drawn leaf, the locked limits and the pending list |
+| signoff | the filter's configuration, its configuration at the crossings of passives against transistors and the lists of leaves and of benches that both include, one configuration for each drawn leaf, the locked limits and the pending list |
 | doc | design notes, the design review, and the generated crossing and headroom tables |
 
 ## Ports

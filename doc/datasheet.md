@@ -107,8 +107,9 @@ capacitance only, under the hand-written top level. A stretch row gates nothing,
 
 Rows held at other points of the specification's ranges, on the transistors with every
 leaf extracted, in the same run: the hot crossing (the fast corner at the lowest supply),
-each end of the tuning range at the temperature that binds it, and the crossings of
-passives against transistors (signoff/napvhf_rc.toml):
+each end of the tuning range at the temperature that binds it, NF at every crossing of
+1.62 to 1.98 V and -20 to 85 C, and the crossings of passives against transistors
+(signoff/napvhf_rc.toml):
 
 | Row | Conditions | Limit | Unit | Value | Status |
 |---|---|---|---|---|---|
