@@ -153,7 +153,9 @@ leaves, writes their LEF abstracts, extracts them and merges their parallel fing
 then runs the six configurations side by side: signoff reports 467 s for the filter's
 rows, 106 s for the reruns under its two circuit faults, 251 s for the four tuning runs
 and eight noise runs at the crossings of passives against transistors, and 2 to 4
-minutes for each leaf's run. The tcltest cases take under a minute. Earlier fresh-clone
+minutes for each leaf's run. The tcltest cases take under a minute. A second fresh-clone
+run on 9cfcfc3, after both filter configurations took their shared benches from one list,
+passed in 661 s with every value of the filter's configuration the same. Earlier fresh-clone
 runs took 757 s on 57854b7 and 670 s on 4f7708d, and 23 min 33 s and 21 min 16 s on
 ca88a3a and 9bd0b0d on a machine of the same kind (1,112 s then for the filter's rows);
 why the later runs take about half as long was not looked into. On 2 cores the run
