@@ -417,3 +417,20 @@ A later run held NF at every crossing of supply and temperature.
      - Misses nf
      - gm_in's tail made one, at R_deg's centre; vcmi 0.06 V higher; R_deg 220 ohm.
      - nf_supply_temp, nf_rc.
+
+A later reading of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H3
+     - dBm had no reference, inviting tones 6 dB strong; range and NF shown only at corners.
+     - Misleads a user
+     - Source row names the pin-voltage reference; two rows give the worst range and NF.
+     - make datasheet.

@@ -270,6 +270,60 @@ foreach row $rows {
     }
 }
 set tables(hot) [join $hot \n]
+
+# The ends of the range and NF over the operating conditions: the worst point of every
+# row that holds them, at the corners and at every other point of both configurations.
+# worst NAMES PICK PATTERN: {value conditions status} of the lowest (min) or highest (max)
+# value whose conditions match PATTERN
+proc worst {names pick {pattern *}} {
+    global rows rc_rows value rc_value
+    set best {}
+    foreach {rowList arrayName} {rows value rc_rows rc_value} {
+        upvar 0 $arrayName values
+        foreach row [set $rowList] {
+            set name [dict get $row name]
+            if {$name ni $names} {
+                continue
+            }
+            foreach key [array names values "$name,*"] {
+                set where [string range $key [string length "$name,"] end]
+                if {![string match $pattern $where]} {
+                    continue
+                }
+                set x $values($key)
+                if {$best eq "" || ($pick eq "min" ? $x < [lindex $best 0] : $x > [lindex $best 0])} {
+                    set best [list $x [conditions $where] [expr {[passes $row $x] ? "met" : "missed"}]]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "datasheet: no value of [join $names {, }] matches '$pattern'"
+    }
+    return $best
+}
+proc worst_text {best unit} {
+    lassign $best x where
+    return "[number $x] $unit ($where)"
+}
+# met if every point is, else the conditions of each that is not
+proc status_of {args} {
+    set missed {}
+    foreach best $args {
+        if {[lindex $best 2] ne "met"} {
+            lappend missed [lindex $best 1]
+        }
+    }
+    expr {[llength $missed] ? "missed at [join $missed {; }]" : "met"}
+}
+set top [worst {tuning_top tuning_top_slow_85c tuning_top_ff_rc_high} min]
+set bottom [worst {tuning_bottom tuning_bottom_fast_m20c tuning_bottom_ss_rc_low} max]
+set nf_rows {nf nf_supply_temp nf_rc}
+set noisiest [worst $nf_rows max]
+set typical_hot [worst $nf_rows max {tt*temp=85*}]
+set tables(over_range) [join [list \
+    "| Range over these conditions | code 0 at least [worst_text $top MHz]; code 255 at most [worst_text $bottom MHz]: [status_of $top $bottom] |" \
+    "| NF over these conditions | at most [worst_text $noisiest dB]; typical parts at 85 C at most [worst_text $typical_hot dB]: [status_of $noisiest $typical_hot] |"] \n]
 set tables(mismatch) [join $mismatch \n]
 
 # Supply current at every corner

@@ -94,7 +94,9 @@ The ends of the range are also held at the other end of the temperature range, w
 the corners leave them (project rows), and at the crossings of passives against
 transistors (signoff/napvhf_rc.toml); NF is held at every crossing of 1.62 to 1.98 V and
 -20 to 85 C with each corner's transistors and passives (nf_supply_temp) and at both
-crossings of passives against transistors (nf_rc). From the same CI run:
+crossings of passives against transistors (nf_rc). At every point held the range and NF
+meet their limits; the worst points are slow parts at 85 C for the top of the
+range and for NF, and fast parts at -20 C for the bottom. From the same CI run:
 
 | Row | Limit | Conditions | Value | Status |
 |---|---|---|---|---|

@@ -53,9 +53,15 @@ outputs.
 |---|---|
 | Supply vdd | 1.62 to 1.98 V |
 | Temperature | -20 to 85 C |
-| Source | 100 ohm differential at the input pins |
+| Source | 100 ohm differential at the input pins. Input powers, IIP3 among them, are the power of the differential pin voltage in 100 ohm (a -20 dBm tone is 44.7 mV peak between inp and inn), not the power available from the source. |
 | Load | mixer input, 0.5 pF a side |
 | Corners held | tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, high R and C), fast (ff, 85 C, 1.98 V, low R and C) |
+| Range over these conditions | code 0 at least 184.8 MHz (ss, 85 C, 1.62 V, high R and C); code 255 at most 44 MHz (ff, -20 C, 1.98 V, low R and C): met |
+| NF over these conditions | at most 19.68 dB (ss, 85 C, 1.98 V, high R and C); typical parts at 85 C at most 19.07 dB (tt, 85 C, 1.98 V, typical R and C): met |
+
+The rows after Corners held give the worst point of every row that holds the ends of the
+range or NF, at the three corners and at the other points of the ranges listed under
+Performance, from the whole sign-off run of commit 311e75c on the transistors with every leaf extracted.
 
 ## Performance
 

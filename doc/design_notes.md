@@ -797,3 +797,17 @@ worst point) and 19.61 dB at ff with high R and C, 85 C, 1.98 V; 17.90 and 18.36
 slow and fast; IIP3 -4.12 and -4.34 dBm at tt and slow; Q at the hot crossing 3.66, 3.50
 and 3.52 (3.74, 3.58 and 3.59 before); node_offset 28.4 mV at fast. The whole run is in
 the README.
+
+# The datasheet's reference of input power
+
+## IIP3 in dBm with no reference
+
+The datasheet gave the Source as 100 ohm differential and IIP3 in dBm with nothing more.
+The input is not matched, and the linearity bench sets a -20 dBm tone as 44.7 mV peak
+between inp and inn: the power of the pin voltage in 100 ohm. A reader who took the dBm
+as the power available from the 100 ohm source would apply tones 6 dB stronger and find
+IIP3 well below the -5 dBm row. Fix: the Source row says which power the dBm are. The
+same reading found that the Operating conditions named only the corners held, so two rows
+beside them now give the worst point of the range and of NF over every point held, made
+by `make datasheet` from the sign-off run (311e75c: 184.8 MHz at code 0 and 44 MHz at
+code 255, NF at most 19.68 dB, every leaf extracted).
