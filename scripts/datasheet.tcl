@@ -273,28 +273,34 @@ set tables(hot) [join $hot \n]
 
 # The ends of the range and NF over the operating conditions: the worst point of every
 # row that holds them, at the corners and at every other point of both configurations.
+# points: {name conditions value row} of every value of both configurations
+set points {}
+foreach {rowList arrayName} {rows value rc_rows rc_value} {
+    foreach row [set $rowList] {
+        set name [dict get $row name]
+        foreach key [array names $arrayName "$name,*"] {
+            lappend points [list $name [string range $key [string length "$name,"] end] \
+                [set ${arrayName}($key)] $row]
+        }
+    }
+}
 # worst NAMES PICK PATTERN: {value conditions status} of the lowest (min) or highest (max)
-# value whose conditions match PATTERN
+# value of the rows NAMES whose conditions match PATTERN; each row must have a value
 proc worst {names pick {pattern *}} {
-    global rows rc_rows value rc_value
+    global points
     set best {}
-    foreach {rowList arrayName} {rows value rc_rows rc_value} {
-        upvar 0 $arrayName values
-        foreach row [set $rowList] {
-            set name [dict get $row name]
-            if {$name ni $names} {
-                continue
-            }
-            foreach key [array names values "$name,*"] {
-                set where [string range $key [string length "$name,"] end]
-                if {![string match $pattern $where]} {
-                    continue
-                }
-                set x $values($key)
-                if {$best eq "" || ($pick eq "min" ? $x < [lindex $best 0] : $x > [lindex $best 0])} {
-                    set best [list $x [conditions $where] [expr {[passes $row $x] ? "met" : "missed"}]]
-                }
-            }
+    foreach name $names {
+        if {[lsearch -exact -index 0 $points $name] < 0} {
+            error "datasheet: no value of $name in the run"
+        }
+    }
+    foreach point $points {
+        lassign $point name where x row
+        if {$name ni $names || ![string match $pattern $where]} {
+            continue
+        }
+        if {$best eq "" || ($pick eq "min" ? $x < [lindex $best 0] : $x > [lindex $best 0])} {
+            set best [list $x [conditions $where] [expr {[passes $row $x] ? "met" : "missed"}]]
         }
     }
     if {$best eq ""} {
@@ -306,11 +312,11 @@ proc worst_text {best unit} {
     lassign $best x where
     return "[number $x] $unit ($where)"
 }
-# met if every point is, else the conditions of each that is not
+# met if each worst point is, else the conditions of each worst point that is not
 proc status_of {args} {
     set missed {}
     foreach best $args {
-        if {[lindex $best 2] ne "met"} {
+        if {[lindex $best 2] ne "met" && [lindex $best 1] ni $missed} {
             lappend missed [lindex $best 1]
         }
     }
